@@ -1,0 +1,105 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import coefficients, measure
+
+PERIOD = 1 / coefficients.FS
+SETTLE_CYCLES = 32
+COUNTED_CYCLES = 192
+MODULATOR_COLUMNS = ("time", "clk", "dout", "x1", "x2", "vsum1", "vsum2", "drive",
+                     "power", "vdac2", "vhrz", "iout1p", "iout1n", "iout2p", "iout2n",
+                     "isink1", "isink2")
+
+
+def cpu_seconds(log):
+    try:
+        text = Path(log).read_text()
+    except FileNotFoundError:
+        raise measure.DataError(f"{log}: no such file") from None
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not found:
+        raise measure.DataError(f"{log}: no 'Total analysis time' line; the deck must run 'rusage time'")
+    return float(found[-1])
+
+
+def modulator_figures(folder, vin_fs):
+    table = measure.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
+    time = table["time"]
+
+    edges = measure.clock_edges(time, table["clk"], COUNTED_CYCLES, SETTLE_CYCLES)
+    start, stop = edges[0], edges[-1] + PERIOD
+    bitstream = measure.bits(time, table["dout"], edges, PERIOD)
+    td = measure.loop_delay(time, table["clk"], table["drive"], edges, PERIOD)
+
+    design = coefficients.DESIGN
+    k = coefficients.derive(design["c"], design["td_ns"] * 1e-9 * coefficients.FS, design["scale1"], design["scale2"])
+    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
+    nrz = table["vdac2"] / e.rdac2
+    hrz = table["vhrz"] / e.rh
+
+    iout1 = max(measure.peak(time, table["iout1p"], start, stop), measure.peak(time, table["iout1n"], start, stop))
+    iout2 = max(measure.peak(time, table["iout2p"], start, stop), measure.peak(time, table["iout2n"], start, stop))
+    def mean(name):
+        return measure.integrate(time, table[name], start, stop) / (stop - start)
+
+    return {
+        "density": float(bitstream.mean()),
+        "density_error": measure.density_error(bitstream, vin_fs),
+        "x1_peak_v": measure.peak(time, table["x1"], start, stop),
+        "x2_peak_v": measure.peak(time, table["x2"], start, stop),
+        "vsum1_peak_mv": 1e3 * measure.peak(time, table["vsum1"], start, stop),
+        "vsum2_peak_mv": 1e3 * measure.peak(time, table["vsum2"], start, stop),
+        "sink_ratio1": mean("isink1") / iout1,
+        "sink_ratio2": mean("isink2") / iout2,
+        "power_uw": 1e6 * mean("power"),
+        "td_ns": 1e9 * td,
+        "hrz_error_pct": measure.hrz_error(time, nrz, hrz, edges, bitstream, PERIOD, td, -0.5 * k.kh / k.k2),
+    }
+
+
+def noise_figures(folder):
+    noise = measure.read_table(folder / "noise.txt", ("frequency", "inoise"))
+    gain = measure.read_table(folder / "gain.txt", ("frequency", "signal", "amplifier"))
+    frequency, density = noise["frequency"], noise["inoise"]
+    return {
+        "noise_uvrms": 1e6 * measure.band_noise(frequency, density, 20, 50e3),
+        "noise_low_uvrms": 1e6 * measure.band_noise(frequency, density, 20, 2e3),
+        "noise_high_uvrms": 1e6 * measure.band_noise(frequency, density, 2e3, 50e3),
+        "noise_gain_10k": measure.value_at(gain["frequency"], gain["amplifier"] / gain["signal"], 10e3),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jessdm.post",
+                                     description="figures from a bench's own output files")
+    parser.add_argument("bench", choices=("modulator", "noise"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    parser.add_argument("--vin-fs", type=float, default=None, help="DC input in FS (default: $SIGNOFF_VIN_FS)")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+
+    try:
+        if args.bench == "modulator":
+            vin_fs = args.vin_fs
+            if vin_fs is None:
+                if "SIGNOFF_VIN_FS" not in os.environ:
+                    raise measure.DataError("no DC input given: set --vin-fs or SIGNOFF_VIN_FS")
+                vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
+            figures = modulator_figures(folder, vin_fs)
+            figures["cpu_s"] = cpu_seconds(folder / "run.log")
+        else:
+            figures = noise_figures(folder)
+    except measure.DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

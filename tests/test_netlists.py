@@ -1,0 +1,62 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from jessdm import coefficients
+
+SPICE = Path(__file__).parent.parent / "spice"
+MOS = re.compile(r"^x\S+\s+(?:\S+\s+){4}sg13_lv_[np]mos\b(.*)$", re.IGNORECASE)
+JUNCTION = ("as", "ad", "ps", "pd")
+
+
+def mos_lines():
+    found = []
+    for path in sorted(SPICE.glob("*.sp")):
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            match = MOS.match(line.strip())
+            if match:
+                found.append((f"{path.name}:{number}", match.group(1)))
+    return found
+
+
+def test_netlists_hold_transistors():
+    assert len(mos_lines()) > 50
+
+
+@pytest.mark.parametrize("where, parameters", mos_lines())
+def test_junction_areas(where, parameters):
+    # the kit's subcircuit computes as, ad, ps and pd from w, l and ng when as is not given
+    given = {name for name in JUNCTION if re.search(rf"\b{name}\s*=", parameters, re.IGNORECASE)}
+    assert given in (set(), set(JUNCTION)), f"{where}: gives only {sorted(given)} of the junction parameters"
+    assert not re.search(r"\bas\s*=\s*0\b", parameters, re.IGNORECASE), f"{where}: as = 0 leaves the junction out"
+    assert not re.search(r"\bm\s*=", parameters, re.IGNORECASE), f"{where}: m= shares one mismatch draw"
+
+
+def rppd_value(parameters, sheet=260.0):
+    values = dict(re.findall(r"\b(w|l|b)\s*=\s*([0-9.]+)u?", parameters))
+    width, length, bends = float(values["w"]), float(values["l"]), float(values.get("b", 0))
+    weff = width + 0.006
+    leff = (bends + 1) * length + (2 / 1.85 * weff + 0.18) * bends
+    return sheet * leff / weff + 2 * 35 / width
+
+
+def resistor(name, text):
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", text, re.MULTILINE)
+    assert match, f"no rppd {name}"
+    return rppd_value(match.group(1))
+
+
+def test_dac_resistors_follow_the_derivation():
+    design = coefficients.DESIGN
+    k = coefficients.derive(design["c"], design["td_ns"] * 1e-9 * coefficients.FS, design["scale1"], design["scale2"])
+    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
+    rcdac1 = (SPICE / "rcdac1.sp").read_text()
+    rcdac2 = (SPICE / "rcdac2.sp").read_text()
+    # the nominal sheet resistance with the model's contact term; the leaves were trimmed to 0.5% at tt
+    assert resistor("xr1p", rcdac1) == pytest.approx(e.r1, rel=0.02)
+    assert resistor("xrdacp", rcdac1) == pytest.approx(e.rdac1, rel=0.02)
+    assert resistor("xr2p", rcdac2) == pytest.approx(e.r2, rel=0.02)
+    assert resistor("xrdacp", rcdac2) == pytest.approx(e.rdac2, rel=0.02)
+    assert resistor("xrhp", rcdac2) == pytest.approx(e.rh, rel=0.02)
+    assert resistor("xrhp", rcdac2) / resistor("xrdacp", rcdac2) == pytest.approx(k.k2 / k.kh, rel=0.005)
