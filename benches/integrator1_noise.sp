@@ -19,15 +19,17 @@ rdb db_source db 100
 
 * differential input, 50 ohm per side, trimmed by the servo
 vdiff diff 0 dc {vin_fs*(vrefp-vrefn)} ac 1
-bp inp_source 0 v = v(vcm) + 0.5*(v(diff) + v(correction))
-bn inn_source 0 v = v(vcm) - 0.5*(v(diff) + v(correction))
+bp inp_source 0 v = v(vcm) + 0.5*(v(diff) + 0.1*tanh(10*v(correction)))
+bn inn_source 0 v = v(vcm) - 0.5*(v(diff) + 0.1*tanh(10*v(correction)))
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-* bench-only dc servo: integrates x1 with a time constant of about a day,
-* so it fixes the operating point and is inert at every ac frequency
+* bench-only dc servo, inert at every ac frequency
+* the trim is bounded and the operating point starts from vcm, because an
+* unbounded trim lets the solver settle with both outputs railed and x1 at zero
 gservo correction 0 value = {1e-6*(v(x1p)-v(x1n))}
 cservo correction 0 1
+.nodeset v(correction)=0 v(x1p)=0.5 v(x1n)=0.5
 
 * first integrator, with a test source at the ota input for the noise gain
 xbias ibias1 ibias2 vdd 0 bias

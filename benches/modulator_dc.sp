@@ -28,8 +28,10 @@ rclk clk_source clk 50
 xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 
 * defined start: latches set, integrators empty
+* only the summing nodes are held, so each ota starts balanced with its own
+* cm loop closed; holding the outputs as well left ota1's first stage far
+* from its running point and overloaded the loop at slow_cold
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.s)={vdd}
-.ic v(xdut.x1p)={vcm} v(xdut.x1n)={vcm} v(xdut.x2p)={vcm} v(xdut.x2n)={vcm}
 .ic v(xdut.xint1.sum1p)={vcm} v(xdut.xint1.sum1n)={vcm} v(xdut.xint2.sum2p)={vcm} v(xdut.xint2.sum2n)={vcm}
 
 * dout load: decimator input and wire
@@ -47,8 +49,6 @@ save v(clk) v(dout) v(xdut.d) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 + @n.xdut.xint1.xota1.xmop.nsg13_lv_pmos[ids] @n.xdut.xint1.xota1.xmon.nsg13_lv_pmos[ids] @n.xdut.xint1.xota1.xmsp.nsg13_lv_nmos[ids] @n.xdut.xint1.xota1.xmsn.nsg13_lv_nmos[ids]
 + @n.xdut.xint2.xota2.xmop.nsg13_lv_pmos[ids] @n.xdut.xint2.xota2.xmon.nsg13_lv_pmos[ids] @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids] @n.xdut.xint2.xota2.xmsn.nsg13_lv_nmos[ids]
-* reltol relaxed from 1e-4 for this long run only, to stay inside 4 CPU minutes
-option reltol=3e-4
 tran 5n 35.3u
 
 let x1 = v(xdut.x1p) - v(xdut.x1n)

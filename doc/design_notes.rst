@@ -36,6 +36,21 @@ Servoed bench settled on a wrong operating point at fast_hot
 Compression could not be read from current steps
    A 100 mV input at OTA1's summing node needs about 50 uA through C1, more than the 18 uA sink. ota1_linear and ota2_linear sweep the summing-node voltage at DC while a bench current into the first-stage outputs holds the integrator output at zero, and read where the chord i(v)/v falls to 0.95 of its small-signal value.
 
+First-cut OTA1 noise 89 uVrms and offset sigma 5.2 mV
+   The first OTA1 (2.7 uA per side, tails of 32 um2 in weak inversion, PMOS loads of 2 and 16 um2) read 89.1 uVrms over 20 Hz to 50 kHz at tt (integrator1_noise) and an offset sigma of 5.2 mV over 30 samples. The split-tail degeneration refers the current noise and mismatch of every tail and load to the input through Rs + 1/gm, so flicker noise of the small loads and tails dominated, in that order, ahead of the input pair. Four input-pair or load enlargements alone moved the offset only to 4.8 to 4.9 mV. Fixed by giving the tails their own moderate-inversion bias branch at 40/28 um (1120 um2 each, 0.23 V of source headroom at slow_cold against 0.12 V needed), long strong-inversion fixed loads at 13.5/24 um carrying 3.6 of the 3.95 uA per side, a 60/6 um input pair, and 3.95 uA per side with the degeneration scaled to 38.7 kOhm and Cc to 1.32 pF to keep I Rs and GBW. integrator1_noise now reads 32.5, 29.5 and 35.8 uVrms at tt, slow_cold and fast_hot. OTA1 draws about 57 uA at tt instead of the 47 uA budgeted, and more once its second stage was raised (see below); the modulator stays well below its power limit at 143 uW.
+
+Intermediate OTA1 attempts
+   Stacked five-high tails of 800 um2 lost the short device's output-conductance current (2.77 to 2.43 uA) and gave 40.2 uVrms and 2.7 mV. Larger tails and a 60/6 um pair gave 37.9 uVrms and 2.4 mV. A moderate-inversion tail with an 84/8.4 um pair dropped PM to 70 degrees and GBW to 2.95 MHz. A 1:4 ratio between the CM-controlled loads and their diodes unbalanced the CM error amplifier 2:1 and moved the output CM to 0.555 V at fast_hot; 3.5:1 centres it within 22 mV at every corner.
+
+Noise of the rppd resistors
+   The rppd model is noisy in .noise. Each of R1 and Rdac1 contributes 8.8 uVrms at the input at tt against 9.1 uVrms expected from 4kTR.
+
+Offset bench diverged on mismatch samples
+   The first integrator1_offset and integrator1_noise decks had an unbounded servo trim and no nodeset, so in 7 of 30 mismatch samples the operating point settled with both outputs railed and the trim near -20 V, which also gives x1 = 0, and sigma read 3 V. The trim is bounded to +/-100 mV through tanh and the outputs start from vcm, as in the loop benches.
+
+Offset read at full scale held a gain error
+   With the DAC held at d = 1 and the input near +FS, the R1 to Rdac1 ratio mismatch of about 0.15% moves the balance by about 2 mV, although at mid-scale it only changes the gain. The offset is now the mean of the servo trims at +FS with d = 1 and -FS with d = 0, which cancels the ratio term and leaves the mid-scale offset. Sigma over 30 samples is 0.72 mV at tt.
+
 Comparator and DAC logic
 ------------------------
 
@@ -59,3 +74,15 @@ Whole modulator
 
 Start-up transient inside the counted cycles
    With only the integrator outputs set by .ic, the operating point left a 0.75 V differential input on OTA1, and x2 reached 0.9 V by cycle 32 at +0.5 FS (tt). The summing nodes are now also started at vcm.
+
+Relaxed solver tolerances stalled the modulator run
+   The modulator_dc transient takes 255 to 284 CPU seconds at tt with the default tolerances, over the 240 s budget. reltol = 3e-4 saved 35% but stalled with "timestep too small" at +0.75 FS, and trtol = 20 saved 37% but stalled at every input once OTA1 had its final sizes, each time at a DAC edge (the message names node vdd; an on-chip decap of 2.7 pF did not change it). trtol = 10 passed a 3 us check at 0 FS. The deck keeps the default tolerances, and the budget stays open.
+
+Summing-node spike of OTA1 at each DAC edge
+   At every DAC transition the 10 uA per-side step of DAC1 current meets OTA1's output before the Miller loop can react, where the output impedance is about 1/gm2 of the second stage. The summing node and the far side of C1 then jump together, and v_sum peaked at 62 to 71 mV differential over the corners (first full run) against 33 mV from the single-pole loop model of the plan and 50 mV allowed by the linear-range budget. The plateau that follows, 2 I/(C1 wu), agrees with the plan. Attempts, all read at tt and +0.75 FS from modulator_dc:
+
+   1. Second-stage PMOS widened from 10 to 20 um at 22 uA: 67.6 to 55.3 mV, but the DC gain at fast_hot fell from 42.2 to 38.8 dB because the smaller Vsg left the long first-stage loads short of headroom. Not adopted.
+   2. The same PMOS with the stage at 27 uA per side (sinks 162/2 um): 43.6 mV, DC gain 42.6 dB at fast_hot, power 142.9 uW. Adopted, with Cc raised from 1.32 to 1.37 pF to bring GBW back from 3.33 to 3.20 MHz at tt.
+
+Overload at start-up at slow_cold
+   The transient started from an operating point with the integrator outputs and summing nodes held at vcm by .ic. The .ic sources then carried the output current and OTA1's CM loop sensed a forced vcm, so its first-stage outputs sat at 0.84 V against 0.55 V when running at slow_cold. At slow_cold and +0.75 FS the loop overloaded for about 50 cycles, and x2 reached 1.07 V and v_sum2 267 mV inside the counted cycles, with OTA2's sink margin at 0.73, while the density rows at +/-0.5 FS still held. Only the summing nodes are now held: both OTAs start balanced with their CM loops closed, and at slow_cold and +0.75 FS x2 peaks at 0.073 V and v_sum2 at 31 mV.

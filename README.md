@@ -39,7 +39,43 @@ The element values are the output of `python3 -m jessdm.coefficients` at td = 4 
 
 ## Results
 
-RESULTS_TABLE
+Figures are from one run of `signoff run signoff/jessdm.toml` on the schematic netlists (no block is drawn yet), at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+| Row | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | fast_hot, -0.5 FS | schematic |
+| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | tt | schematic |
+| Power, every supply and reference, typical | at most 240 uW | 143.1 uW | tt | schematic |
+| Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.8 uVrms | fast_hot | schematic, .noise estimate |
+| First-integrator offset sigma, 30 samples | at most 2 mV | 0.72 mV | tt | schematic |
+| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.61 to 3.84 MHz (3.20 at tt) | fast_hot | schematic |
+| OTA1 phase margin | at least 60 deg | 81.6 to 87.5 deg | fast_hot | schematic |
+| OTA1 CM loop phase margin | at least 45 deg | 60.5 to 68.5 deg | slow_cold | schematic |
+| OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz (3.20 at tt) | fast_hot | schematic |
+| OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | fast_hot | schematic |
+| OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | fast_hot | schematic |
+| Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | slow_cold | schematic |
+| Peak SNDR, model | at least 62 dB | not built | | |
+| Model swing against the transistors | at most 15% | not built | | |
+
+The design checks of the project's own configuration, from the same run:
+
+| Check | Limit | Result | Worst at |
+|---|---|---|---|
+| OTA1, OTA2 5% compression input | at least 100 mV | 118.0, 119.3 mV | slow_cold |
+| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 48.4, 38.0 mV | fast_hot, tt at +0.75 FS |
+| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.219, 0.187 V | tt, +0.75 FS |
+| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.37, 1.59 | slow_cold |
+| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.2 to 5.6% | slow_cold, +0.75 FS |
+| Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | |
+| Noise below and above 2 kHz, typical | printed | 11.1 and 30.4 uVrms | tt |
+| Known 3 mV input offset read back | 3 +/- 0.1 mV | 2.999 mV | tt |
+| x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | |
+| Comparator decision for 1 mV | at most 2 ns | 0.43 to 1.60 ns | slow_cold |
+| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (3.99 at tt) | slow_cold |
+| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.15 ns | |
+
+A whole-modulator transient of 224 cycles (modulator_dc) took 213 to 233 CPU seconds in that run, against a budget of 240.
 
 ## Running it
 
