@@ -42,6 +42,7 @@ def modulator_figures(folder, vin_fs):
 
     iout1 = max(measure.peak(time, table["iout1p"], start, stop), measure.peak(time, table["iout1n"], start, stop))
     iout2 = max(measure.peak(time, table["iout2p"], start, stop), measure.peak(time, table["iout2n"], start, stop))
+
     def mean(name):
         return measure.integrate(time, table[name], start, stop) / (stop - start)
 

@@ -20,7 +20,7 @@ Both active-RC integrators use OTAs with a gain-bandwidth product of only half t
 | rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm, C1 = 25 pF, NRZ DAC1 switches |
 | rcdac2 | spice/rcdac2.sp | R2 = 60.1 kOhm, Rdac2 = 279.8 kOhm, Rh = 328.3 kOhm, C2 = 6.25 pF, NRZ and HRZ switches |
 | comparator | spice/comparator.sp | PMOS-input StrongARM latch with NAND SR latch |
-| dac_logic | spice/dac_logic.sp | RC-delayed DAC clock, retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout |
+| dac_logic | spice/dac_logic.sp | Inverter-delayed DAC clock (two RC-loaded inverter stages), retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout |
 | bias | spice/bias.sp | Cascoded beta multiplier (K = 4, rppd Rb) with start-up, 1.0 uA to each OTA |
 | integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include |
 
