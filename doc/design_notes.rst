@@ -86,3 +86,18 @@ Summing-node spike of OTA1 at each DAC edge
 
 Overload at start-up at slow_cold
    The transient started from an operating point with the integrator outputs and summing nodes held at vcm by .ic. The .ic sources then carried the output current and OTA1's CM loop sensed a forced vcm, so its first-stage outputs sat at 0.84 V against 0.55 V when running at slow_cold. At slow_cold and +0.75 FS the loop overloaded for about 50 cycles, and x2 reached 1.07 V and v_sum2 267 mV inside the counted cycles, with OTA2's sink margin at 0.73, while the density rows at +/-0.5 FS still held. Only the summing nodes are now held: both OTAs start balanced with their CM loops closed, and at slow_cold and +0.75 FS x2 peaks at 0.073 V and v_sum2 at 31 mV.
+
+Testbenches
+-----------
+
+Output current read with the wrong PMOS sign
+   modulator_dc first gave second-stage sink margins of 0.4 at tt, because the output current was formed as minus the PMOS drain current, and the PSP model gives both drain currents as magnitudes. The output current is now the PMOS current less the NMOS current, and the margins read 2.4 (OTA1) and 1.7 (OTA2).
+
+Noise spectrum not found
+   integrator1_noise asked for the plot noise1, but ngspice numbers noise plots together with the others, so after two AC runs the spectrum is noise2. The deck now steps back from the integrated plot with setplot previous.
+
+Planted fault that voided its bench
+   A first planted fault swapped clkd and its complement at the HRZ gates. loop_delay then found no HRZ pulse where its width measure looks, the run gave no figure, and a run with no figure catches nothing. The planted fault is now a slip in OTA1's degeneration resistor, which moves ota1_gbw to 6.2 to 9.6 MHz and fails it with a measured figure.
+
+Comparator and logic benches
+   The HRZ width measure first caught the previous pulse's fall when two ones came in a row, and now starts half a period after the clock edge. In ngspice control lines, > in a let is read as output redirection, so gt is used, and PWL times given as parameters need braces.
