@@ -20,17 +20,12 @@ rdb db_source db 100
 
 * differential input, 50 ohm per side, trimmed by the servo; known is a
 * differential offset added at the input to check the reading
-bp inp_source 0 v = v(vcm) + 0.5*({side*(vrefp-vrefn) + known} + 0.1*tanh(10*v(correction)))
-bn inn_source 0 v = v(vcm) - 0.5*({side*(vrefp-vrefn) + known} + 0.1*tanh(10*v(correction)))
+vdiff diff 0 {side*(vrefp-vrefn) + known}
+xservo x1p x1n vcm diff inp_source inn_source dc_servo
 rinp inp_source inp 50
 rinn inn_source inn 50
-
-* bench-only dc servo
-* the trim is bounded and the operating point starts from vcm, because an
-* unbounded trim lets the solver settle with both outputs railed and x1 at zero
-gservo correction 0 value = {1e-6*(v(x1p)-v(x1n))}
-cservo correction 0 1
-.nodeset v(correction)=0 v(x1p)=0.5 v(x1n)=0.5
+.nodeset v(xservo.trim)=0 v(x1p)=0.5 v(x1n)=0.5
+.include benches/dc_servo.sp
 
 xbias ibias1 ibias2 vdd 0 bias
 xint1 inp inn x1p x1n vrefp vrefn d db vcm ibias1 vdd 0 integrator1
@@ -45,14 +40,14 @@ set num_threads=1
 * the trims at +FS and -FS differ by the resistor-ratio gain error, and their
 * mean is the offset at mid-scale
 op
-let trim = 0.1*tanh(10*v(correction))
+let trim = 0.1*tanh(10*v(xservo.trim))
 set plus = "$&trim"
 let worst = abs(v(x1p)-v(x1n))
 set xop = "$&worst"
 alterparam side = -1
 reset
 op
-let trim = 0.1*tanh(10*v(correction))
+let trim = 0.1*tanh(10*v(xservo.trim))
 let offset = -0.5e3*($plus + trim)
 let worst = 1e3*max($xop, abs(v(x1p)-v(x1n)))
 echo "xop_mv = $&worst"
@@ -64,12 +59,12 @@ alterparam known = 3m
 alterparam side = 1
 reset
 op
-let trim = 0.1*tanh(10*v(correction))
+let trim = 0.1*tanh(10*v(xservo.trim))
 set plus = "$&trim"
 alterparam side = -1
 reset
 op
-let trim = 0.1*tanh(10*v(correction))
+let trim = 0.1*tanh(10*v(xservo.trim))
 let known_offset = -0.5e3*($plus + trim) - $first
 echo "known_offset_mv = $&known_offset"
 .endc

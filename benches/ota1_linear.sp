@@ -19,15 +19,10 @@ rdb db_source db 100
 * differential input, 50 ohm per side, near +FS plus the sweep
 .param hold=0
 vsweep sweep 0 0
-bp inp_source 0 v = v(vcm) + 0.5*({vrefp-vrefn} + 2*v(sweep) + 0.1*tanh(10*v(correction)))
-bn inn_source 0 v = v(vcm) - 0.5*({vrefp-vrefn} + 2*v(sweep) + 0.1*tanh(10*v(correction)))
+bdiff diff 0 v = {vrefp-vrefn} + 2*v(sweep)
+xservo x1p x1n vcm diff inp_source inn_source dc_servo gain={1-hold}
 rinp inp_source inp 50
 rinn inn_source inn 50
-
-* bench-only dc servo on the input, used for the operating point
-gservo correction 0 value = {(1-hold)*1e-6*(v(x1p)-v(x1n))}
-cservo correction 0 1
-rservo correction 0 1e12
 
 * bench-only hold for the sweep: a differential current into ota1's first-stage
 * drains keeps x1 at zero, so every device stays at its operating point while the
@@ -37,7 +32,8 @@ chold holding 0 1
 rhold holding 0 1e12
 binjectp 0 xota1.drain_p i = 1e-6*v(holding)
 binjectn xota1.drain_n 0 i = 1e-6*v(holding)
-.nodeset v(correction)=0 v(holding)=0 v(x1p)=0.5 v(x1n)=0.5
+.nodeset v(xservo.trim)=0 v(holding)=0 v(x1p)=0.5 v(x1n)=0.5
+.include benches/dc_servo.sp
 
 * first integrator
 xbias ibias1 ibias2 vdd 0 bias

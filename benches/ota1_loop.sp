@@ -17,17 +17,12 @@ vdb db_source 0 0
 rdb db_source db 100
 
 * differential input, 50 ohm per side, trimmed by the servo
-bp inp_source 0 v = v(vcm) + 0.5*({vrefp-vrefn} + 0.1*tanh(10*v(correction)))
-bn inn_source 0 v = v(vcm) - 0.5*({vrefp-vrefn} + 0.1*tanh(10*v(correction)))
+vdiff diff 0 {vrefp-vrefn}
+xservo x1p x1n vcm diff inp_source inn_source dc_servo
 rinp inp_source inp 50
 rinn inn_source inn 50
-
-* bench-only dc servo, inert at every ac frequency here
-* the trim is bounded and the operating point starts from vcm, because an
-* unbounded trim lets the solver settle with both outputs railed and x1 at zero
-gservo correction 0 value = {1e-6*(v(x1p)-v(x1n))}
-cservo correction 0 1
-.nodeset v(correction)=0 v(x1p)=0.5 v(x1n)=0.5
+.nodeset v(xservo.trim)=0 v(x1p)=0.5 v(x1n)=0.5
+.include benches/dc_servo.sp
 
 * first integrator with the loop probe between ota1 and c1
 xbias ibias1 ibias2 vdd 0 bias

@@ -33,15 +33,10 @@ rhnb hnb_source hnb 100
 .param vbalance={(vrefp-vrefn)*60.1/279.8}
 .param hold=0
 vsweep sweep 0 0
-bp inp_source 0 v = v(vcm) + 0.5*({vbalance} + v(sweep) + 0.1*tanh(10*v(correction)))
-bn inn_source 0 v = v(vcm) - 0.5*({vbalance} + v(sweep) + 0.1*tanh(10*v(correction)))
+bdiff diff 0 v = {vbalance} + v(sweep)
+xservo x2p x2n vcm diff inp_source inn_source dc_servo gain={1-hold}
 rinp inp_source inp 50
 rinn inn_source inn 50
-
-* bench-only dc servo on the input, used for the operating point
-gservo correction 0 value = {(1-hold)*1e-6*(v(x2p)-v(x2n))}
-cservo correction 0 1
-rservo correction 0 1e12
 
 * bench-only hold for the sweep: a differential current into ota2's first-stage
 * drains keeps x2 at zero, so every device stays at its operating point while the
@@ -51,7 +46,8 @@ chold holding 0 1
 rhold holding 0 1e12
 binjectp 0 xota2.drain_p i = 1e-6*v(holding)
 binjectn xota2.drain_n 0 i = 1e-6*v(holding)
-.nodeset v(correction)=0 v(holding)=0 v(x2p)=0.5 v(x2n)=0.5 v(q)=0 v(qb)=1
+.nodeset v(xservo.trim)=0 v(holding)=0 v(x2p)=0.5 v(x2n)=0.5 v(q)=0 v(qb)=1
+.include benches/dc_servo.sp
 
 * second integrator
 xbias ibias1 ibias2 vdd 0 bias

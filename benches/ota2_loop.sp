@@ -31,17 +31,12 @@ rhnb hnb_source hnb 100
 * differential input in place of x1, 50 ohm per side, balancing rdac2
 * against r2 and trimmed by the servo
 .param vbalance={(vrefp-vrefn)*60.1/279.8}
-bp inp_source 0 v = v(vcm) + 0.5*({vbalance} + 0.1*tanh(10*v(correction)))
-bn inn_source 0 v = v(vcm) - 0.5*({vbalance} + 0.1*tanh(10*v(correction)))
+vdiff diff 0 {vbalance}
+xservo x2p x2n vcm diff inp_source inn_source dc_servo
 rinp inp_source inp 50
 rinn inn_source inn 50
-
-* bench-only dc servo, inert at every ac frequency here
-* the trim is bounded and the operating point starts from vcm, because an
-* unbounded trim lets the solver settle with both outputs railed and x2 at zero
-gservo correction 0 value = {1e-6*(v(x2p)-v(x2n))}
-cservo correction 0 1
-.nodeset v(correction)=0 v(x2p)=0.5 v(x2n)=0.5 v(q)=0 v(qb)=1
+.nodeset v(xservo.trim)=0 v(x2p)=0.5 v(x2n)=0.5 v(q)=0 v(qb)=1
+.include benches/dc_servo.sp
 
 * second integrator with the loop probe between ota2 and c2
 xbias ibias1 ibias2 vdd 0 bias

@@ -11,7 +11,10 @@ SETTLE_CYCLES = 32
 COUNTED_CYCLES = 192
 MODULATOR_COLUMNS = ("time", "clk", "dout", "x1", "x2", "vsum1", "vsum2", "drive",
                      "power", "vdac2", "vhrz", "iout1p", "iout1n", "iout2p", "iout2n",
-                     "isink1", "isink2")
+                     "ibias1", "isink2")
+
+# ota1 second-stage sink over its bias diode, 81 fingers to 3
+OTA1_SINK_MIRROR = 27
 
 
 def cpu_seconds(log):
@@ -53,7 +56,7 @@ def modulator_figures(folder, vin_fs):
         "x2_peak_v": measure.peak(time, table["x2"], start, stop),
         "vsum1_peak_mv": 1e3 * measure.peak(time, table["vsum1"], start, stop),
         "vsum2_peak_mv": 1e3 * measure.peak(time, table["vsum2"], start, stop),
-        "sink_ratio1": mean("isink1") / iout1,
+        "sink_ratio1": OTA1_SINK_MIRROR * mean("ibias1") / iout1,
         "sink_ratio2": mean("isink2") / iout2,
         "power_uw": 1e6 * mean("power"),
         "td_ns": 1e9 * td,
@@ -63,20 +66,23 @@ def modulator_figures(folder, vin_fs):
 
 def noise_figures(folder):
     noise = measure.read_table(folder / "noise.txt", ("frequency", "inoise"))
-    gain = measure.read_table(folder / "gain.txt", ("frequency", "signal", "amplifier"))
     frequency, density = noise["frequency"], noise["inoise"]
     return {
         "noise_uvrms": 1e6 * measure.band_noise(frequency, density, 20, 50e3),
         "noise_low_uvrms": 1e6 * measure.band_noise(frequency, density, 20, 2e3),
         "noise_high_uvrms": 1e6 * measure.band_noise(frequency, density, 2e3, 50e3),
-        "noise_gain_10k": measure.value_at(gain["frequency"], gain["amplifier"] / gain["signal"], 10e3),
     }
+
+
+def noise_gain_figures(folder):
+    gain = measure.read_table(folder / "gain.txt", ("frequency", "signal", "amplifier"))
+    return {"noise_gain_10k": measure.value_at(gain["frequency"], gain["amplifier"] / gain["signal"], 10e3)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.post",
                                      description="figures from a bench's own output files")
-    parser.add_argument("bench", choices=("modulator", "noise"))
+    parser.add_argument("bench", choices=("modulator", "noise", "block_noise"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--vin-fs", type=float, default=None, help="DC input in FS (default: $SIGNOFF_VIN_FS)")
     args = parser.parse_args(argv)
@@ -91,6 +97,8 @@ def main(argv=None):
                 vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
             figures = modulator_figures(folder, vin_fs)
             figures["cpu_s"] = cpu_seconds(folder / "run.log")
+        elif args.bench == "noise":
+            figures = {**noise_figures(folder), **noise_gain_figures(folder)}
         else:
             figures = noise_figures(folder)
     except measure.DataError as error:

@@ -54,7 +54,7 @@ def modulator_record(vin_fs, cycles=230, td=4e-9, hrz_gain=1.0, bit_sequence=Non
         "iout1n": -10e-6 * np.sin(2 * np.pi * phase / 3),
         "iout2p": 4e-6 * np.sin(2 * np.pi * phase / 3),
         "iout2n": 3e-6 * np.sin(2 * np.pi * phase / 3),
-        "isink1": 18e-6 + 1e-6 * np.sin(2 * np.pi * phase / 3),
+        "ibias1": (18e-6 + 1e-6 * np.sin(2 * np.pi * phase / 3)) / 27,
         "isink2": np.full_like(time, 10e-6),
     }, bits
 

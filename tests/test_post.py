@@ -112,3 +112,19 @@ def test_noise_truncated(tmp_path, capsys):
     shutil.copy(CASES / "noise_truncated.txt", tmp_path / "noise.txt")
     assert post.main(["noise", "--dir", str(tmp_path)]) == 1
     assert "fields where the header has" in capsys.readouterr().err
+
+
+def test_block_noise_needs_no_gain_file(tmp_path, capsys):
+    frequency = np.geomspace(1, 1e6, 121)
+    write_table(tmp_path / "noise.txt", {"frequency": frequency, "inoise": np.full_like(frequency, 100e-9)})
+    assert post.main(["block_noise", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["noise_uvrms"] == pytest.approx(1e6 * 100e-9 * np.sqrt(50e3 - 20), rel=2e-3)
+    assert "noise_gain_10k" not in got
+
+
+def test_noise_needs_its_gain_file(tmp_path, capsys):
+    frequency = np.geomspace(1, 1e6, 121)
+    write_table(tmp_path / "noise.txt", {"frequency": frequency, "inoise": np.full_like(frequency, 100e-9)})
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "gain.txt" in capsys.readouterr().err
