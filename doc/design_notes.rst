@@ -87,6 +87,9 @@ Summing-node spike of OTA1 at each DAC edge
 Overload at start-up at slow_cold
    The transient started from an operating point with the integrator outputs and summing nodes held at vcm by .ic. The .ic sources then carried the output current and OTA1's CM loop sensed a forced vcm, so its first-stage outputs sat at 0.84 V against 0.55 V when running at slow_cold. At slow_cold and +0.75 FS the loop overloaded for about 50 cycles, and x2 reached 1.07 V and v_sum2 267 mV inside the counted cycles, with OTA2's sink margin at 0.73, while the density rows at +/-0.5 FS still held. Only the summing nodes are now held: both OTAs start balanced with their CM loops closed, and at slow_cold and +0.75 FS x2 peaks at 0.073 V and v_sum2 at 31 mV.
 
+HRZ charge ratio 4 to 6% off the derived coefficients
+   ``hrz_charge`` reads 4.2 to 5.6% over the corners, always worst for the rarer bit value. The cause is OTA2's summing node, not the DAC. The modulator_dc run at tt and +0.75 FS (schematic) was split by bit value: over the cycles with a 0, v_sum2 averages 18.8 mV, which lowers the NRZ resistor voltage from 1 V to 0.977 V, raises the HRZ pulse by about the same share, and drives 0.8% more through the joined Rh ends in the zero state. Together these give the 5.3% that the row reads, and with the mean v_sum2 taken out the ratio is within 0.3% of -kh/(2 k2). The loop derivation already includes this effect through the summing-node pole, so no fix is needed. The row still catches a missing or reversed HRZ path (100% and 200%).
+
 Testbenches
 -----------
 
@@ -101,3 +104,6 @@ Planted fault that voided its bench
 
 Comparator and logic benches
    The HRZ width measure first caught the previous pulse's fall when two ones came in a row, and now starts half a period after the clock edge. In ngspice control lines, > in a let is read as output redirection, so gt is used, and PWL times given as parameters need braces.
+
+Planted fault aimed at a drawn leaf
+   The circuit fault patched OTA1's degeneration resistor in ``spice/ota1.sp``. Once OTA1 is drawn, its benches simulate the extracted layout and the patch changes nothing. The fault now patches the same slip into OTA2, which stays schematic, and ``ota2_gbw`` catches it (``signoff run signoff/jessdm.toml --only faults``, 476 s).

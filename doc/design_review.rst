@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
+The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1, and a review of the plan for the drawn first integrator, the model and the decimator added S1 to S5. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,28 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - Hides the technique the design rests on
      - The charge of the Rh path against that of the Rdac2 path is checked per bit value in every modulator run.
      - Row ``hrz_charge`` (``modulator_dc``, within 10% of -kh/(2 k2) for both bit values, sign included); ``tests/test_measure.py`` shows a dead and a reversed HRZ path reading 100% and 200%. The case held: a copy with the HRZ switches tied in their zero state, run once outside CI at tt and +0.5 FS, kept the density at 0.75 with x1 and x2 inside their rows, and ``hrz_charge`` read 98%.
+   * - S1
+     - modulator_dc read four device currents inside OTA1 for the sink margin. An extracted OTA1 has renumbered devices, so those vectors vanish, ngspice stops, and every run carrying density, power and function_tt is void.
+     - Blocks density, power and function_tt once OTA1 is drawn
+     - No bench reads a device inside a drawn leaf. A bench-side copy of integrator1 (``benches/integrator1_sensed.sp``) senses OTA1's output and bias currents through 0 V sources at its ports, and the sink bias follows from the bias current and the 27:1 mirror ratio. That ratio reads the sink 20% low against the device current at tt, which errs on the safe side.
+     - Rows ``ota1_sink_margin`` and the density, power and function rows, with ota1 and rcdac1 extracted at the three corners; ``tests/test_netlists.py`` checks the mirror ratio against ``spice/ota1.sp``.
+   * - S2
+     - The planted fault patched ``spice/ota1.sp``, which is no longer simulated once OTA1 has its layout key, so the fault would not be caught.
+     - Blocks the faults check
+     - The circuit fault patches OTA2, which stays schematic (its degeneration resistor at a tenth of its length).
+     - Fault ``ota2_degeneration_short``, caught by ``ota2_gbw`` (``signoff run signoff/jessdm.toml --only faults``).
+   * - S3
+     - ``spice/integrator1.sp`` held two ideal wire capacitors, which LVS refuses, and the noise deck built the integrator from its leaves with a test source between them.
+     - Blocks LVS and the drawn block's row
+     - The wire estimates left integrator1. The configuration of kind analog has its own noise deck that instantiates integrator1 whole, with the bias and the R2 load from included files. The test-source noise-gain check stays in the models configuration.
+     - ``signoff run signoff/integrator1.toml`` (drc, lvs, pex and ``noise_in``).
+   * - S4
+     - A model without the OTA's output impedance, the corner RC products and a drift-free replay misses the transistors' peak swing by 16 to 20%, and no run estimated comparator noise.
+     - Blocks swing_match
+     - The model takes output impedance, RC products, DAC levels and comparator noise from block runs at the corner, and the replay removes its drift with a slow servo.
+     - The behavioural model stage (pending in ``signoff/pending``).
+   * - S5
+     - A sinc3 decimator by 64 with 19-bit registers wraps at positive full scale, because 190 ones sum to +262144.
+     - Minor for the rows, a product bug
+     - 20-bit registers.
+     - The decimator stage (pending in ``signoff/pending``): a case of reset then 256 ones must read +262144 from the fourth word on.

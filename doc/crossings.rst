@@ -1,0 +1,150 @@
+Crossings
+=========
+
+The corners of the sign-off move process, supply, temperature and passives together. The crossings below pair them the other way, as the specification's ranges allow, and each block's shortest testbench runs once at each of them with ``make crossings``. Its configuration, ``runs/crossings.toml``, includes ``signoff/jessdm.toml`` and adds three corners, and it lies outside ``signoff/`` so that CI does not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 105 C
+     - typical
+   * - slow_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_hot_wcs
+     - ff
+     - 1.32 V
+     - 105 C
+     - wcs
+
+The testbenches are ota1_loop, ota1_linear, ota2_loop, ota2_linear, integrator1_noise, comparator_delay, loop_delay and bias_startup. The whole modulator is not part of the crossings.
+
+Results
+-------
+
+Figures are from one ``make crossings`` run on the schematic netlists of every block, before the first integrator was drawn. Every row held at every crossing, so no block needed mending and no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_hot_wcs
+   * - OTA1 GBW (MHz)
+     - 2.24 to 4.16
+     - 2.61
+     - 3.07
+     - 3.77
+     - 2.69
+   * - OTA1 PM (deg)
+     - at least 60
+     - 87.5
+     - 83.6
+     - 83.8
+     - 86.1
+   * - OTA1 CM PM (deg)
+     - at least 45
+     - 60.5
+     - 68.1
+     - 54.7
+     - 72.2
+   * - OTA1 5% compression input (mV)
+     - at least 100
+     - 118
+     - 237
+     - 119
+     - 267
+   * - OTA2 GBW (MHz)
+     - 2.24 to 4.16
+     - 2.59
+     - 3.20
+     - 3.79
+     - 2.72
+   * - OTA2 PM (deg)
+     - at least 60
+     - 101.5
+     - 101.0
+     - 100.8
+     - 101.2
+   * - OTA2 CM PM (deg)
+     - at least 45
+     - 79.1
+     - 79.4
+     - 77.0
+     - 79.9
+   * - OTA2 5% compression input (mV)
+     - at least 100
+     - 119
+     - 265
+     - 123
+     - 265
+   * - Input-referred noise (uVrms)
+     - at most 40
+     - 29.5
+     - 37.5
+     - 26.4
+     - 39.9
+   * - Noise gain at 10 kHz
+     - 1.9 to 2.1
+     - 2.007
+     - 2.004
+     - 2.001
+     - 2.008
+   * - Comparator decision, 1 mV (ns)
+     - at most 2
+     - 1.60
+     - 0.62
+     - 1.60
+     - 0.43
+   * - Wrong comparator decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Loop delay td (ns)
+     - at most 7
+     - 5.79
+     - 4.01
+     - 4.69
+     - 4.03
+   * - HRZ width (ns)
+     - 76.6 to 79.6
+     - 78.15
+     - 78.13
+     - 78.14
+     - 78.13
+   * - DAC logic errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bias start-up (us)
+     - at most 20
+     - 2.49
+     - 2.48
+     - 2.22
+     - 2.34
+
+The tightest figure is the input-referred noise at fast_hot_wcs, 39.9 uVrms against 40 uVrms. High resistors and high temperature both raise the thermal noise of R1 and Rdac1 there. OTA1's CM loop phase margin is lowest at slow_cold_bcs, at 54.7 degrees against 45.
+
+The GBW spread follows the passives more than the transistors. With bcs passives at slow_cold, both OTAs read about 3.8 MHz, and with wcs passives at fast_hot about 2.7 MHz, both inside 2.24 to 4.16 MHz.
