@@ -3,11 +3,24 @@
 .subckt rcdac1 vinp vinn vgp vgn voutp voutn vrefp vrefn d db vdd vss
 
 * r1 and rdac1, from the coefficient derivation at td = 4 ns
-* 100 kohm each, l fitted to 507.8 ohm/um plus 140 ohm of contacts at tt
-xr1p vinp vgp vss rppd w=0.5u l=196.65u
-xr1n vinn vgn vss rppd w=0.5u l=196.65u
-xrdacp dac1p vgp vss rppd w=0.5u l=196.65u
-xrdacn dac1n vgn vss rppd w=0.5u l=196.65u
+* 100 kohm each as four 25 kohm units in one common-centroid row
+* unit l fitted to 507.8 ohm/um plus 140 ohm of contacts at tt
+xr1p_1 vinp r1p_1 vss rppd w=0.5u l=48.955u
+xr1p_2 r1p_1 r1p_2 vss rppd w=0.5u l=48.955u
+xr1p_3 r1p_2 r1p_3 vss rppd w=0.5u l=48.955u
+xr1p_4 r1p_3 vgp vss rppd w=0.5u l=48.955u
+xr1n_1 vinn r1n_1 vss rppd w=0.5u l=48.955u
+xr1n_2 r1n_1 r1n_2 vss rppd w=0.5u l=48.955u
+xr1n_3 r1n_2 r1n_3 vss rppd w=0.5u l=48.955u
+xr1n_4 r1n_3 vgn vss rppd w=0.5u l=48.955u
+xrdacp_1 dac1p rdacp_1 vss rppd w=0.5u l=48.955u
+xrdacp_2 rdacp_1 rdacp_2 vss rppd w=0.5u l=48.955u
+xrdacp_3 rdacp_2 rdacp_3 vss rppd w=0.5u l=48.955u
+xrdacp_4 rdacp_3 vgp vss rppd w=0.5u l=48.955u
+xrdacn_1 dac1n rdacn_1 vss rppd w=0.5u l=48.955u
+xrdacn_2 rdacn_1 rdacn_2 vss rppd w=0.5u l=48.955u
+xrdacn_3 rdacn_2 rdacn_3 vss rppd w=0.5u l=48.955u
+xrdacn_4 rdacn_3 vgn vss rppd w=0.5u l=48.955u
 
 * c1 = 25 pF as four 6.25 pF units, top plate on the summing node
 xc1p1 vgp voutn cap_cmim w=64.5u l=64.5u
@@ -25,11 +38,5 @@ xmp1p dac1p d vrefp vdd sg13_lv_pmos w=10u l=0.13u ng=5
 xmn1p dac1p d vrefn vss sg13_lv_nmos w=3u l=0.13u ng=3
 xmp1n dac1n db vrefp vdd sg13_lv_pmos w=10u l=0.13u ng=5
 xmn1n dac1n db vrefn vss sg13_lv_nmos w=3u l=0.13u ng=3
-
-* wire estimate
-cw1 vgp vss 10f
-cw2 vgn vss 10f
-cw3 dac1p vss 5f
-cw4 dac1n vss 5f
 
 .ends rcdac1

@@ -42,9 +42,10 @@ def rppd_value(parameters, sheet=260.0):
 
 
 def resistor(name, text):
-    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", text, re.MULTILINE)
-    assert match, f"no rppd {name}"
-    return rppd_value(match.group(1))
+    # a drawn resistor is split into series units named NAME_1, NAME_2, ...
+    units = re.findall(rf"^{name}(?:_\d+)?\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", text, re.MULTILINE)
+    assert units, f"no rppd {name}"
+    return sum(rppd_value(parameters) for parameters in units)
 
 
 def test_dac_resistors_follow_the_derivation():
