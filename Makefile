@@ -1,26 +1,31 @@
 CONFIG := signoff/jessdm.toml
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all modulator coefficients bench crossings test signoff check lock clean
+.PHONY: all layout modulator coefficients bench crossings test signoff check lock clean
 
 all: check
 
+# ota1, rcdac1 and integrator1 into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
+
 # the whole modulator at typical: density, swings, power and CPU time
-modulator:
+modulator: layout
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
 
 coefficients:
 	$(PYTHON) -m jessdm.coefficients
 
 # one bench at one corner, for example: make bench BENCH=ota1_loop CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 CROSSING_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES := ota1_loop ota1_linear ota2_loop ota2_linear integrator1_noise comparator_delay loop_delay bias_startup
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim runs/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.log 2>&1; \
@@ -30,12 +35,14 @@ crossings:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/integrator1.toml
 	signoff run $(CONFIG)
 
 # the project's test command
-check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+check: test layout
+	@status=0; signoff run signoff/integrator1.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 lock:
