@@ -19,21 +19,51 @@ xmtbias tbias tbias vss vss sg13_lv_nmos w=8u l=28u ng=4
 
 * input pair
 * 4 uA per side, weak inversion, 360 um2 each for offset and 1/f noise
-xmip drain_p vinp source_p vss sg13_lv_nmos w=60u l=6u ng=6
-xmin drain_n vinn source_n vss sg13_lv_nmos w=60u l=6u ng=6
+* two halves a side, drawn as a common-centroid quad
+xmip1 drain_p vinp source_p vss sg13_lv_nmos w=30u l=6u ng=3
+xmip2 drain_p vinp source_p vss sg13_lv_nmos w=30u l=6u ng=3
+xmin1 drain_n vinn source_n vss sg13_lv_nmos w=30u l=6u ng=3
+xmin2 drain_n vinn source_n vss sg13_lv_nmos w=30u l=6u ng=3
 * split tails, 4 uA each, moderate inversion, 1120 um2 each for current matching
-xmtp source_p tbias vss vss sg13_lv_nmos w=40u l=28u ng=20
-xmtn source_n tbias vss vss sg13_lv_nmos w=40u l=28u ng=20
+* ten two-finger units a side, interdigitated
+xmtp1 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp2 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp3 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp4 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp5 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp6 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp7 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp8 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp9 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtp10 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn1 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn2 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn3 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn4 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn5 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn6 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn7 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn8 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn9 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
+xmtn10 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 * 38.7 kohm degeneration, gm Rs about 2 at 4 uA for the linear range
 xrs source_p source_n vss rppd w=0.5u l=75u b=0
 
 * first-stage loads
 * 3.6 uA fixed part, strong inversion and 324 um2 for low noise and mismatch
-xmlp drain_p pbias vdd vdd sg13_lv_pmos w=13.5u l=24u ng=9
-xmln drain_n pbias vdd vdd sg13_lv_pmos w=13.5u l=24u ng=9
+* three three-finger units a side, interdigitated
+xmlp1 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+xmlp2 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+xmlp3 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+xmln1 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+xmln2 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+xmln3 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
 * 0.4 uA set by the cm loop, a small share to keep its noise down
-xmcp drain_p cm_ctrl vdd vdd sg13_lv_pmos w=4u l=16u ng=2
-xmcn drain_n cm_ctrl vdd vdd sg13_lv_pmos w=4u l=16u ng=2
+* one finger a unit, interdigitated
+xmcp1 drain_p cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
+xmcp2 drain_p cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
+xmcn1 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
+xmcn2 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
 
 * second stage
 * about 33 uA per side at tt; its 1/gm2 sets the summing-node step at each
@@ -53,9 +83,17 @@ xrzp zero_p voutp vss rppd w=0.5u l=11.4u b=0
 xrzn zero_n voutn vss rppd w=0.5u l=11.4u b=0
 
 * output cm sensing
-* 150 kohm per side, light against r2
-xrsp voutp cm_sense vss rppd w=0.5u l=291.65u b=0
-xrsn voutn cm_sense vss rppd w=0.5u l=291.65u b=0
+* 150 kohm per side, light against r2, five equal units in series
+xrsp1 voutp sense_p1 vss rppd w=0.5u l=58.33u b=0
+xrsp2 sense_p1 sense_p2 vss rppd w=0.5u l=58.33u b=0
+xrsp3 sense_p2 sense_p3 vss rppd w=0.5u l=58.33u b=0
+xrsp4 sense_p3 sense_p4 vss rppd w=0.5u l=58.33u b=0
+xrsp5 sense_p4 cm_sense vss rppd w=0.5u l=58.33u b=0
+xrsn1 voutn sense_n1 vss rppd w=0.5u l=58.33u b=0
+xrsn2 sense_n1 sense_n2 vss rppd w=0.5u l=58.33u b=0
+xrsn3 sense_n2 sense_n3 vss rppd w=0.5u l=58.33u b=0
+xrsn4 sense_n3 sense_n4 vss rppd w=0.5u l=58.33u b=0
+xrsn5 sense_n4 cm_sense vss rppd w=0.5u l=58.33u b=0
 * 38 fF bypass across each sense resistor
 xcsp voutp cm_sense cap_cmim w=5u l=5u
 xcsn voutn cm_sense cap_cmim w=5u l=5u
@@ -69,23 +107,5 @@ xmes cm_ctrl cm_sense cm_tail vss sg13_lv_nmos w=2u l=1u ng=1
 * diodes 3.5 times the controlled loads, which centres the pair at tt and fast_hot
 xmdr cm_ref cm_ref vdd vdd sg13_lv_pmos w=14u l=16u ng=7
 xmdc cm_ctrl cm_ctrl vdd vdd sg13_lv_pmos w=14u l=16u ng=7
-
-* wire estimate
-* tbias gets none, because its 16 pF of tail gate swamps one and the 3 fF
-* estimate tipped the noise bench's slow_cold operating point onto a railed solution
-cwdp drain_p vss 5f
-cwdn drain_n vss 5f
-cwsp source_p vss 5f
-cwsn source_n vss 5f
-cwzp zero_p vss 3f
-cwzn zero_n vss 3f
-cwop voutp vss 10f
-cwon voutn vss 10f
-cwcs cm_sense vss 3f
-cwcc cm_ctrl vss 3f
-cwcr cm_ref vss 2f
-cwct cm_tail vss 2f
-cwpb pbias vss 3f
-cwib ibias vss 5f
 
 .ends ota1
