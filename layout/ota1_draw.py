@@ -22,15 +22,16 @@ METAL3_TEXT = (30, 25)
 
 WIRE = 0.4
 VIA = 0.19
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.6
 VERTICAL_PITCH = 0.8
 TAP = 1.0
 ROW_GAP = 1.2
 
 
 class Pin:
-    def __init__(self, net, x, y, low, high, jog=False):
+    def __init__(self, net, x, y, low, high, jog=False, preferred=None):
         self.net = net
+        self.preferred = preferred
         self.x = x
         self.y = y
         self.low = low
@@ -100,8 +101,8 @@ class Ota1Drawing:
         self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
         return pcell, trans
 
-    def pin(self, net, x, y, low, high, jog=False):
-        self.pins.append(Pin(net, x, y, low, high, jog))
+    def pin(self, net, x, y, low, high, jog=False, preferred=None):
+        self.pins.append(Pin(net, x, y, low, high, jog, preferred))
 
     # devices
 
@@ -124,8 +125,10 @@ class Ota1Drawing:
                 else:
                     self.rect(METAL1, strip, y0 + finger, strip + 0.16, y0 + finger + 0.9)
             self.rect(METAL1, left, y0 - 0.9, x0 + width - 0.07, y0 - 0.5)
-            drain_left = left
-            drain_right = x0 + width - 0.07
+            # drain bus kept short, because it crosses the gate strap
+            drain_strips = strips[1::2]
+            drain_left = left if dummy else max(x0 + 0.07, drain_strips[0] - 1.0)
+            drain_right = min(x0 + width - 0.07, drain_strips[-1] + 1.16 + extra)
             self.rect(METAL1, drain_left, y0 + finger + 0.5, drain_right, y0 + finger + 0.9)
 
             # gate strap and contacts
@@ -143,9 +146,11 @@ class Ota1Drawing:
                 self.rect(METAL1, x0 - 0.6, y0 - 0.9, x0 - 0.2, y0 + finger + 1.65)
                 self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3)
                 return
-            self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3)
+            # gate and source taps kept apart from the drain tap, to avoid parallel verticals
+            self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3, preferred=x0 + 0.85 * width)
             self.pin(drain, None, y0 + finger + 0.7, drain_left + 0.2, drain_right - 0.2)
-            self.pin(gate, None, y0 + finger + 1.45, gate_left + 0.2, gate_right + extra - 0.2)
+            self.pin(gate, None, y0 + finger + 1.45, gate_left + 0.2, gate_right + extra - 0.2,
+                     preferred=x0 + 0.15 * width)
 
         return Block(width, -0.9, finger + 1.85, draw)
 
@@ -244,6 +249,8 @@ class Ota1Drawing:
         if high < low:
             low = high = (low + high) / 2
         preferred = pin.x if pin.x is not None else (low + high) / 2
+        if pin.preferred is not None:
+            preferred = pin.preferred
         if pin.x is not None and not pin.jog:
             candidates = [pin.x]
         else:
@@ -360,14 +367,12 @@ def draw_ota1(layout):
             return mos("pmos", 2, 16, 1, "drain_p", "cm_ctrl", "vdd")
         return mos("pmos", 2, 16, 1, "drain_n", "cm_ctrl", "vdd")
 
-    # nmos rows, sinks at the bottom and the input quad next to the channel
+    # nmos rows, sinks at the bottom, the input quad and cm pair next to the channel
     nmos_rows = [
         row(mos("nmos", 162, 2, 81, "voutp", "ibias", "vss"),
             mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
             mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
-            mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss"),
-            mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0),
-            mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0), gap=3.0),
+            gap=3.0),
         row(mos("nmos", 162, 2, 81, "voutn", "ibias", "vss")),
         tail_row("a"),
         tail_row("b"),
@@ -375,13 +380,16 @@ def draw_ota1(layout):
         tail_row("b"),
         row(dummy(), input_unit("p"), input_unit("n"), dummy(),
             mos("nmos", 8, 28, 4, "tbias", "tbias", "vss"), gap=1.5),
-        row(dummy(), input_unit("n"), input_unit("p"), dummy(), gap=1.5),
+        row(dummy(), input_unit("n"), input_unit("p"), dummy(),
+            mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0),
+            mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss"),
+            mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0), gap=1.5),
     ]
     y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
 
-    nets = ["vinp", "source_p", "drain_p", "voutp", "source_n", "drain_n", "vinn", "tbias",
-            "cm_tail", "voutn", "ibias", "cm_ref", "vss", "vdd", "pbias", "cm_ctrl",
-            "cm_sense", "vcm", "zero_p", "zero_n"]
+    # quiet nets between the high-impedance ones, and room between port pads
+    nets = ["vinp", "source_p", "tbias", "drain_p", "pbias", "voutp", "zero_p", "vss", "cm_sense", "vdd",
+            "cm_ctrl", "ibias", "cm_ref", "vcm", "cm_tail", "zero_n", "voutn", "drain_n", "source_n", "vinn"]
     y_track0 = y + 3.0
     west_ports = ["vinp", "vinn", "voutp", "voutn"]
     y = y_track0 + len(nets) * TRACK_PITCH + 3.0
