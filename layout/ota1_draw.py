@@ -388,8 +388,8 @@ def draw_ota1(layout):
     y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
 
     # quiet nets between the high-impedance ones, and room between port pads
-    nets = ["vinp", "source_p", "tbias", "drain_p", "pbias", "voutp", "zero_p", "vss", "cm_sense", "vdd",
-            "cm_ctrl", "ibias", "cm_ref", "vcm", "cm_tail", "zero_n", "voutn", "drain_n", "source_n", "vinn"]
+    nets = ["vinp", "vss", "vinn", "tbias", "source_p", "cm_tail", "source_n", "pbias", "drain_p", "vdd",
+            "drain_n", "voutp", "ibias", "voutn", "zero_p", "cm_ref", "zero_n", "cm_sense", "vcm", "cm_ctrl"]
     y_track0 = y + 3.0
     west_ports = ["vinp", "vinn", "voutp", "voutn"]
     y = y_track0 + len(nets) * TRACK_PITCH + 3.0
