@@ -3,6 +3,7 @@ import os
 import pya
 
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -165,7 +166,7 @@ class Ota1Drawing:
                 pcell, trans = self.place("rppd", {"w": "0.5u", "l": "%gu" % length, "b": "0"},
                                           x0 + 0.61 + length, y, 90)
                 boxes = [trans * shape.dbbox() for shape in
-                         pcell.shapes(self.layer((8, 2))).each()]
+                         pcell.shapes(self.layer(METAL1_PIN)).each()]
                 boxes.sort(key=lambda box: box.left)
                 heads.append(boxes)
                 left, right = boxes
@@ -183,7 +184,7 @@ class Ota1Drawing:
                     here = boxes[0 if link == "left" else 1]
                     self.rect(METAL1, here.left, below.bottom, here.right, here.top)
 
-        return Block(longest + 1.2, -0.5, (len(rows) - 1) * pitch + 0.6, draw)
+        return Block(longest + 1.2, -0.5, (len(rows) - 1) * pitch + 0.8, draw)
 
     def capacitor(self, size, top_net, bottom_net):
         plate = size + 1.2
@@ -291,7 +292,7 @@ class Ota1Drawing:
         for net in north_ports + south_ports:
             north = net in north_ports
             pad = Pin(net, port_x, cell_top - 1 if north else 1.0, port_x, port_x)
-            x, _ = self.allocate(pad, track[net], port_x - 10, port_x + 40, half=1.0)
+            x, _ = self.allocate(pad, track[net], port_x, port_x, half=1.0)
             y_edge = cell_top if north else 0.0
             self.rect(METAL3, x - WIRE / 2, track[net], x + WIRE / 2, y_edge)
             self.via3(x, track[net])
@@ -409,12 +410,12 @@ def draw_ota1(layout):
     y = drawing.region(y, pmos_rows, left, right, "ntap1", True) + 3.0
 
     # passives: resistors side by side in one orientation, caps side by side
-    sense = 291.65 / 5
-    bank = [(sense, "voutp", None, None)]
-    bank += [(sense, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
+    sense_unit = 291.65 / 5
+    bank = [(sense_unit, "voutp", None, None)]
+    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
              for unit in range(1, 5)]
-    bank += [(sense, "voutn", None, None)]
-    bank += [(sense, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
+    bank += [(sense_unit, "voutn", None, None)]
+    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
              for unit in range(1, 5)]
     bank += [(11.4, "zero_p", "voutp", None), (75, "source_p", "source_n", None),
              (11.4, "zero_n", "voutn", None)]
