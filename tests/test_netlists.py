@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jessdm import coefficients
+from jessdm import coefficients, post
 
 SPICE = Path(__file__).parent.parent / "spice"
 MOS = re.compile(r"^x\S+\s+(?:\S+\s+){4}sg13_lv_[np]mos\b(.*)$", re.IGNORECASE)
@@ -61,3 +61,18 @@ def test_dac_resistors_follow_the_derivation():
     assert resistor("xrdacp", rcdac2) == pytest.approx(e.rdac2, rel=0.02)
     assert resistor("xrhp", rcdac2) == pytest.approx(e.rh, rel=0.02)
     assert resistor("xrhp", rcdac2) / resistor("xrdacp", rcdac2) == pytest.approx(k.k2 / k.kh, rel=0.005)
+
+
+def total_width(text, drain, gate):
+    pattern = rf"^x\S+\s+{drain}\s+{gate}\s+vss\s+vss\s+sg13_lv_nmos\s+w=([0-9.]+)u\s+l=2u"
+    widths = [float(width) for width in re.findall(pattern, text, re.MULTILINE)]
+    assert widths, f"no nmos from {drain} with its gate on {gate}"
+    return sum(widths)
+
+
+def test_ota1_sink_mirror_ratio():
+    # modulator_dc reads OTA1's sink bias as this ratio times the current into the ibias port
+    text = (SPICE / "ota1.sp").read_text()
+    ratio = total_width(text, "voutp", "ibias") / total_width(text, "ibias", "ibias")
+    assert ratio == post.OTA1_SINK_MIRROR
+    assert total_width(text, "voutn", "ibias") == total_width(text, "voutp", "ibias")

@@ -1,0 +1,905 @@
+import os
+
+import pya
+
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+
+WIRE = 0.4
+VIA = 0.19
+TRACK_PITCH = 1.6
+VERTICAL_PITCH = 0.8
+TAP = 1.0
+ROW_GAP = 1.2
+
+
+class Pin:
+    def __init__(self, net, x, y, low, high, jog=False, preferred=None):
+        self.net = net
+        self.preferred = preferred
+        self.x = x
+        self.y = y
+        self.low = low
+        self.high = high
+        self.jog = jog
+
+
+class Block:
+    def __init__(self, width, bottom, top, draw):
+        self.width = width
+        self.bottom = bottom
+        self.top = top
+        self.draw = draw
+
+
+class Ota1Drawing:
+    def __init__(self, layout):
+        self.layout = layout
+        self.cell = layout.create_cell("ota1")
+        self.pins = []
+        self.verticals = []
+        self.metal2 = []
+        self.layers = {}
+
+    # shapes
+
+    def layer(self, spec):
+        if spec not in self.layers:
+            self.layers[spec] = self.layout.layer(spec[0], spec[1])
+        return self.layers[spec]
+
+    def rect(self, spec, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(spec)).insert(box)
+
+    def square(self, spec, x, y, size):
+        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(METAL1, x, y, WIRE)
+        self.square(VIA1, x, y, VIA)
+        self.square(METAL2, x, y, WIRE)
+
+    def via2(self, x, y):
+        self.square(METAL2, x, y, WIRE)
+        self.square(VIA2, x, y, VIA)
+        self.square(METAL3, x, y, WIRE)
+
+    def via3(self, x, y):
+        self.square(METAL3, x, y, WIRE)
+        self.square(VIA3, x, y, VIA)
+        self.square(METAL4, x, y, WIRE)
+
+    def via4(self, x, y):
+        self.square(METAL4, x, y, WIRE)
+        self.square(VIA4, x, y, VIA)
+        self.square(METAL5, x, y, WIRE)
+
+    def label(self, spec_pin, spec_text, net, x1, y1, x2, y2):
+        self.rect(spec_pin, x1, y1, x2, y2)
+        text = pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layer(spec_text)).insert(text)
+
+    def place(self, name, params, x, y, rotation=0):
+        pcell = self.layout.create_cell(name, "SG13_dev", params)
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        return pcell, trans
+
+    def pin(self, net, x, y, low, high, jog=False, preferred=None):
+        self.pins.append(Pin(net, x, y, low, high, jog, preferred))
+
+    # devices
+
+    def mos(self, kind, w, l, ng, drain, gate, source, dummy=False, extra=0.0):
+        finger = w / ng
+        pitch = l + 0.38
+        width = 0.3 + ng * pitch + extra
+
+        def draw(x0, y0):
+            self.place(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)}, x0, y0)
+            strips = [x0 + 0.07 + i * pitch for i in range(ng + 1)]
+            gate_left = x0 + 0.34
+            gate_right = x0 + 0.34 + (ng - 1) * pitch + l
+            left = x0 - 0.6 if dummy else x0 + 0.07
+
+            # source bus below, drain bus above
+            for index, strip in enumerate(strips):
+                if index % 2 == 0:
+                    self.rect(METAL1, strip, y0 - 0.9, strip + 0.16, y0)
+                else:
+                    self.rect(METAL1, strip, y0 + finger, strip + 0.16, y0 + finger + 0.9)
+            self.rect(METAL1, left, y0 - 0.9, x0 + width - 0.07, y0 - 0.5)
+            # drain bus kept short, because it crosses the gate strap
+            drain_strips = strips[1::2]
+            drain_left = left if dummy else max(x0 + 0.07, drain_strips[0] - 1.0)
+            drain_right = min(x0 + width - 0.07, drain_strips[-1] + 1.16 + extra)
+            self.rect(METAL1, drain_left, y0 + finger + 0.5, drain_right, y0 + finger + 0.9)
+
+            # gate strap and contacts
+            self.rect(GATPOLY, gate_left, y0 + finger + 0.18, gate_right, y0 + finger + 1.75)
+            gate_bus_left = left if dummy else gate_left
+            self.rect(METAL1, gate_bus_left, y0 + finger + 1.25, gate_right + extra, y0 + finger + 1.65)
+            count = int((gate_right - gate_left - 0.3) / 0.5) + 1
+            start = (gate_left + gate_right) / 2 - (count - 1) * 0.25
+            for index in range(count):
+                self.square(CONT, start + index * 0.5, y0 + finger + 1.45, 0.16)
+            if kind == "pmos":
+                self.rect(PSD, x0 - 0.18, y0 - 0.3, x0 + width + 0.18, y0 + finger + 1.85)
+
+            if dummy:
+                self.rect(METAL1, x0 - 0.6, y0 - 0.9, x0 - 0.2, y0 + finger + 1.65)
+                self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3)
+                return
+            # gate and source taps kept apart from the drain tap, to avoid parallel verticals
+            self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3, preferred=x0 + 0.85 * width)
+            self.pin(drain, None, y0 + finger + 0.7, drain_left + 0.2, drain_right - 0.2)
+            self.pin(gate, None, y0 + finger + 1.45, gate_left + 0.2, gate_right + extra - 0.2,
+                     preferred=x0 + 0.15 * width)
+
+        return Block(width, -0.9, finger + 1.85, draw)
+
+    def resistor_bank(self, rows):
+        pitch = 2.0
+        longest = max(row[0] for row in rows)
+
+        def draw(x0, y0):
+            heads = []
+            for index, (length, left_net, right_net, link) in enumerate(rows):
+                y = y0 + index * pitch
+                pcell, trans = self.place("rppd", {"w": "0.5u", "l": "%gu" % length, "b": "0"},
+                                          x0 + 0.61 + length, y, 90)
+                boxes = [trans * shape.dbbox() for shape in
+                         pcell.shapes(self.layer(METAL1_PIN)).each()]
+                boxes.sort(key=lambda box: box.left)
+                heads.append(boxes)
+                left, right = boxes
+                cy = left.center().y
+
+                # landing stubs beyond each head
+                self.rect(METAL1, left.left - 0.6, left.bottom, left.right, left.top)
+                self.rect(METAL1, right.left, right.bottom, right.right + 0.6, right.top)
+                if left_net:
+                    self.pin(left_net, left.left - 0.35, cy, left.left - 12, left.left - 0.35, jog=True)
+                if right_net:
+                    self.pin(right_net, right.right + 0.35, cy, right.right + 0.35, right.right + 12, jog=True)
+                if link and index > 0:
+                    below = heads[index - 1][0 if link == "left" else 1]
+                    here = boxes[0 if link == "left" else 1]
+                    self.rect(METAL1, here.left, below.bottom, here.right, here.top)
+
+        return Block(longest + 1.2, -0.5, (len(rows) - 1) * pitch + 0.8, draw)
+
+    def capacitor(self, size, top_net, bottom_net):
+        plate = size + 1.2
+
+        def draw(x0, y0):
+            x = x0 + 0.6
+            y = y0 + 5.0
+            self.place("cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
+
+            # bottom plate tab
+            self.rect(METAL5, x - 0.6, y - 2.2, x + 0.4, y)
+            self.via4(x - 0.1, y - 1.6)
+            self.via3(x - 0.1, y - 1.6)
+            self.pin(bottom_net, x - 0.1, y - 1.6, x - 0.1, x - 0.1)
+
+            # top plate tab down to its own metal5 island
+            tab = x + size - 1.7
+            self.rect(TOPMETAL1, tab, y - 4.8, tab + 1.7, y + size)
+            self.rect(METAL5, tab + 0.25, y - 4.6, tab + 1.45, y - 3.4)
+            self.square(TOPVIA1, tab + 0.85, y - 4.0, 0.42)
+            self.via4(tab + 0.85, y - 4.0)
+            self.via3(tab + 0.85, y - 4.0)
+            self.pin(top_net, tab + 0.85, y - 4.0, tab + 0.85, tab + 0.85)
+
+        return Block(plate, 0, size + 5.8, draw)
+
+    # rows and taps
+
+    def region(self, y, rows, left, right, tap, well):
+        y_start = y
+        strips = []
+        for blocks in rows:
+            strips.append(y)
+            y += TAP + ROW_GAP
+            bottom = min(block.bottom for _, block in blocks)
+            top = max(block.top for _, block in blocks)
+            for x, block in blocks:
+                block.draw(left + TAP + ROW_GAP + x, y - bottom)
+            y += top - bottom + ROW_GAP
+        strips.append(y)
+        y_end = y + TAP
+
+        for strip in strips:
+            self.tap(tap, left, strip, right - left, TAP)
+        for lower, upper in zip(strips, strips[1:]):
+            for x in (left, right - TAP):
+                self.tap(tap, x, lower + TAP + 0.4, TAP, upper - lower - TAP - 0.8)
+        if well:
+            self.rect(NWELL, left - 0.5, y_start - 0.5, right + 0.5, y_end + 0.5)
+        return y_end
+
+    def tap(self, kind, x, y, width, height):
+        self.place(kind, {"w": "%gu" % width, "l": "%gu" % height}, x, y)
+        net = "vss" if kind == "ptap1" else "vdd"
+        if width > height:
+            self.pin(net, None, y + height / 2, x + 1.0, x + width - 1.0)
+
+    # wiring
+
+    def allocate(self, pin, y_track, low, high, half=0.2):
+        bottom = min(pin.y, y_track) - 0.6
+        top = max(pin.y, y_track) + 0.6
+        if high < low:
+            low = high = (low + high) / 2
+        preferred = pin.x if pin.x is not None else (low + high) / 2
+        if pin.preferred is not None:
+            preferred = pin.preferred
+        if pin.x is not None and not pin.jog:
+            candidates = [pin.x]
+        else:
+            steps = int((high - low) / VERTICAL_PITCH) + 1
+            inside = sorted((low + step * VERTICAL_PITCH for step in range(steps)),
+                            key=lambda x: abs(x - preferred))
+            outside = sorted([low - step * VERTICAL_PITCH for step in range(1, 30)]
+                             + [high + step * VERTICAL_PITCH for step in range(1, 30)],
+                             key=lambda x: min(abs(x - low), abs(x - high)))
+            candidates = inside + ([] if pin.jog else outside)
+        for x in candidates:
+            x = round(x * 200) / 200
+            if pin.x is not None:
+                anchor = pin.x
+            else:
+                anchor = min(max(x, low), high)
+            jog = (min(anchor, x) - 0.2, pin.y - 0.2, max(anchor, x) + 0.2, pin.y + 0.2)
+            clear = all(abs(x - other) >= half + other_half + 0.3 or top < other_bottom or bottom > other_top
+                        for other, other_half, other_bottom, other_top in self.verticals)
+            if clear and (pin.x is None or pin.jog):
+                clear = all(jog[0] > box[2] + 0.3 or jog[2] < box[0] - 0.3 or
+                            jog[1] > box[3] + 0.3 or jog[3] < box[1] - 0.3 for box in self.metal2)
+            if clear:
+                self.verticals.append((x, half, bottom, top))
+                if pin.x is None or pin.jog:
+                    self.metal2.append(jog)
+                return x, anchor
+        raise RuntimeError("no free vertical for %s at %.2f um" % (pin.net, pin.y))
+
+    def route(self, nets, y_track0, west_ports, north_ports, south_ports, cell_top):
+        track = {}
+        for index, net in enumerate(nets):
+            track[net] = y_track0 + index * TRACK_PITCH
+        spans = {net: [] for net in nets}
+
+        # edge ports first, so they keep their places
+        port_x = 20.0
+        for net in north_ports + south_ports:
+            north = net in north_ports
+            pad = Pin(net, port_x, cell_top - 1 if north else 1.0, port_x, port_x)
+            x, _ = self.allocate(pad, track[net], port_x, port_x, half=1.0)
+            y_edge = cell_top if north else 0.0
+            self.rect(METAL3, x - WIRE / 2, track[net], x + WIRE / 2, y_edge)
+            self.via3(x, track[net])
+            self.rect(METAL3, x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+            self.label(METAL3_PIN, METAL3_TEXT, net,
+                       x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+            spans[net].append(x)
+            port_x = x + 20
+        for net in west_ports:
+            y = track[net]
+            self.rect(METAL3, 0, y - 1, 2, y + 1)
+            self.via3(1.0, y)
+            self.via3(1.5, y)
+            self.label(METAL3_PIN, METAL3_TEXT, net, 0, y - 1, 2, y + 1)
+            spans[net].append(1.0)
+
+        fixed = [pin for pin in self.pins if pin.x is not None and not pin.jog]
+        jogged = [pin for pin in self.pins if pin.jog]
+        free = [pin for pin in self.pins if pin.x is None]
+        for pin in fixed + jogged + free:
+            y = track[pin.net]
+            x, anchor = self.allocate(pin, y, pin.low, pin.high)
+            if pin.jog or pin.x is None:
+                self.via1(anchor, pin.y)
+                self.rect(METAL2, anchor, pin.y - WIRE / 2, x, pin.y + WIRE / 2)
+                self.via2(x, pin.y)
+            self.rect(METAL3, x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2, max(pin.y, y) + WIRE / 2)
+            self.via3(x, y)
+            spans[pin.net].append(x)
+
+        for net, xs in spans.items():
+            if xs:
+                self.rect(METAL4, min(xs) - WIRE / 2, track[net] - WIRE / 2, max(xs) + WIRE / 2, track[net] + WIRE / 2)
+
+
+def draw_ota1(layout):
+    drawing = Ota1Drawing(layout)
+    mos = drawing.mos
+    left = 5.0
+    right = left + 295.0
+
+    def row(*blocks, gap=1.0):
+        placed = []
+        x = 0.0
+        for block in blocks:
+            placed.append((x, block))
+            x += block.width + gap
+        return placed
+
+    def tail(side):
+        net = "source_p" if side == "a" else "source_n"
+        return mos("nmos", 4, 28, 2, net, "tbias", "vss")
+
+    def tail_row(first):
+        order = "ababa" if first == "a" else "babab"
+        return row(*[tail(side) for side in order], gap=0.6)
+
+    def input_unit(side):
+        if side == "p":
+            return mos("nmos", 30, 6, 3, "drain_p", "vinp", "source_p")
+        return mos("nmos", 30, 6, 3, "drain_n", "vinn", "source_n")
+
+    def dummy():
+        return mos("nmos", 10, 6, 1, "vss", "vss", "vss", dummy=True)
+
+    def load(side):
+        if side == "p":
+            return mos("pmos", 4.5, 24, 3, "drain_p", "pbias", "vdd")
+        return mos("pmos", 4.5, 24, 3, "drain_n", "pbias", "vdd")
+
+    def control(side):
+        if side == "p":
+            return mos("pmos", 2, 16, 1, "drain_p", "cm_ctrl", "vdd")
+        return mos("pmos", 2, 16, 1, "drain_n", "cm_ctrl", "vdd")
+
+    # nmos rows, sinks at the bottom, the input quad and cm pair next to the channel
+    nmos_rows = [
+        row(mos("nmos", 162, 2, 81, "voutp", "ibias", "vss"),
+            mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
+            mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
+            gap=3.0),
+        row(mos("nmos", 162, 2, 81, "voutn", "ibias", "vss")),
+        tail_row("a"),
+        tail_row("b"),
+        tail_row("a"),
+        tail_row("b"),
+        row(dummy(), input_unit("p"), input_unit("n"), dummy(),
+            mos("nmos", 8, 28, 4, "tbias", "tbias", "vss"), gap=1.5),
+        row(dummy(), input_unit("n"), input_unit("p"), dummy(),
+            mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0),
+            mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss"),
+            mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0), gap=1.5),
+    ]
+    y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
+
+    # quiet nets between the high-impedance ones, and room between port pads
+    nets = ["vinp", "vss", "vinn", "tbias", "source_p", "cm_tail", "source_n", "pbias", "drain_p", "vdd",
+            "drain_n", "voutp", "ibias", "voutn", "zero_p", "cm_ref", "zero_n", "cm_sense", "vcm", "cm_ctrl"]
+    y_track0 = y + 3.0
+    west_ports = ["vinp", "vinn", "voutp", "voutn"]
+    y = y_track0 + len(nets) * TRACK_PITCH + 3.0
+
+    # pmos rows, each first-stage pair interdigitated
+    pmos_rows = [
+        row(load("p"), load("n"), load("p"), gap=0.8),
+        row(load("n"), load("p"), load("n"), gap=0.8),
+        row(control("p"), control("n"), control("n"), control("p"),
+            mos("pmos", 20, 0.5, 4, "voutp", "drain_p", "vdd", extra=3.0),
+            mos("pmos", 20, 0.5, 4, "voutn", "drain_n", "vdd", extra=3.0),
+            mos("pmos", 4.5, 24, 3, "pbias", "pbias", "vdd"),
+            mos("pmos", 3, 24, 2, "tbias", "pbias", "vdd"), gap=2.0),
+        row(mos("pmos", 14, 16, 7, "cm_ref", "cm_ref", "vdd"),
+            mos("pmos", 14, 16, 7, "cm_ctrl", "cm_ctrl", "vdd"), gap=2.0),
+    ]
+    y = drawing.region(y, pmos_rows, left, right, "ntap1", True) + 3.0
+
+    # passives: resistors side by side in one orientation, caps side by side
+    sense_unit = 291.65 / 5
+    bank = [(sense_unit, "voutp", None, None)]
+    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
+             for unit in range(1, 5)]
+    bank += [(sense_unit, "voutn", None, None)]
+    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
+             for unit in range(1, 5)]
+    bank += [(11.4, "zero_p", "voutp", None), (75, "source_p", "source_n", None),
+             (11.4, "zero_n", "voutn", None)]
+    resistors = drawing.resistor_bank(bank)
+    passives = [(14.0, resistors)]
+    x = 14.0 + resistors.width + 16.0
+    for cap in (drawing.capacitor(30.2, "drain_p", "zero_p"), drawing.capacitor(30.2, "drain_n", "zero_n"),
+                drawing.capacitor(5, "voutp", "cm_sense"), drawing.capacitor(5, "voutn", "cm_sense")):
+        passives.append((x, cap))
+        x += cap.width + 6.0
+    y = drawing.region(y, [passives], left, right, "ptap1", False)
+
+    cell_top = y + 4.0
+    drawing.route(nets, y_track0, west_ports, ["vdd", "vcm"], ["vss", "ibias"], cell_top)
+    return drawing.cell
+
+
+
+UNIT_LENGTH = "48.955u"
+UNIT_LENGTH_UM = 48.955
+CAP_SIDE = "64.5u"
+CAP_SIDE_UM = 64.5
+
+LAYERS = {
+    "gatpoly": GATPOLY,
+    "cont": CONT,
+    "metal1": METAL1,
+    "via1": VIA1,
+    "metal2": METAL2,
+    "via2": VIA2,
+    "metal3": METAL3,
+    "via3": VIA3,
+    "metal4": METAL4,
+    "via4": VIA4,
+    "metal5": METAL5,
+    "topmetal1": TOPMETAL1,
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+    "nwell": NWELL,
+    "psd": PSD,
+}
+PIN_LAYERS = {"metal2": (10, 2), "metal3": (30, 2)}
+TEXT_LAYERS = {"metal2": (10, 25), "metal3": (30, 25)}
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.trans = pya.DCplxTrans()
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def rect(self, name, x1, y1, x2, y2):
+        box = self.trans * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(LAYERS[name])).insert(box)
+
+    def hwire(self, name, x1, x2, y, width):
+        self.rect(name, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width):
+        self.rect(name, x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, name, x, y, size, below, above, enclosure):
+        half = size / 2
+        self.rect(name, x - half, y - half, x + half, y + half)
+        grow = half + enclosure
+        for metal in (below, above):
+            if metal:
+                self.rect(metal, x - grow, y - grow, x + grow, y + grow)
+
+    def via1(self, x, y):
+        self.via("via1", x, y, 0.19, "metal1", "metal2", 0.05)
+
+    def via_array(self, name, x1, y1, x2, y2, size, pitch, margin):
+        count_x = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
+        count_y = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
+        start_x = (x1 + x2) / 2 - (count_x - 1) * pitch / 2
+        start_y = (y1 + y2) / 2 - (count_y - 1) * pitch / 2
+        for column in range(count_x):
+            for row in range(count_y):
+                x = start_x + column * pitch
+                y = start_y + row * pitch
+                self.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, pcell, x, y):
+        trans = self.trans * pya.DCplxTrans(1, 0, False, x, y)
+        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+
+    def stack(self, bottom, top, x, y, columns=2, rows=2):
+        pcell = self.layout.create_cell("via_stack", "SG13_dev", {
+            "b_layer": bottom, "t_layer": top,
+            "vn_columns": columns, "vn_rows": rows})
+        self.place(pcell, x, y)
+        if bottom == "Metal1" and top == "Metal3":
+            self.rect("metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+    def port(self, net, metal, x1, y1, x2, y2):
+        box = pya.DBox(x1, y1, x2, y2)
+        self.cell.shapes(self.layer(LAYERS[metal])).insert(box)
+        self.cell.shapes(self.layer(PIN_LAYERS[metal])).insert(box)
+        text = pya.DText(net, pya.DTrans(box.center().x, box.center().y))
+        self.cell.shapes(self.layer(TEXT_LAYERS[metal])).insert(text)
+
+
+def draw_tap_ring(drawing, kind, x1, y1, x2, y2, width=1.0):
+    # side bars stop short of the corners because abutting taps break the contact spacing
+    gap = 0.3
+    bars = [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1 + gap, x1, y2 - gap),
+        (x2, y1 + gap, x2 + width, y2 - gap),
+    ]
+    for bx1, by1, bx2, by2 in bars:
+        pcell = drawing.layout.create_cell(kind, "SG13_dev", {
+            "w": "%.3fu" % (bx2 - bx1), "l": "%.3fu" % (by2 - by1)})
+        drawing.place(pcell, bx1, by1)
+    inset = 0.08
+    drawing.rect("metal1", x1 - width + inset, y1 - width + inset, x1 - inset, y2 + width - inset)
+    drawing.rect("metal1", x2 + inset, y1 - width + inset, x2 + width - inset, y2 + width - inset)
+    if kind == "ptap1":
+        grow = 0.03
+        drawing.rect("psd", x1 - width - grow, y1 - width - grow, x1 + grow, y2 + width + grow)
+        drawing.rect("psd", x2 - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
+
+
+def draw_switch(drawing, kind, width, fingers, x, y, mirror_x, flip_y, axis):
+    # drawn upright in local coordinates: sources below, drains and gate above
+    finger_width = width / fingers
+    pcell = drawing.layout.create_cell(kind, "SG13_dev", {
+        "w": "%gu" % width, "l": "0.13u", "ng": str(fingers)})
+
+    saved = drawing.trans
+    local = pya.DCplxTrans(1, 0, flip_y, x, y)
+    if mirror_x:
+        local = pya.DCplxTrans(1, 180, True, 2 * axis, 0) * local
+    drawing.trans = saved * local
+    drawing.place(pcell, 0, 0)
+
+    strips = [0.07 + 0.51 * index for index in range(fingers + 1)]
+    sources = strips[0::2]
+    drains = strips[1::2]
+    top = finger_width
+
+    # source and drain combs
+    for left in sources:
+        drawing.rect("metal1", left, -0.9, left + 0.16, 0)
+    drawing.rect("metal1", sources[0], -0.9, sources[-1] + 0.16, -0.6)
+    for left in drains:
+        drawing.rect("metal1", left, top, left + 0.16, top + 1.2)
+    drawing.rect("metal1", drains[0], top + 0.9, drains[-1] + 0.16, top + 1.2)
+
+    # gate strap and contact
+    last_gate = 0.34 + 0.51 * (fingers - 1)
+    drawing.rect("gatpoly", -1.0, top + 0.15, last_gate + 0.13, top + 0.48)
+    drawing.rect("cont", -0.73, top + 0.24, -0.57, top + 0.40)
+    drawing.rect("metal1", -1.6, top + 0.19, -0.52, top + 0.45)
+    drawing.via1(-1.3, top + 0.32)
+
+    drawing.trans = saved
+    gate = local * pya.DPoint(-1.3, top + 0.32)
+    drain = local * pya.DPoint(1.68, top + 1.05)
+    source = local * pya.DPoint(sources[0], -0.75)
+    return gate, drain, source
+
+
+def draw_rcdac1(layout):
+    cell = layout.create_cell("rcdac1")
+    drawing = Drawing(layout, cell)
+
+    # floor plan
+    west = 0.0
+    south = 0.0
+    cap_x = 5.0
+    cap_y = 70.0
+    gap_column = 6.0
+    gap_row = 20.0
+    pitch_x = CAP_SIDE_UM + gap_column
+    pitch_y = CAP_SIDE_UM + gap_row
+    east = cap_x + 3 * pitch_x + CAP_SIDE_UM + 0.6 + 5.0
+
+    row_x = 90.0
+    row_y = 7.0
+    row_pitch = 2.0
+    dummies = 2
+    sequence = "ABCDDCBAABCDDCBA"
+
+    # resistor row, every unit in the same orientation
+    resistor = layout.create_cell("rppd", "SG13_dev", {
+        "w": "0.5u", "l": UNIT_LENGTH, "b": "0"})
+    slots = dummies * 2 + len(sequence)
+    for slot in range(slots):
+        drawing.place(resistor, row_x + slot * row_pitch, row_y)
+    head_low = row_y - 0.43
+    head_high = row_y + UNIT_LENGTH_UM + 0.43
+
+    def centre(index):
+        return row_x + (index + dummies) * row_pitch + 0.25
+
+    def level_y(level, side):
+        if side == "top":
+            return head_high + 0.5 + (level - 1) * 1.0
+        return head_low - 0.5 - (level - 1) * 1.0
+
+    def stub(index, level, side):
+        x = centre(index)
+        y = level_y(level, side)
+        if side == "top":
+            drawing.vwire("metal1", x, head_high - 0.3, y + 0.2, 0.3)
+        else:
+            drawing.vwire("metal1", x, y - 0.2, head_low + 0.3, 0.3)
+        drawing.via("via1", x, y, 0.19, None, None, 0)
+        return x, y
+
+    def join(first, second, level, side):
+        x1, y = stub(first, level, side)
+        x2, _ = stub(second, level, side)
+        drawing.hwire("metal2", x1 - 0.2, x2 + 0.2, y, 0.4)
+
+    # dummies at both ends, shorted and tied to a substrate tap
+    # a dummy left floating makes the extracted operating point singular
+    for first in (0, slots - dummies):
+        x = row_x + first * row_pitch
+        tap = layout.create_cell("ptap1", "SG13_dev", {
+            "w": "%.3fu" % ((dummies - 1) * row_pitch + 0.9), "l": "1u"})
+        drawing.place(tap, x - 0.2, head_low - 2.5)
+        for slot in range(first, first + dummies):
+            x = row_x + slot * row_pitch
+            drawing.rect("metal1", x + 0.02, head_low - 1.6, x + 0.48, head_high)
+
+    # series links: ends on top, unit pairs alternately below and on top
+    positions = {letter: [i for i, c in enumerate(sequence) if c == letter] for letter in "ABCD"}
+    outer = {"A": 4, "B": 3, "C": 2, "D": 1}
+    inner = {"A": 1, "B": 2, "C": 3, "D": 4}
+    for letter, units in positions.items():
+        join(units[0], units[1], outer[letter], "bottom")
+        join(units[2], units[3], outer[letter], "bottom")
+        join(units[1], units[2], inner[letter], "top")
+
+    # unit row terminals
+    terminal_levels = {"A": (7, 5), "B": (8, 6), "C": (6, 5), "D": (5, 6)}
+    ends = {}
+    for letter, units in positions.items():
+        start_level, end_level = terminal_levels[letter]
+        ends[letter] = (stub(units[0], start_level, "top"), stub(units[3], end_level, "top"))
+
+    # dac switches, mirrored about the switch axis
+    axis = row_x - 14.0
+    pmos_y = 56.1
+    nmos_y = pmos_y - 11.2
+    left_x = axis - 2.0 - 2.85
+    gate_p, drain_p, source_p = draw_switch(drawing, "pmos", 10, 5, left_x, pmos_y, False, True, axis)
+    gate_pn, drain_pn, source_pn = draw_switch(drawing, "pmos", 10, 5, left_x, pmos_y, True, True, axis)
+    _, drain_n, source_n = draw_switch(drawing, "nmos", 3, 3, left_x, nmos_y, False, False, axis)
+    _, drain_nn, source_nn = draw_switch(drawing, "nmos", 3, 3, left_x, nmos_y, True, False, axis)
+
+    # wells and tap rings
+    ring_left = axis - 7.5
+    ring_right = axis + 7.5
+    pmos_low, pmos_high = pmos_y - 4.2, pmos_y + 1.9
+    nmos_low, nmos_high = nmos_y - 1.9, nmos_y + 3.2
+    drawing.rect("nwell", ring_left - 1.3, pmos_low - 1.3, ring_right + 1.3, pmos_high + 1.3)
+    draw_tap_ring(drawing, "ntap1", ring_left, pmos_low, ring_right, pmos_high)
+    draw_tap_ring(drawing, "ptap1", ring_left, nmos_low, ring_right, nmos_high)
+
+    # source bars joined across the axis
+    drawing.hwire("metal1", source_p.x, source_pn.x, source_p.y, 0.3)
+    drawing.hwire("metal1", source_n.x, source_nn.x, source_n.y, 0.3)
+
+    # drains to the rdac1 units
+    (dac1p_start, _), (dac1n_start, _) = ends["C"], ends["D"]
+    for drain_top, drain_bottom, start in ((drain_p, drain_n, dac1p_start), (drain_pn, drain_nn, dac1n_start)):
+        drawing.via1(drain_top.x, drain_top.y)
+        drawing.via1(drain_bottom.x, drain_bottom.y)
+        drawing.vwire("metal2", drain_top.x, drain_bottom.y - 0.15, start[1] + 0.2, 0.3)
+        drawing.hwire("metal2", drain_top.x - 0.15, start[0] + 0.2, start[1], 0.4)
+
+    # gates down to the south edge, passing over the nmos gate vias
+    for net, gate in (("d", gate_p), ("db", gate_pn)):
+        drawing.vwire("metal2", gate.x, south, gate.y + 0.145, 0.3)
+        drawing.port(net, "metal2", gate.x - 1.0, south, gate.x + 1.0, south + 2.0)
+
+    # references
+    drawing.stack("Metal1", "Metal3", axis, source_p.y, 1, 1)
+    drawing.vwire("metal3", axis, south, source_p.y, 0.4)
+    drawing.port("vrefp", "metal3", axis - 1.0, south, axis + 1.0, south + 2.0)
+    drawing.via1(axis, source_n.y)
+    drawing.vwire("metal2", axis, 5.0, source_n.y + 0.145, 0.3)
+    drawing.hwire("metal2", axis - 0.15, axis + 3.15, 5.15, 0.3)
+    drawing.vwire("metal2", axis + 3.0, south, 5.3, 0.3)
+    drawing.port("vrefn", "metal2", axis + 2.0, south, axis + 4.0, south + 2.0)
+
+    # supplies from the tap rings to the west edge
+    for net, y in (("vdd", (pmos_low + pmos_high) / 2), ("vss", (nmos_low + nmos_high) / 2)):
+        drawing.stack("Metal1", "Metal3", ring_left - 0.5, y, 1, 1)
+        drawing.hwire("metal3", west, ring_left - 0.5, y, 0.6)
+        drawing.port(net, "metal3", west, y - 1.0, west + 2.0, y + 1.0)
+
+    # inputs to the west edge
+    for net, letter, offset in (("vinp", "A", -1.8), ("vinn", "B", -0.2)):
+        (x, y), _ = ends[letter]
+        drawing.hwire("metal2", west, x + 0.2, y, 0.4)
+        drawing.port(net, "metal2", west, y + offset, west + 2.0, y + offset + 2.0)
+
+    # summing nodes from the row to the east edge
+    # vgp steps down past the row end to keep the two long wires apart
+    vgn_y = level_y(6, "top")
+    vgp_row_y = level_y(5, "top")
+    vgp_y = vgp_row_y - 3.4
+    row_end = row_x + slots * row_pitch + 1.0
+    vgp_x = min(ends["A"][1][0], ends["C"][1][0])
+    vgn_x = min(ends["B"][1][0], ends["D"][1][0])
+    drawing.hwire("metal2", vgp_x - 0.2, row_end + 0.2, vgp_row_y, 0.4)
+    drawing.vwire("metal2", row_end, vgp_y - 0.2, vgp_row_y + 0.2, 0.4)
+    drawing.hwire("metal2", row_end - 0.2, east, vgp_y, 0.4)
+    drawing.hwire("metal2", vgn_x - 0.2, east, vgn_y, 0.4)
+    drawing.port("vgp", "metal2", east - 2.0, vgp_y - 1.0, east, vgp_y + 1.0)
+    drawing.port("vgn", "metal2", east - 2.0, vgn_y - 1.0, east, vgn_y + 1.0)
+
+    # c1 array, ABBA over BAAB, A on vgp and voutn
+    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": CAP_SIDE, "l": CAP_SIDE})
+    for column in range(4):
+        for row in range(2):
+            drawing.place(capacitor, cap_x + column * pitch_x, cap_y + row * pitch_y)
+
+    def array_rect(name, x1, y1, x2, y2, both=True):
+        drawing.rect(name, cap_x + x1, cap_y + y1, cap_x + x2, cap_y + y2)
+        if both:
+            span = 4 * pitch_x - gap_column
+            drawing.rect(name, cap_x + span - x2, cap_y + y1, cap_x + span - x1, cap_y + y2)
+
+    def array_vias(name, x1, y1, x2, y2, size, pitch, margin):
+        span = 4 * pitch_x - gap_column
+        drawing.via_array(name, cap_x + x1, cap_y + y1, cap_x + x2, cap_y + y2, size, pitch, margin)
+        drawing.via_array(name, cap_x + span - x2, cap_y + y1, cap_x + span - x1, cap_y + y2,
+                          size, pitch, margin)
+
+    px, py = pitch_x, pitch_y
+
+    # top plates: vgp on TopMetal1, vgn crossing it on TopMetal2
+    array_rect("topmetal1", px + 50, py + 20, 2 * px + 14.5, py + 44, both=False)
+    for layer in ("topmetal1", "metal5"):
+        array_rect(layer, 40, 76.5, 48, py + 3)
+        array_rect(layer, 40, 76.5, px + 20, 80.5)
+        array_rect(layer, px + 12, 61.5, px + 20, 80.5)
+    array_rect("topmetal2", 20, 56, 28, 72.5)
+    array_rect("topmetal2", 20, 68.5, px + 50, 72.5)
+    array_rect("topmetal2", px + 42, 68.5, px + 50, py + 8)
+    array_vias("topvia2", 20, 56, 28, 62.5, 0.9, 2.0, 0.6)
+    array_vias("topvia2", px + 42, py + 1.5, px + 50, py + 8, 0.9, 2.0, 0.6)
+
+    # bottom plates: voutn on Metal5, voutp crossing it on Metal4
+    array_rect("metal5", px + 50, py + 20, 2 * px + 14.5, py + 44, both=False)
+    array_rect("metal5", px + 60, 20, 2 * px + 4.5, 44, both=False)
+    array_rect("metal5", 20, 64, 28, 68.5)
+    array_rect("metal5", px + 42, 80.0, px + 50, py)
+    array_rect("metal4", 20, 65, 28, 72.5)
+    array_rect("metal4", 20, 68.5, px + 50, 72.5)
+    array_rect("metal4", px + 42, 68.5, px + 50, 82.5)
+    array_vias("via4", 20, 65.2, 28, 68.3, 0.19, 0.5, 0.1)
+    array_vias("via4", px + 42, 80.2, px + 50, 82.3, 0.19, 0.5, 0.1)
+
+    # summing-node drops from the array to the row wires
+    vgp_drop = cap_x + 2 * px - gap_column / 2
+    drawing.rect("topmetal1", vgp_drop - 7, vgp_y - 0.82, vgp_drop + 7, cap_y + 44)
+    drawing.stack("Metal2", "TopMetal1", vgp_drop, vgp_y)
+    vgn_drop = cap_x + 3 * px + 6
+    drawing.rect("topmetal1", vgn_drop - 4, vgn_y - 0.82, vgn_drop + 4, cap_y + 10)
+    drawing.stack("Metal2", "TopMetal1", vgn_drop, vgn_y)
+
+    # outputs from the corner units to the east edge
+    for net, row in (("voutp", 0), ("voutn", 1)):
+        y = cap_y + row * py + 32
+        drawing.rect("metal5", cap_x + 3 * px + 60, y - 4, east, y + 4)
+        drawing.stack("Metal3", "Metal5", east - 1.0, y)
+        drawing.port(net, "metal3", east - 2.0, y - 1.0, east, y + 1.0)
+
+    return cell
+
+
+
+def find_ports(cell):
+    ports = {}
+    for metal, spec in TEXT_LAYERS.items():
+        layer = cell.layout().find_layer(*spec)
+        if layer is None:
+            continue
+        for shape in cell.shapes(layer).each():
+            if shape.is_text():
+                ports[shape.text_string] = (metal, shape.text_dpos)
+    return ports
+
+
+def draw_integrator1(layout, ota1, rcdac1):
+    cell = layout.create_cell("integrator1")
+    drawing = Drawing(layout, cell)
+
+    # rcdac1 to the west, ota1 east of a routing channel, summing nodes level
+    rcdac1_ports = find_ports(rcdac1)
+    ota1_ports = find_ports(ota1)
+    rcdac1_east = rcdac1.dbbox().right
+    channel = 14.0
+    ota1_x = rcdac1_east + channel
+    ota1_y = rcdac1_ports["vgp"][1].y - ota1_ports["vinp"][1].y
+    cell.insert(pya.DCellInstArray(rcdac1.cell_index(), pya.DTrans(0, 0)))
+    cell.insert(pya.DCellInstArray(ota1.cell_index(), pya.DTrans(ota1_x, ota1_y)))
+
+    def west(name):
+        metal, point = rcdac1_ports[name]
+        return metal, point
+
+    def east(name):
+        metal, point = ota1_ports[name]
+        return metal, pya.DPoint(point.x + ota1_x, point.y + ota1_y)
+
+    def via2(x, y):
+        drawing.via("via2", x, y, 0.19, "metal2", "metal3", 0.1)
+
+    def via3(x, y):
+        drawing.via("via3", x, y, 0.19, "metal3", "metal4", 0.1)
+
+    # summing nodes, straight on Metal2 and up to the ota1 pads
+    jog_x = rcdac1_east + channel / 2
+    for source, target in (("vgp", "vinp"), ("vgn", "vinn")):
+        _, start = west(source)
+        _, end = east(target)
+        drawing.hwire("metal2", start.x, jog_x + 0.2, start.y, 0.4)
+        drawing.vwire("metal2", jog_x, min(start.y, end.y) - 0.2, max(start.y, end.y) + 0.2, 0.4)
+        drawing.hwire("metal2", jog_x - 0.2, end.x, end.y, 0.4)
+        via2(end.x, end.y)
+
+    # integrator outputs through the channel, Metal3 across and Metal4 down
+    for source, target, offset in (("voutp", "voutp", 3.0), ("voutn", "voutn", 11.0)):
+        column = rcdac1_east + offset
+        _, start = west(source)
+        _, end = east(target)
+        drawing.hwire("metal3", start.x, column + 0.3, start.y, 0.6)
+        drawing.vwire("metal4", column, min(start.y, end.y) - 0.3, max(start.y, end.y) + 0.3, 0.6)
+        drawing.hwire("metal3", column - 0.3, end.x, end.y, 0.6)
+        via3(column, start.y)
+        via3(column, end.y)
+
+    # supplies around the outside: vdd over the top, vss under the bottom
+    top = max(rcdac1.dbbox().top, ota1_y + ota1.dbbox().top) + 6.0
+    bottom = min(0.0, ota1_y) - 6.0
+    for name, column, level in (("vdd", -6.0, top), ("vss", -10.0, bottom)):
+        _, start = west(name)
+        _, end = east(name)
+        drawing.hwire("metal3", column - 1.0, start.x, start.y, 2.0)
+        drawing.vwire("metal4", column, min(start.y, level) - 1.0, max(start.y, level) + 1.0, 2.0)
+        drawing.hwire("metal3", column - 1.0, end.x + 1.0, level, 2.0)
+        drawing.vwire("metal4", end.x, min(end.y, level) - 1.0, max(end.y, level) + 1.0, 2.0)
+        for x, y in ((column, start.y), (column, level), (end.x, level), (end.x, end.y)):
+            drawing.via_array("via3", x - 0.8, y - 0.8, x + 0.8, y + 0.8, 0.19, 0.5, 0.1)
+
+    # ports of the block on the leaves' pads
+    names = {"vinp": "vinp", "vinn": "vinn", "vrefp": "vrefp", "vrefn": "vrefn", "d": "d", "db": "db",
+             "voutp": "x1p", "voutn": "x1n", "vdd": "vdd", "vss": "vss"}
+    for leaf, name in names.items():
+        metal, point = west(leaf)
+        drawing.port(name, metal, point.x - 1.0, point.y - 1.0, point.x + 1.0, point.y + 1.0)
+    for name in ("vcm", "ibias"):
+        metal, point = east(name)
+        drawing.port(name, metal, point.x - 1.0, point.y - 1.0, point.x + 1.0, point.y + 1.0)
+    return cell
+
+
+def write_cell(layout, cell, path):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+if __name__ == "__main__":
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    ota1 = draw_ota1(layout)
+    rcdac1 = draw_rcdac1(layout)
+    integrator1 = draw_integrator1(layout, ota1, rcdac1)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    folder = os.path.join(root, "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    for cell in (ota1, rcdac1, integrator1):
+        write_cell(layout, cell, os.path.join(folder, cell.name + ".gds"))
