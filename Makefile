@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout modulator coefficients bench crossings test signoff check lock clean
+.PHONY: all layout extract modulator coefficients bench crossings test signoff check lock clean
 
 all: check
 
@@ -11,21 +11,28 @@ all: check
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
 
+# extracted ota1 and rcdac1 with their fingers merged, for the models configuration
+# magic extracts every finger as a transistor of its own, which tripled the modulator's cpu time
+extract: layout
+	signoff extract signoff/integrator1.toml ota1 rcdac1
+	$(PYTHON) -m jessdm.fingers build/extracted/ota1.spice build/extracted/ota1_merged.spice
+	$(PYTHON) -m jessdm.fingers build/extracted/rcdac1.spice build/extracted/rcdac1_merged.spice
+
 # the whole modulator at typical: density, swings, power and CPU time
-modulator: layout
+modulator: extract
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
 
 coefficients:
 	$(PYTHON) -m jessdm.coefficients
 
 # one bench at one corner, for example: make bench BENCH=ota1_loop CORNER=slow_cold
-bench: layout
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 CROSSING_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
 CROSSING_BENCHES := ota1_loop ota1_linear ota2_loop ota2_linear integrator1_noise comparator_delay loop_delay bias_startup
-crossings: layout
+crossings: extract
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim runs/crossings.toml $$bench --corner $$corner > build/crossings/$$corner.$$bench.log 2>&1; \
@@ -35,12 +42,12 @@ crossings: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	signoff run signoff/integrator1.toml
 	signoff run $(CONFIG)
 
 # the project's test command
-check: test layout
+check: test extract
 	@status=0; signoff run signoff/integrator1.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -90,6 +90,15 @@ Overload at start-up at slow_cold
 HRZ charge ratio 4 to 6% off the derived coefficients
    ``hrz_charge`` reads 4.2 to 5.6% over the corners, always worst for the rarer bit value. The cause is OTA2's summing node, not the DAC. The modulator_dc run at tt and +0.75 FS (schematic) was split by bit value: over the cycles with a 0, v_sum2 averages 18.8 mV, which lowers the NRZ resistor voltage from 1 V to 0.977 V, raises the HRZ pulse by about the same share, and drives 0.8% more through the joined Rh ends in the zero state. Together these give the 5.3% that the row reads, and with the mean v_sum2 taken out the ratio is within 0.3% of -kh/(2 k2). The loop derivation already includes this effect through the summing-node pole, so no fix is needed. The row still catches a missing or reversed HRZ path (100% and 200%).
 
+First integrator layout
+-----------------------
+
+Floating resistor dummies gave a false operating point
+   The first rcdac1 layout left the shorted end dummies of the resistor row floating. The extracted netlist then had a singular operating point, which ngspice silently replaced by a transient one, with both OTA1 outputs at 57 mV and x1 at 2.2 mV, while the AC figures of ota1_loop still looked normal. The dummies are now tied to a ptap1 under each end of the row.
+
+OTA1 CM loop lost 7 degrees once drawn
+   The first OTA1 layout read a CM phase margin of 54.8 degrees at tt against 62.0 on the schematic (ota1_loop, extracted). Removing the extracted capacitors one net at a time traced it to about 270 fF on source_p and source_n, where the drain buses ran over the gate straps. Shorter drain buses and gate connections moved away from the drain side brought it to 65.7 degrees.
+
 Testbenches
 -----------
 
