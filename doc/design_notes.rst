@@ -84,6 +84,11 @@ Summing-node spike of OTA1 at each DAC edge
    1. Second-stage PMOS widened from 10 to 20 um at 22 uA: 67.6 to 55.3 mV, but the DC gain at fast_hot fell from 42.2 to 38.8 dB because the smaller Vsg left the long first-stage loads short of headroom. Not adopted.
    2. The same PMOS with the stage at 27 uA per side (sinks 162/2 um): 43.6 mV, DC gain 42.6 dB at fast_hot, power 142.9 uW. Adopted, with Cc raised from 1.32 to 1.37 pF to bring GBW back from 3.33 to 3.20 MHz at tt.
 
+   With OTA1 and rcdac1 extracted, the full run read 51.7 mV at fast_hot and +0.75 FS (46.1 mV at tt). The layout put about 115 fF on each first-stage output and 66 fF on each OTA input, where the schematic had wire estimates of 5 and 10 fF. Attempts, each a modulator_dc run at fast_hot and +0.75 FS on the extracted netlist with the sinks edited:
+
+   3. Sinks at 31 times the bias (186/2 um): 47.5 mV. With the output PMOS also widened to 24 um: 46.6 mV. Power at fast_hot 255 uW.
+   4. Sinks at 35 times the bias (210/2 um), output PMOS unchanged: 44.1 mV, power 274 uW at fast_hot. Adopted, because it leaves the widest margin, and the sink row still fits the drawn OTA1's width.
+
 Overload at start-up at slow_cold
    The transient started from an operating point with the integrator outputs and summing nodes held at vcm by .ic. The .ic sources then carried the output current and OTA1's CM loop sensed a forced vcm, so its first-stage outputs sat at 0.84 V against 0.55 V when running at slow_cold. At slow_cold and +0.75 FS the loop overloaded for about 50 cycles, and x2 reached 1.07 V and v_sum2 267 mV inside the counted cycles, with OTA2's sink margin at 0.73, while the density rows at +/-0.5 FS still held. Only the summing nodes are now held: both OTAs start balanced with their CM loops closed, and at slow_cold and +0.75 FS x2 peaks at 0.073 V and v_sum2 at 31 mV.
 

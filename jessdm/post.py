@@ -13,8 +13,8 @@ MODULATOR_COLUMNS = ("time", "clk", "dout", "x1", "x2", "vsum1", "vsum2", "drive
                      "power", "vdac2", "vhrz", "iout1p", "iout1n", "iout2p", "iout2n",
                      "ibias1", "isink2")
 
-# ota1 second-stage sink over its bias diode, 81 fingers to 3
-OTA1_SINK_MIRROR = 27
+# ota1 second-stage sink over its bias diode, 105 fingers to 3
+OTA1_SINK_MIRROR = 35
 
 
 def cpu_seconds(log):

@@ -370,11 +370,11 @@ def draw_ota1(layout):
 
     # nmos rows, sinks at the bottom, the input quad and cm pair next to the channel
     nmos_rows = [
-        row(mos("nmos", 162, 2, 81, "voutp", "ibias", "vss"),
+        row(mos("nmos", 210, 2, 105, "voutp", "ibias", "vss"),
             mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
             mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
             gap=3.0),
-        row(mos("nmos", 162, 2, 81, "voutn", "ibias", "vss")),
+        row(mos("nmos", 210, 2, 105, "voutn", "ibias", "vss")),
         tail_row("a"),
         tail_row("b"),
         tail_row("a"),

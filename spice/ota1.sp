@@ -66,13 +66,14 @@ xmcn1 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
 xmcn2 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
 
 * second stage
-* about 33 uA per side at tt; its 1/gm2 sets the summing-node step at each
+* current set by the sinks below; its 1/gm2 sets the summing-node step at each
 * dac edge, and vsg stays high enough to leave the long loads in saturation at fast_hot
 xmop voutp drain_p vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmon voutn drain_n vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-* sinks at 27 times ibias, well above 1.2 times the 10.6 uA peak load at slow_cold
-xmsp voutp ibias vss vss sg13_lv_nmos w=162u l=2u ng=81
-xmsn voutn ibias vss vss sg13_lv_nmos w=162u l=2u ng=81
+* sinks at 35 times ibias; the low 1/gm2 keeps the dac-edge step at the
+* summing node small, and the margin over the 10.6 uA peak load at slow_cold is wide
+xmsp voutp ibias vss vss sg13_lv_nmos w=210u l=2u ng=105
+xmsn voutn ibias vss vss sg13_lv_nmos w=210u l=2u ng=105
 
 * miller compensation
 * 1.37 pF, sets 3.2 MHz with the degenerated gm

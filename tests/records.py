@@ -1,6 +1,6 @@
 import numpy as np
 
-from jessdm import coefficients
+from jessdm import coefficients, post
 
 PERIOD = 1 / coefficients.FS
 FIRST_EDGE = 10.25e-9
@@ -54,7 +54,7 @@ def modulator_record(vin_fs, cycles=230, td=4e-9, hrz_gain=1.0, bit_sequence=Non
         "iout1n": -10e-6 * np.sin(2 * np.pi * phase / 3),
         "iout2p": 4e-6 * np.sin(2 * np.pi * phase / 3),
         "iout2n": 3e-6 * np.sin(2 * np.pi * phase / 3),
-        "ibias1": (18e-6 + 1e-6 * np.sin(2 * np.pi * phase / 3)) / 27,
+        "ibias1": (18e-6 + 1e-6 * np.sin(2 * np.pi * phase / 3)) / post.OTA1_SINK_MIRROR,
         "isink2": np.full_like(time, 10e-6),
     }, bits
 

@@ -16,13 +16,13 @@ Both active-RC integrators use OTAs with a gain-bandwidth product of only half t
 
 | Block | File | Contents |
 |---|---|---|
-| ota1, ota2 | spice/ota1.sp, spice/ota2.sp | Fully differential two-stage Miller OTA, NMOS input pair with split tails and rppd degeneration, cap_cmim Cc with rppd nulling resistor, resistive CM sensing |
-| rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm, C1 = 25 pF, NRZ DAC1 switches |
+| ota1, ota2 | spice/ota1.sp, spice/ota2.sp | Fully differential two-stage Miller OTA, NMOS input pair with split tails and rppd degeneration, cap_cmim Cc with rppd nulling resistor, resistive CM sensing. OTA1 is drawn |
+| rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm as four series units each, C1 = 25 pF as four units a side, NRZ DAC1 switches. Drawn |
 | rcdac2 | spice/rcdac2.sp | R2 = 60.1 kOhm, Rdac2 = 279.8 kOhm, Rh = 328.3 kOhm, C2 = 6.25 pF, NRZ and HRZ switches |
 | comparator | spice/comparator.sp | PMOS-input StrongARM latch with NAND SR latch |
 | dac_logic | spice/dac_logic.sp | Inverter-delayed DAC clock (two RC-loaded inverter stages), retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout |
 | bias | spice/bias.sp | Cascoded beta multiplier (K = 4, rppd Rb) with start-up, 1.0 uA to each OTA |
-| integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include |
+| integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include. integrator1 is drawn |
 
 The element values are the output of `python3 -m jessdm.coefficients` at td = 4 ns.
 
@@ -79,11 +79,14 @@ A whole-modulator transient of 224 cycles (modulator_dc) took 213 to 233 CPU sec
 
 ## Running it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/jessdm.toml` is signed off.
+The project needs ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off.
 
 ```
+make layout         # ota1, rcdac1 and integrator1 into build/gds
+make extract        # their extracted netlists, fingers merged, into build/extracted
 make modulator      # the whole modulator at typical: density, swings, power and CPU time
-make check          # pytest, then signoff run signoff/jessdm.toml, then the open items
+make check          # pytest, then signoff run on signoff/integrator1.toml and signoff/jessdm.toml, then the open items
+make crossings      # each block's shortest testbench at the crossings, outside CI
 ```
 
 `make check` is the project's test command and is what `.ci/run` calls. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
@@ -95,8 +98,10 @@ Open items stand in `signoff/pending`, one row each, with the reason and the bes
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file |
+| layout/ | klayout.db script that draws ota1, rcdac1 and integrator1, and the script of the layout figure |
 | benches/ | Plain ngspice testbenches, one per bench of signoff/jessdm.toml |
-| jessdm/ | Coefficient derivation and the post-processing of the testbenches (Python) |
+| jessdm/ | Coefficient derivation, the post-processing of the testbenches and the finger merge of extracted netlists (Python) |
 | tests/ | pytest, with cases/ (inputs written for the tests) and faults/ (deliberate test bug patches) |
-| signoff/ | jessdm.toml, the locked limits copy jessdm.limits.toml, and pending |
-| doc/ | Design review table and design notes |
+| signoff/ | jessdm.toml and integrator1.toml, the locked limits copies, and pending |
+| runs/ | Configurations for runs outside CI (crossings) |
+| doc/ | Design review table, design notes, crossings and figures |
