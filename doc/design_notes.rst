@@ -104,6 +104,9 @@ Floating resistor dummies gave a false operating point
 OTA1 CM loop lost 7 degrees once drawn
    The first OTA1 layout read a CM phase margin of 54.8 degrees at tt against 62.0 on the schematic (ota1_loop, extracted). Removing the extracted capacitors one net at a time traced it to about 270 fF on source_p and source_n, where the drain buses ran over the gate straps. Shorter drain buses and gate connections moved away from the drain side brought it to 65.7 degrees.
 
+Extracted OTA1 tripled the modulator's CPU time
+   Magic extracts every finger as a transistor of its own, so the extracted OTA1 held 287 transistor instances, which merge into 23, and the first full run with the drawn leaves timed out on every modulator_dc run at 10 minutes. A tenth of the tt run took 61 CPU seconds against 22 on the schematic. ``make extract`` now merges parallel fingers with the same gate, bulk, length and diffusion nets into one kit device with the summed widths and junction areas, and keeps every extracted capacitor. A whole run at tt and +0.5 FS then took 278 CPU seconds, still over the 240 s budget, which stays open.
+
 Testbenches
 -----------
 

@@ -39,18 +39,18 @@ The element values are the output of `python3 -m jessdm.coefficients` at td = 4 
 
 ## Results
 
-Figures are from one run of `signoff run signoff/jessdm.toml` on the schematic netlists (no block is drawn yet), at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Figures are from one run of `signoff run signoff/jessdm.toml`, with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | fast_hot, -0.5 FS | schematic |
-| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | tt | schematic |
-| Power, every supply and reference, typical | at most 240 uW | 143.1 uW | tt | schematic |
-| Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.8 uVrms | fast_hot | schematic, .noise estimate |
-| First-integrator offset sigma, 30 samples | at most 2 mV | 0.72 mV | tt | schematic |
-| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.61 to 3.84 MHz (3.20 at tt) | fast_hot | schematic |
-| OTA1 phase margin | at least 60 deg | 81.6 to 87.5 deg | fast_hot | schematic |
-| OTA1 CM loop phase margin | at least 45 deg | 60.5 to 68.5 deg | slow_cold | schematic |
+| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | fast_hot, -0.5 FS | extracted first integrator |
+| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 to 0.0052 | tt, -0.75 FS | extracted first integrator |
+| Power, every supply and reference, typical | at most 240 uW | 166.4 uW | tt | extracted first integrator |
+| Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.7 uVrms | fast_hot | extracted, .noise estimate |
+| First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | tt | extracted, fingers merged |
+| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.60 to 3.84 MHz (3.18 at tt) | fast_hot | extracted |
+| OTA1 phase margin | at least 60 deg | 84.0 to 89.4 deg | fast_hot | extracted |
+| OTA1 CM loop phase margin | at least 45 deg | 62.5 to 68.1 deg | slow_cold | extracted |
 | OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz (3.20 at tt) | fast_hot | schematic |
 | OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | fast_hot | schematic |
 | OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | fast_hot | schematic |
@@ -62,20 +62,47 @@ The design checks of the project's own configuration, from the same run:
 
 | Check | Limit | Result | Worst at |
 |---|---|---|---|
-| OTA1, OTA2 5% compression input | at least 100 mV | 118.0, 119.3 mV | slow_cold |
-| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 48.4, 38.0 mV | fast_hot, tt at +0.75 FS |
-| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.219, 0.187 V | tt, +0.75 FS |
-| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.37, 1.59 | slow_cold |
-| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.2 to 5.6% | slow_cold, +0.75 FS |
+| OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | slow_cold |
+| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.1, 38.0 mV | fast_hot and tt, +0.75 FS |
+| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.229, 0.223 V | fast_hot, +0.75 FS |
+| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.81, 1.64 | slow_cold |
+| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.1 to 5.6% | slow_cold, +0.75 FS |
 | Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | |
-| Noise below and above 2 kHz, typical | printed | 11.1 and 30.4 uVrms | tt |
-| Known 3 mV input offset read back | 3 +/- 0.1 mV | 2.999 mV | tt |
+| Noise below and above 2 kHz, typical | printed | 11.1 and 30.5 uVrms | tt |
+| Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | tt |
 | x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | |
 | Comparator decision for 1 mV | at most 2 ns | 0.43 to 1.60 ns | slow_cold |
 | Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (3.99 at tt) | slow_cold |
 | HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.15 ns | |
 
-A whole-modulator transient of 224 cycles (modulator_dc) took 213 to 233 CPU seconds in that run, against a budget of 240.
+OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
+
+A whole-modulator transient of 224 cycles (modulator_dc) took 263 to 541 CPU seconds in that run, with eleven such runs and the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
+
+## Drawn first integrator
+
+OTA1, rcdac1 and the integrator1 block that joins them are drawn by `layout/integrator1.py`, a klayout.db script that places the kit's PCells and draws every wire. `make layout` writes build/gds/ota1.gds, rcdac1.gds and integrator1.gds, and `signoff run signoff/integrator1.toml` passed DRC and LVS on all three and the noise row on integrator1 alone (29.5 to 35.7 uVrms, extracted). rcdac1 is placed west of a 14 um routing channel and OTA1 east of it, with the summing nodes on short, level Metal2 wires and the supplies around the outside.
+
+![integrator1 layout](doc/figures/integrator1_layout.png)
+
+| Cell | Area | Matching |
+|---|---|---|
+| rcdac1 | 62,937 um2 (286.6 x 219.6 um) | R1p, R1n, Rdac1p and Rdac1n as four 25 kOhm units each in one row, ABCD DCBA ABCD DCBA, with two grounded dummies at each end. C1 as a 2 x 4 array, ABBA over BAAB. DAC1 switches mirrored about their own axis next to the Rdac1 units |
+| ota1 | 62,414 um2 (300.5 x 207.7 um) | Input pair as a common-centroid quad with end dummies, tails and loads interdigitated, Rs, Rz and CM sense resistors side by side in one orientation, Cc pair side by side |
+| integrator1 | 162,400 um2 | Both leaves and the channel |
+
+Magic extracts every finger of a transistor as a device of its own, 287 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates that netlist. At tt the merged and the unmerged netlist give OTA1 3.18 and 3.17 MHz, 87.4 and 85.8 degrees of phase margin, and 64.7 and 65.7 degrees of CM margin (ota1_loop, the unmerged figures from a run before the sinks were raised).
+
+Schematic against extracted, each from the run named. The schematic runs are `signoff sim signoff/jessdm.toml BENCH --corner CORNER --schematic` on the same design, with no wire estimate in OTA1 or rcdac1.
+
+| Figure | Corner | Schematic | Extracted |
+|---|---|---|---|
+| OTA1 GBW (ota1_loop) | slow_cold, tt, fast_hot | 2.61, 3.20, 3.87 MHz | 2.60, 3.18, 3.84 MHz |
+| OTA1 phase margin (ota1_loop) | slow_cold, tt, fast_hot | 88.1, 85.9, 82.3 deg | 89.4, 87.4, 84.0 deg |
+| OTA1 CM phase margin (ota1_loop) | slow_cold, tt, fast_hot | 61.9, 63.7, 67.1 deg | 62.5, 64.7, 68.1 deg |
+| Input-referred noise (integrator1_noise) | slow_cold, tt, fast_hot | 29.5, 32.4, 35.7 uVrms | 29.5, 32.4, 35.7 uVrms |
+| Peak v_sum1 (modulator_dc, +0.75 FS) | slow_cold, tt, fast_hot | 37.7, 37.6, 41.3 mV | 40.4, 40.3, 44.1 mV |
+| Power (modulator_dc, +/-0.5 FS) | tt | 166.3 uW | 166.3 to 166.4 uW |
 
 ## Running it
 
