@@ -87,6 +87,35 @@ Summing-node spike of OTA1 at each DAC edge
 Overload at start-up at slow_cold
    The transient started from an operating point with the integrator outputs and summing nodes held at vcm by .ic. The .ic sources then carried the output current and OTA1's CM loop sensed a forced vcm, so its first-stage outputs sat at 0.84 V against 0.55 V when running at slow_cold. At slow_cold and +0.75 FS the loop overloaded for about 50 cycles, and x2 reached 1.07 V and v_sum2 267 mV inside the counted cycles, with OTA2's sink margin at 0.73, while the density rows at +/-0.5 FS still held. Only the summing nodes are now held: both OTAs start balanced with their CM loops closed, and at slow_cold and +0.75 FS x2 peaks at 0.073 V and v_sum2 at 31 mV.
 
+Long transient runs
+-------------------
+
+Whole-modulator sine runs stopped with "timestep too small" at node vdd
+   Transients of 4352 cycles with a sine input stopped at the start of a clock rising edge after 250 cycles at slow_cold, 840 at tt and 501 at tt with the HRZ path tied off. vdd is only the first node to read NaN. The PSP devices are loaded through OSDI, which takes the terminal voltages from the last Newton iterate and has neither a predictor nor voltage limiting. A timepoint that fails Newton is retried at an eighth of the step from that failed iterate, and fails again down to the minimum step. Two triggers of the first failure were found in review runs. At a clock rise, rounding sometimes drops the pulse source's end-of-rise breakpoint, so the first step spans most of the 0.5 ns edge. A DAC clock edge inside the delay chain of dac_logic, about 4.4 ns after a clock fall, failed in the same way with no breakpoint near it, and a 0.5 ns maximum step did not prevent it (slow_cold, 314 cycles).
+
+   modulator_sine carries two settings, neither of which touches the circuit or an accuracy tolerance (reltol, abstol, vntol, chgtol and trtol are unchanged). A second pulse source on its own 1 MOhm load, delayed by the rise time, puts the end-of-rise breakpoint back. ``.options itl4=100`` lets a timepoint take up to 100 Newton iterations before it is rejected, instead of 10, so that an edge inside a step can converge where it is rather than enter the retry from a failed iterate. With both, every run below completed, including tt with the HRZ path tied off, which had stopped at 501 cycles:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Cycles
+        - CPU minutes
+      * - tt
+        - 4353 of 4353
+        - 75.1
+      * - slow_cold
+        - 4353 of 4353
+        - 75.2
+      * - fast_hot
+        - 4353 of 4353
+        - 72.7
+      * - tt, HRZ tied off
+        - 4353 of 4353
+        - 73.6
+
+   Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt with the HRZ path tied off, 620 cycles completed without the breakpoint source. QQQ Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck, since its 224 cycles have not stopped.
+
 Testbenches
 -----------
 

@@ -77,6 +77,19 @@ The design checks of the project's own configuration, from the same run:
 
 A whole-modulator transient of 224 cycles (modulator_dc) took 213 to 233 CPU seconds in that run, against a budget of 240.
 
+## Transistor spectrum
+
+These are transistor results from `make spectrum` (tt, slow_cold, fast_hot) and `make spectrum-nohrz` (tt with the HRZ path tied off), each one run of modulator_sine on the schematic netlists. The first integrator is not yet extracted in these runs. The input is a coherent sine of 0.5 FS (-6.0 dBFS) at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours.
+
+| Run | Cycles | SNDR | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
+|---|---|---|---|---|---|---|---|
+| make spectrum, tt | 4353 of 4353 | 66.2 dB | -78.0 dBc | -83.2 dBc | 0.184 V | 0.107 V | 75.1 min |
+| make spectrum, slow_cold | 4353 of 4353 | 65.4 dB | -70.5 dBc | -77.7 dBc | 0.167 V | 0.083 V | 75.2 min |
+| make spectrum, fast_hot | 4353 of 4353 | 66.4 dB | -85.4 dBc | -82.2 dBc | 0.242 V | 0.188 V | 72.7 min |
+| make spectrum-nohrz, tt | 4353 of 4353 | 60.8 dB | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
+
+![Spectrum at tt](doc/figures/spectrum_tt.png)
+
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/jessdm.toml` is signed off.
@@ -85,6 +98,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`
 make modulator      # the whole modulator at typical: density, swings, power and CPU time
 make check          # pytest, then signoff run signoff/jessdm.toml, then the open items
 ```
+
+`make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, HD2 and HD3 of a file of 0/1 or +1/-1 bits.
 
 `make check` is the project's test command and is what `.ci/run` calls. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
 
@@ -95,8 +110,9 @@ Open items stand in `signoff/pending`, one row each, with the reason and the bes
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file |
-| benches/ | Plain ngspice testbenches, one per bench of signoff/jessdm.toml |
-| jessdm/ | Coefficient derivation and the post-processing of the testbenches (Python) |
+| benches/ | Plain ngspice testbenches, one per bench of signoff/jessdm.toml, and modulator_sine for runs/spectrum.toml |
+| jessdm/ | Coefficient derivation, the post-processing of the testbenches and the SNDR of a bit stream (Python) |
 | tests/ | pytest, with cases/ (inputs written for the tests) and faults/ (deliberate test bug patches) |
 | signoff/ | jessdm.toml, the locked limits copy jessdm.limits.toml, and pending |
-| doc/ | Design review table and design notes |
+| doc/ | Design review table, design notes and figures |
+| runs/ | Configuration, patch and plot script of the runs outside CI |
