@@ -43,7 +43,8 @@ xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 * dout load: decimator input and wire
 cdout dout 0 10f
 
-* a timepoint that fails newton leaves the psp models a diverged start for every retry
+* allow more newton iterations before a timepoint is rejected, because a rejected
+* timepoint is retried from its failed iterate, which the psp models do not recover from
 .options itl4=100
 
 .control

@@ -114,7 +114,7 @@ Whole-modulator sine runs stopped with "timestep too small" at node vdd
         - 4353 of 4353
         - 73.6
 
-   Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt with the HRZ path tied off, 620 cycles completed without the breakpoint source. QQQ Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck, since its 224 cycles have not stopped.
+   Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt, 900 cycles completed without the breakpoint source, and 620 cycles with the HRZ path tied off, so none of the stops of the review runs recurred within those windows. Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck, since its 224 cycles have not stopped.
 
 Testbenches
 -----------
