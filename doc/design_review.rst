@@ -65,7 +65,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
    * - S1
      - modulator_dc read four device currents inside OTA1 for the sink margin. An extracted OTA1 has renumbered devices, so those vectors vanish, ngspice stops, and every run carrying density, power and function_tt is void.
      - Blocks density, power and function_tt once OTA1 is drawn
-     - No bench reads a device inside a drawn leaf. A bench-side copy of integrator1 (``benches/integrator1_sensed.sp``) senses OTA1's output and bias currents through 0 V sources at its ports, and the sink bias follows from the bias current and the 27:1 mirror ratio. That ratio reads the sink 20% low against the device current at tt, which errs on the safe side.
+     - No bench reads a device inside a drawn leaf. A bench-side copy of integrator1 (``benches/integrator1_sensed.sp``) senses OTA1's output and bias currents through 0 V sources at its ports, and the sink bias follows from the bias current and the mirror ratio of the sinks to the bias diode (27:1 then, 35:1 now). At 27:1 the ratio read the sink 20% low against the device current at tt (schematic, +0.75 FS), which errs on the safe side.
      - Rows ``ota1_sink_margin`` and the density, power and function rows, with ota1 and rcdac1 extracted at the three corners; ``tests/test_netlists.py`` checks the mirror ratio against ``spice/ota1.sp``.
    * - S2
      - The planted fault patched ``spice/ota1.sp``, which is no longer simulated once OTA1 has its layout key, so the fault would not be caught.

@@ -140,3 +140,8 @@ def value_at(frequency, values, point):
     if point < frequency[0] or point > frequency[-1]:
         raise DataError(f"{point:g} Hz lies outside the sweep")
     return float(np.exp(np.interp(np.log(point), np.log(frequency), np.log(values))))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -176,8 +176,7 @@ def main(argv=None):
             figures = sine_figures(folder)
             figures["cpu_min"] = cpu_seconds(folder / "run.log") / 60
             if "sndr_db" not in figures:
-                for name, value in figures.items():
-                    print(f"{name} = {value:.6g}")
+                measure.print_figures(figures)
                 print(f"error: {folder / 'sine.txt'}: the run stopped after {figures['cycles']} of "
                       f"{SETTLE_CYCLES + COUNTED_CYCLES} cycles", file=sys.stderr)
                 return 1
@@ -189,8 +188,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -71,25 +71,22 @@ class Ota1Drawing:
     def square(self, spec, x, y, size):
         self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    def via(self, lower, cut, upper, x, y):
+        self.square(lower, x, y, WIRE)
+        self.square(cut, x, y, VIA)
+        self.square(upper, x, y, WIRE)
+
     def via1(self, x, y):
-        self.square(METAL1, x, y, WIRE)
-        self.square(VIA1, x, y, VIA)
-        self.square(METAL2, x, y, WIRE)
+        self.via(METAL1, VIA1, METAL2, x, y)
 
     def via2(self, x, y):
-        self.square(METAL2, x, y, WIRE)
-        self.square(VIA2, x, y, VIA)
-        self.square(METAL3, x, y, WIRE)
+        self.via(METAL2, VIA2, METAL3, x, y)
 
     def via3(self, x, y):
-        self.square(METAL3, x, y, WIRE)
-        self.square(VIA3, x, y, VIA)
-        self.square(METAL4, x, y, WIRE)
+        self.via(METAL3, VIA3, METAL4, x, y)
 
     def via4(self, x, y):
-        self.square(METAL4, x, y, WIRE)
-        self.square(VIA4, x, y, VIA)
-        self.square(METAL5, x, y, WIRE)
+        self.via(METAL4, VIA4, METAL5, x, y)
 
     def label(self, spec_pin, spec_text, net, x1, y1, x2, y2):
         self.rect(spec_pin, x1, y1, x2, y2)
