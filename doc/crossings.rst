@@ -37,7 +37,7 @@ The testbenches are ota1_loop, ota1_linear, ota2_loop, ota2_linear, integrator1_
 Results
 -------
 
-Figures are from one ``make crossings`` run on the schematic netlists of every block, before the first integrator was drawn. Every row held at every crossing, so no block needed mending and no row was added.
+Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic. Every row held at every crossing, so no block needed mending and no row was added.
 
 .. list-table::
    :header-rows: 1
@@ -50,22 +50,22 @@ Figures are from one ``make crossings`` run on the schematic netlists of every b
      - fast_hot_wcs
    * - OTA1 GBW (MHz)
      - 2.24 to 4.16
-     - 2.61
-     - 3.07
-     - 3.77
-     - 2.69
+     - 2.60
+     - 3.06
+     - 3.75
+     - 2.68
    * - OTA1 PM (deg)
      - at least 60
-     - 87.5
-     - 83.6
-     - 83.8
-     - 86.1
+     - 89.4
+     - 85.7
+     - 85.7
+     - 88.4
    * - OTA1 CM PM (deg)
      - at least 45
-     - 60.5
-     - 68.1
-     - 54.7
-     - 72.2
+     - 62.5
+     - 68.8
+     - 56.6
+     - 73.3
    * - OTA1 5% compression input (mV)
      - at least 100
      - 118
@@ -101,7 +101,7 @@ Figures are from one ``make crossings`` run on the schematic netlists of every b
      - 29.5
      - 37.5
      - 26.4
-     - 39.9
+     - 39.8
    * - Noise gain at 10 kHz
      - 1.9 to 2.1
      - 2.007
@@ -145,6 +145,8 @@ Figures are from one ``make crossings`` run on the schematic netlists of every b
      - 2.22
      - 2.34
 
-The tightest figure is the input-referred noise at fast_hot_wcs, 39.9 uVrms against 40 uVrms. High resistors and high temperature both raise the thermal noise of R1 and Rdac1 there. OTA1's CM loop phase margin is lowest at slow_cold_bcs, at 54.7 degrees against 45.
+An earlier ``make crossings`` run on the schematic netlists of every block, before the first integrator was drawn and with OTA1's sinks at 27 times the bias, also held every row. Its OTA1 figures were within 0.02 MHz of GBW and 2.3 degrees of both phase margins of those above, its noise within 0.1 uVrms, and every other figure agrees to the digits shown.
 
-The GBW spread follows the passives more than the transistors. With bcs passives at slow_cold, both OTAs read about 3.8 MHz, and with wcs passives at fast_hot about 2.7 MHz, both inside 2.24 to 4.16 MHz.
+The tightest figure is the input-referred noise at fast_hot_wcs, 39.8 uVrms against 40 uVrms. High resistors and high temperature both raise the thermal noise of R1 and Rdac1 there. OTA1's CM loop phase margin is lowest at slow_cold_bcs, at 56.6 degrees against 45.
+
+The GBW spread follows the passives more than the transistors. With bcs passives at slow_cold, both OTAs read 3.75 to 3.79 MHz, and with wcs passives at fast_hot 2.68 to 2.72 MHz, inside 2.24 to 4.16 MHz.
