@@ -1,10 +1,5 @@
-"""Merge the fingers that Magic extracts as separate transistors back into one device each.
+"""Merge the fingers of an extracted netlist into one kit device each."""
 
-Fingers in parallel (same gate, bulk, model and length, the same two diffusion nets in
-either order) become one kit device with the summed width, ng set to their count, and
-the summed junction areas and perimeters, so the kit's subcircuit applies them as given.
-Every other line of the netlist is kept as it is.
-"""
 import argparse
 import re
 import sys
@@ -43,11 +38,14 @@ def parameters(text, where):
 
 
 def merge(lines, source="netlist"):
+    # fingers in parallel share gate, bulk, model, length and both diffusion nets, in
+    # either order; the merged device carries the summed width and junctions, so the
+    # kit subcircuit takes them as given
     devices = {}
     order = []
     kept = []
-    for number_, line in enumerate(lines, start=1):
-        where = f"{source}:{number_}"
+    for line_number, line in enumerate(lines, start=1):
+        where = f"{source}:{line_number}"
         if line.startswith("+"):
             raise NetlistError(f"{where}: continuation lines are not read")
         match = MOS.match(line.strip())

@@ -91,7 +91,7 @@ OTA1, rcdac1 and the integrator1 block that joins them are drawn by `layout/inte
 | ota1 | 62,414 um2 (300.5 x 207.7 um) | Input pair as a common-centroid quad with end dummies, tails and loads interdigitated, Rs, Rz and CM sense resistors side by side in one orientation, Cc pair side by side |
 | integrator1 | 162,400 um2 | Both leaves and the channel |
 
-Magic extracts every finger of a transistor as a device of its own, 287 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates that netlist. At tt the merged and the unmerged netlist give OTA1 3.18 and 3.17 MHz, 87.4 and 85.8 degrees of phase margin, and 64.7 and 65.7 degrees of CM margin (ota1_loop, the unmerged figures from a run before the sinks were raised).
+Magic extracts every finger of a transistor as a device of its own, 335 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates that netlist. At tt the merged and the unmerged netlist give OTA1 3.18 and 3.17 MHz, 87.4 and 85.8 degrees of phase margin, and 64.7 and 65.7 degrees of CM margin (ota1_loop, the unmerged figures from a run before the sinks were raised).
 
 Schematic against extracted, each from the run named. The schematic runs are `signoff sim signoff/jessdm.toml BENCH --corner CORNER --schematic` on the same design, with no wire estimate in OTA1 or rcdac1.
 
