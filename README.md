@@ -77,7 +77,7 @@ The design checks of the project's own configuration, from the same run:
 
 OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
 
-A whole-modulator transient of 224 cycles (modulator_dc) took 263 to 541 CPU seconds in that run, with eleven such runs and the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
+A whole-modulator transient of 224 cycles (modulator_dc) took 263 to 541 CPU seconds in that run, with eleven such runs and the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds, and the runs of a clean-clone `.ci/run`, which took 10 minutes in all, 249 to 298 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
 
 ## Drawn first integrator
 
