@@ -42,7 +42,6 @@ def merge(lines, source="netlist"):
     # either order; the merged device carries the summed width and junctions, so the
     # kit subcircuit takes them as given
     devices = {}
-    order = []
     kept = []
     for line_number, line in enumerate(lines, start=1):
         where = f"{source}:{line_number}"
@@ -64,7 +63,6 @@ def merge(lines, source="netlist"):
         key = (model.lower(), drain, gate, source_net, bulk, values["l"])
         if key not in devices:
             devices[key] = {"name": name, "count": 0, "sums": dict.fromkeys(SUMMED, 0.0), "extra": {}}
-            order.append(key)
             kept.append(key)
         device = devices[key]
         device["count"] += 1
@@ -85,7 +83,7 @@ def merge(lines, source="netlist"):
                       f"w={sums['w'] * 1e6:.6g}u l={length} ng={device['count']} "
                       f"ad={sums['ad'] * 1e12:.6g}p as={sums['as'] * 1e12:.6g}p "
                       f"pd={sums['pd'] * 1e6:.6g}u ps={sums['ps'] * 1e6:.6g}u {extra}".rstrip())
-    if not order:
+    if not devices:
         raise NetlistError(f"{source}: no transistor found")
     return merged
 

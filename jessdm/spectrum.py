@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import coefficients, measure
+from . import coefficients, measure, post
 
 BAND = 50e3
 SETTLE_CYCLES = 256
@@ -90,7 +90,8 @@ def analyse(samples, fs=coefficients.FS, band=BAND, tone_bin=None, kind="hann"):
     samples = np.asarray(samples, dtype=float)
     length = len(samples)
     band_bin = int(np.floor(band * length / fs + 1e-9))
-    power = np.abs(np.fft.rfft(window(length, kind) * samples)) ** 2
+    weights = window(length, kind)
+    power = np.abs(np.fft.rfft(weights * samples)) ** 2
 
     lowest = DC_BINS + TONE_HALF_WIDTH
     highest = band_bin - TONE_HALF_WIDTH
@@ -119,10 +120,15 @@ def analyse(samples, fs=coefficients.FS, band=BAND, tone_bin=None, kind="hann"):
         return 10 * np.log10(np.sum(power[lobe(centre)]) / signal)
 
     # a full-scale sine (amplitude 1) gives (length/2)^2 sum(w^2)/length in its lobe
-    full_scale = 0.25 * length * np.sum(window(length, kind) ** 2)
+    full_scale = 0.25 * length * np.sum(weights ** 2)
     return Spectrum(tone_bin=tone_bin, band_bin=band_bin, noise_bins=int(np.sum(inband)),
                     signal_dbfs=10 * np.log10(signal / full_scale), sndr_db=10 * np.log10(signal / noise),
                     hd2_dbc=harmonic(2), hd3_dbc=harmonic(3))
+
+
+def tone_figures(result):
+    return {"tone_bin": result.tone_bin, "signal_dbfs": result.signal_dbfs, "sndr_db": result.sndr_db,
+            "hd2_dbc": result.hd2_dbc, "hd3_dbc": result.hd3_dbc}
 
 
 def sine_figures(folder):
@@ -142,13 +148,8 @@ def sine_figures(folder):
     (folder / "bits.txt").write_text("".join(f"{bit}\n" for bit in bitstream))
 
     start, stop = edges[0], edges[-1] + period
-    result = analyse(2.0 * bitstream - 1)
+    figures.update(tone_figures(analyse(2.0 * bitstream - 1)))
     figures.update({
-        "tone_bin": result.tone_bin,
-        "signal_dbfs": result.signal_dbfs,
-        "sndr_db": result.sndr_db,
-        "hd2_dbc": result.hd2_dbc,
-        "hd3_dbc": result.hd3_dbc,
         "x1_peak_v": measure.peak(time, table["x1"], start, stop),
         "x2_peak_v": measure.peak(time, table["x2"], start, stop),
     })
@@ -171,19 +172,16 @@ def main(argv=None):
 
     try:
         if args.post:
-            from .post import cpu_seconds
             folder = Path(args.dir)
             figures = sine_figures(folder)
-            figures["cpu_min"] = cpu_seconds(folder / "run.log") / 60
+            figures["cpu_min"] = post.cpu_seconds(folder / "run.log") / 60
             if "sndr_db" not in figures:
                 measure.print_figures(figures)
                 print(f"error: {folder / 'sine.txt'}: the run stopped after {figures['cycles']} of "
                       f"{SETTLE_CYCLES + COUNTED_CYCLES} cycles", file=sys.stderr)
                 return 1
         else:
-            result = analyse(read_bitstream(args.bits, args.length), args.fs, args.band, args.tone_bin)
-            figures = {"tone_bin": result.tone_bin, "signal_dbfs": result.signal_dbfs, "sndr_db": result.sndr_db,
-                       "hd2_dbc": result.hd2_dbc, "hd3_dbc": result.hd3_dbc}
+            figures = tone_figures(analyse(read_bitstream(args.bits, args.length), args.fs, args.band, args.tone_bin))
     except measure.DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
