@@ -78,5 +78,21 @@ spectrum-nohrz: extract
 	cd build/nohrz && signoff sim $(SPECTRUM) modulator_sine --corner tt --out build/spectrum/tt -j 1 > ../spectrum/nohrz.log 2>&1; \
 	status=$$?; grep -E "^ *(cycles|sndr_db|hd2_dbc|hd3_dbc|x1_peak_v|x2_peak_v|cpu_min|signal_dbfs)\b" ../spectrum/nohrz.log | sed 's/^/nohrz: /'; exit $$status
 
+# sinc3 decimator: reference tests, Verilator bench, Icarus reset test and the routed block
+# more bit streams for the bench, for example: make decimator-bench STREAMS=dout.txt
+.PHONY: decimator decimator-bench decimator-reset decimator-flow
+
+decimator: decimator-bench decimator-reset decimator-flow
+
+decimator-bench:
+	$(PYTHON) -m pytest -q tests/test_sinc3.py
+	$(PYTHON) -m jessdm.sinc3 bench $(STREAMS)
+
+decimator-reset:
+	$(PYTHON) -m jessdm.sinc3 reset
+
+decimator-flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
