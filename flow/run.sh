@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
+: "${FLOW_HOME:?must point at OpenROAD-flow-scripts}"
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/sinc3_decimator/base

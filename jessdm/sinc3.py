@@ -13,7 +13,6 @@ from . import measure
 RATIO = 64
 ORDER = 3
 WIDTH = 20
-TAPS = ORDER * (RATIO - 1) + 1
 FULL_SCALE = RATIO ** ORDER
 
 # the integrators are chained through registers, and the combs read the last
@@ -239,10 +238,10 @@ def parse_harness(text, length):
 
 
 def bench(paths, folder=BUILD / "bench"):
+    cases = [(path, "r" * RESET_EDGES + read_case(path)) for path in paths]
     harness = build_harness(folder)
     failures = words = 0
-    for path in paths:
-        symbols = "r" * RESET_EDGES + read_case(path)
+    for path, symbols in cases:
         edges = folder / (Path(path).stem + ".edges")
         edges.write_text(symbols + "\n")
         got = parse_harness(run([str(harness), str(edges)], f"harness on {path}"), len(symbols))
