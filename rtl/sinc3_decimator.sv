@@ -20,6 +20,9 @@ module sinc3_decimator (
 
     assign step = modulator_bit ? WIDTH'(1) : -WIDTH'(1);
 
+    // reset_n is asserted asynchronously and must be released in step with clock,
+    // because nothing here synchronises its release
+
     // integrators at the bit rate
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
