@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz
+.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz
 
 all: check
 
@@ -21,6 +21,13 @@ extract: layout
 # the whole modulator at typical: density, swings, power and CPU time
 modulator: extract
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
+
+# verilator model of the loop, driven by python3 -m jessdm.model
+model:
+	mkdir -p build/model
+	verilator --cc --exe --build --build-jobs 1 -O2 -CFLAGS -O2 -Wall --top-module loop --Mdir build/model \
+		-o jessdm_model model/model_math.sv model/integrator.sv model/comparator.sv model/nrz_dac.sv \
+		model/hrz_dac.sv model/input_noise.sv model/loop.sv model/harness.cpp
 
 coefficients:
 	$(PYTHON) -m jessdm.coefficients
