@@ -40,7 +40,8 @@ SETTLE_CYCLES = 256
 COUNTED_CYCLES = 2 ** 15
 TONE_BIN = 75
 SEED = 1
-SERVO_CYCLES = 2000
+# the replay servo's two poles lie at 2 SERVO_CYCLES = 1000 Ts
+SERVO_CYCLES = 500
 
 # dense near the top, where the peak lies
 SWEEP_DBFS = (-60, -45, -30, -20, -15, -10, -8, -6, -5, -4, -3, -2, -1)

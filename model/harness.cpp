@@ -130,8 +130,11 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
     if (cycles < 1 || peak_start < 0 || peak_stop > cycles || peak_stop <= peak_start)
         throw std::runtime_error("peak window must lie inside the run");
 
-    // servo on the input: per cycle, x1 moves by -input * PERIOD / (r1 c1), so these
-    // gains give a critically damped loop with two poles at 2 servo_cycles
+    // Servo on the input: per cycle, x1 moves by -input * PERIOD / (r1 c1), so these
+    // gains give a critically damped loop with two poles at 2 servo_cycles. Its target
+    // is the x1 at which the second integrator's dac currents balance for the bit of
+    // the cycle, because the mean of x1 is set there in the closed loop and a servo to
+    // zero would shift the whole replay.
     const double plant = PERIOD / (v["r1_ohm"] * v["c1_f"]);
     const double proportional = servo_cycles > 0 ? 1.0 / (plant * servo_cycles) : 0.0;
     const double integral = servo_cycles > 0 ? 1.0 / (4 * plant * servo_cycles * servo_cycles) : 0.0;
@@ -181,9 +184,13 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
         }
 
         if (run.has_replay && servo_cycles > 0) {
-            double mean = x1_sum / STEPS;
-            servo_sum += mean;
-            top.offset_v = proportional * mean + integral * servo_sum;
+            bool one = run.replay[cycle];
+            double dac2 = one ? v["vdac2_one_v"] : v["vdac2_zero_v"];
+            double hrz = (one ? v["vh_one_v"] : v["vh_zero_v"]) * v["hrz_width_s"] / PERIOD;
+            double target = v["r2_ohm"] * (dac2 / v["rdac2_ohm"] + hrz / v["rh_ohm"]);
+            double error = x1_sum / STEPS - target;
+            servo_sum += error;
+            top.offset_v = proportional * error + integral * servo_sum;
         }
         if (!std::isfinite(top.x1) || !std::isfinite(top.x2))
             throw std::runtime_error("state is no longer finite at cycle " + std::to_string(cycle));

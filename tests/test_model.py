@@ -1,0 +1,182 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jessdm import model, spectrum
+
+CASES = Path(__file__).parent / "cases"
+PARAMS = CASES / "model_params.txt"
+PERIOD = model.PERIOD
+STEP = PERIOD / 128
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built():
+    model.build()
+
+
+@pytest.fixture
+def folder(tmp_path):
+    for name in ("model_params.txt", "ota1_curve.txt", "ota2_curve.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def quiet():
+    return model.changed(model.read_params(PARAMS), noise_in_vrms=0.0, comp_noise_v=0.0)
+
+
+def inband_rms(bits):
+    # one-sided power of the hann-windowed record over the bins of the band, less the dc bins
+    length = len(bits)
+    weights = spectrum.window(length)
+    power = np.abs(np.fft.rfft(weights * (bits - np.mean(bits)))) ** 2 * 2 / (length * np.sum(weights ** 2))
+    band = int(spectrum.BAND * length / model.coefficients.FS)
+    return float(np.sqrt(np.sum(power[spectrum.DC_BINS:band + 1])))
+
+
+# parameter file
+
+def test_reads_the_test_parameters():
+    params = model.read_params(PARAMS)
+    assert params.values["r2_ohm"] == 60.1e3
+    assert params.values["vh_one_v"] == 1.0
+    assert params.curves["ota1_curve"].shape == (81, 2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rh_ohm = 328.3e3\n", "", "missing rh_ohm"),
+    ("c2_f = 6.25e-12", "c2_f = 6.25p", "not a number"),
+    ("c2_f = 6.25e-12", "c2_f 6.25e-12", "not 'name = value'"),
+    ("c2_f = 6.25e-12", "c2_f = 6.25e-12 6.25e-12", "not 'name = value'"),
+    ("c2_f = 6.25e-12", "c2_f = 6.25e-12\nc2_f = 6.25e-12", "given twice"),
+    ("c2_f = 6.25e-12", "c2_f = 6.25e-12\nc3_f = 1e-12", "unknown name"),
+    ("r1_ohm = 100e3", "r1_ohm = -100e3", "out of range"),
+    ("ota2_curve = ota2_curve.txt", "ota2_curve = ota3_curve.txt", "no such curve file"),
+])
+def test_bad_parameter_file_fails(folder, old, new, message):
+    path = folder / "model_params.txt"
+    edit(path, old, new)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_params(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no such parameter file"):
+        model.read_params(tmp_path / "params.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:30], "rows, at least 41"),
+    (lambda lines: lines[:40] + [lines[39]] + lines[41:], "increase strictly"),
+    (lambda lines: [line for line in lines if float(line.split()[0]) < 0.2], "at least -0.25 to 0.25"),
+    (lambda lines: lines[:40] + ["+0.000 0.0 0.0"] + lines[41:], "2 expected"),
+    (lambda lines: lines[:40] + ["+0.000 nan"] + lines[41:], "not finite"),
+    (lambda lines: lines[:40] + ["+0.000 zero"] + lines[41:], "not a number"),
+    (lambda lines: [f"{line.split()[0]} {-float(line.split()[1])}" for line in lines], "slope"),
+    (lambda lines: [f"{line.split()[0]} {2 * float(line.split()[1])}" for line in lines], "slope"),
+])
+def test_bad_curve_fails(folder, change, message):
+    path = folder / "ota1_curve.txt"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(model.ModelError, match=message):
+        model.read_params(folder / "model_params.txt")
+
+
+def test_truncated_run_file_fails(tmp_path):
+    run = tmp_path / "run.txt"
+    run.write_text("ota1_gbw_hz 3.2e6\nr1_ohm 1e5\n")
+    result = subprocess.run([str(model.BINARY), str(run), str(tmp_path / "bits.txt")], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_command_fails_on_missing_parameters(tmp_path, capsys):
+    assert model.main(["tone", "--params", str(tmp_path / "params.txt"), "--dbfs", "-6"]) == 1
+    assert "no such parameter file" in capsys.readouterr().err
+
+
+# known answers
+
+def test_dc_input_sets_density_of_ones():
+    result = model.simulate(model.read_params(PARAMS), 256 + 4096, dc_v=0.5 * model.FULL_SCALE)
+    assert np.mean(result.bits[256:]) == pytest.approx(0.75, abs=0.01)
+
+
+@pytest.mark.parametrize("one, zero, rout", [(0.5, -0.5, 2500.0), (-0.5, 0.5, 2500.0), (0.5, -0.5, 0.0)])
+def test_dac_edge_steps_x1_by_rout_times_current(one, zero, rout):
+    # a step of +-10 uA into the first summing node at td after clk 10
+    params = model.changed(quiet(), vdac1_one_v=one, vdac1_zero_v=zero, ota1_rout_ohm=rout, dac_edge_s=0.0)
+    values = params.values
+    bits = np.r_[np.zeros(10, dtype=int), np.ones(10, dtype=int)]
+    trace = model.simulate(params, len(bits), replay=bits, window=(9, 11), trace=True).trace
+    edge = 10 * PERIOD + values["td_s"]
+
+    # the summing node rises with x1, which takes rout (1/r1 + 1/rdac1) of the current step back
+    current = (one - zero) / values["rdac1_ohm"]
+    expected = rout * current / (1 + rout * (1 / values["r1_ohm"] + 1 / values["rdac1_ohm"]))
+
+    # ramps either side extrapolated to the edge, after the fast settling
+    time, x1 = trace["time"], trace["x1"]
+    before = (time < edge - STEP) & (time > edge - 8 * STEP)
+    after = (time > edge + 8 * STEP) & (time < edge + 20 * STEP)
+    jump = np.polyval(np.polyfit(time[after], x1[after], 1), edge) - \
+        np.polyval(np.polyfit(time[before], x1[before], 1), edge)
+    assert jump == pytest.approx(expected, abs=1e-3)
+    if rout:
+        assert abs(current) == pytest.approx(10e-6) and abs(expected) > 0.023
+
+
+def test_ideal_loop_reads_reference_sndr():
+    figures = model.tone(model.ideal_params(), model.IDEAL_DBFS)
+    assert figures["sndr_db"] == pytest.approx(model.IDEAL_REFERENCE_DB, abs=1.5)
+
+
+def test_lower_gbw_lowers_sndr():
+    params = model.read_params(PARAMS)
+    nominal = model.tone(params, -6.0)["sndr_db"]
+    slow = model.tone(model.gbw_scaled(params, 0.6), -6.0)["sndr_db"]
+    assert slow < nominal - 1.0
+
+
+@pytest.mark.parametrize("noise_vrms", [1e-3, 2e-3])
+def test_input_noise_shows_in_band(noise_vrms):
+    params = model.changed(model.read_params(PARAMS), noise_in_vrms=noise_vrms)
+    bits = 2.0 * model.simulate(params, 256 + 8192).bits[256:] - 1
+    assert inband_rms(bits) == pytest.approx(noise_vrms, rel=0.25)
+
+
+def test_no_input_noise_leaves_quantisation_only():
+    bits = 2.0 * model.simulate(model.changed(model.read_params(PARAMS), noise_in_vrms=0.0), 256 + 8192).bits[256:] - 1
+    assert inband_rms(bits) < 0.3e-3
+
+
+def test_replay_of_own_bits_gives_closed_loop_swing():
+    params = quiet()
+    closed = model.simulate(params, 3000, dc_v=0.5, window=(500, 3000))
+    replayed = model.replay_peak(params, closed.bits, 0.5, 500, 3000)
+    assert replayed == pytest.approx(closed.x1_peak_v, rel=0.03)
+
+
+def test_replay_servo_holds_x1_against_dac_imbalance():
+    # without the servo, 2 mV on one dac1 level drives the peak past 0.3 V over these cycles
+    params = quiet()
+    closed = model.simulate(params, 8000, dc_v=0.5, window=(500, 8000))
+    replayed = model.replay_peak(model.changed(params, vdac1_zero_v=1.002), closed.bits, 0.5, 500, 8000)
+    assert replayed == pytest.approx(closed.x1_peak_v, rel=0.08)
+
+
+def test_replay_window_outside_bits_fails():
+    with pytest.raises(model.ModelError, match="do not lie within"):
+        model.replay_peak(quiet(), np.zeros(100, dtype=int), 0.0, 50, 200)
