@@ -218,7 +218,7 @@ def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, to
         "dc_v": dc_v, "input_seed": seed, "comparator_seed": seed + 1, "peak_start": start, "peak_stop": stop,
         "servo_cycles": servo_cycles,
     }
-    lines = [f"{name} {value!r}" for name, value in {**params.values, **settings}.items()]
+    lines = [f"{name} {float(value)!r}" for name, value in {**params.values, **settings}.items()]
     for name in CURVES:
         lines += [f"{name} {float(vs)!r} {float(f)!r}" for vs, f in params.curves[name]]
     if replay is not None:

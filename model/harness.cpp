@@ -58,10 +58,10 @@ Run read_run(const std::string& path) {
 
     Run run;
     std::string line;
-    int number_of_line = 0;
+    int line_number = 0;
     while (std::getline(file, line)) {
-        ++number_of_line;
-        std::string where = path + ":" + std::to_string(number_of_line);
+        ++line_number;
+        std::string where = path + ":" + std::to_string(line_number);
         line = line.substr(0, line.find('#'));
         std::istringstream words(line);
         std::vector<std::string> fields;
@@ -122,11 +122,11 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
     loaded = &run;
     Vloop top(context.get());
 
-    auto& v = run.values;
-    const long cycles = static_cast<long>(v["cycles"]);
-    const long peak_start = static_cast<long>(v["peak_start"]);
-    const long peak_stop = static_cast<long>(v["peak_stop"]);
-    const double servo_cycles = v["servo_cycles"];
+    auto& values = run.values;
+    const long cycles = static_cast<long>(values["cycles"]);
+    const long peak_start = static_cast<long>(values["peak_start"]);
+    const long peak_stop = static_cast<long>(values["peak_stop"]);
+    const double servo_cycles = values["servo_cycles"];
     if (cycles < 1 || peak_start < 0 || peak_stop > cycles || peak_stop <= peak_start)
         throw std::runtime_error("peak window must lie inside the run");
 
@@ -135,7 +135,7 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
     // is the x1 at which the second integrator's dac currents balance for the bit of
     // the cycle, because the mean of x1 is set there in the closed loop and a servo to
     // zero would shift the whole replay.
-    const double plant = PERIOD / (v["r1_ohm"] * v["c1_f"]);
+    const double plant = PERIOD / (values["r1_ohm"] * values["c1_f"]);
     const double proportional = servo_cycles > 0 ? 1.0 / (plant * servo_cycles) : 0.0;
     const double integral = servo_cycles > 0 ? 1.0 / (4 * plant * servo_cycles * servo_cycles) : 0.0;
     double servo_sum = 0.0;
@@ -185,9 +185,9 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
 
         if (run.has_replay && servo_cycles > 0) {
             bool one = run.replay[cycle];
-            double dac2 = one ? v["vdac2_one_v"] : v["vdac2_zero_v"];
-            double hrz = (one ? v["vh_one_v"] : v["vh_zero_v"]) * v["hrz_width_s"] / PERIOD;
-            double target = v["r2_ohm"] * (dac2 / v["rdac2_ohm"] + hrz / v["rh_ohm"]);
+            double dac2 = one ? values["vdac2_one_v"] : values["vdac2_zero_v"];
+            double hrz = (one ? values["vh_one_v"] : values["vh_zero_v"]) * values["hrz_width_s"] / PERIOD;
+            double target = values["r2_ohm"] * (dac2 / values["rdac2_ohm"] + hrz / values["rh_ohm"]);
             double error = x1_sum / STEPS - target;
             servo_sum += error;
             top.offset_v = proportional * error + integral * servo_sum;

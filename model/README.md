@@ -1,0 +1,51 @@
+# Behavioural model of the loop
+
+The model is real-number SystemVerilog with one module per block of the loop, built by Verilator into `build/model/jessdm_model` (`make model`) and driven by `python3 -m jessdm.model`. Every period of the 6.4 MHz clock is split into 128 steps of Ts/128.
+
+| Module | File | Contents |
+|---|---|---|
+| integrator | integrator.sv | OTA with DC gain, GBW, per-side output resistance and input curve, inside the RC integrator with its summing-node capacitance. Used for both stages |
+| comparator | comparator.sv | Sign of x2 plus seeded Gaussian input noise, one decision a clk edge |
+| nrz_dac | nrz_dac.sv | Thevenin level of DAC1 or DAC2 for the retimed bit, with linear edges |
+| hrz_dac | hrz_dac.sv | HRZ level in its active half, 0 V otherwise |
+| input_noise | input_noise.sv | Seeded white Gaussian noise added to vin |
+| loop | loop.sv | Top level: input tone, retiming flip-flop and the joins between the blocks |
+| model_math | model_math.sv | Edge areas and the random number generator |
+| harness | harness.cpp | Reads a run file, steps the clock, writes the bits and prints the peak swings |
+
+## Operation
+
+The comparator decides at each clk rising edge on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
+
+Each integrator is stepped by backward Euler on its node equations, with the input curve linearised at the present summing-node voltage. The product rout csum is close to one step and either term can be zero, which rules out an explicit method. The first stage sees the second summing node of the previous step through R2, so the two stages are solved one after the other.
+
+x1 and x2 are read n minus p. Because the integrating capacitors cross over, each integrator inverts against that reading (dx/dt is about -i/C), and the R2 path and the comparator see -x1 and -x2. A current step i into a summing node steps x by rout i, less the share rout (1/R1 + 1/Rdac1) i that the summing node takes back through its own resistors.
+
+The curve files are interpolated linearly with the end slopes held outside. The straight line of slope 1 replaces them for the runs without curves.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `python3 -m jessdm.model sndr --params DIR/params.txt` | Peak SNDR of the sweep, of both GBW scalings (0.6 and 1.4) and without curves, the ideal loop at -6 dBFS, and the sweep in DIR/model_sweep.txt |
+| `python3 -m jessdm.model tone --params P --dbfs A --bin B --cycles N` | SNDR, HD2, HD3 and peak x1 and x2 of one coherent tone, after 256 settling cycles unless `--settle` is given |
+| `python3 -m jessdm.model replay --params P --bits FILE --vin V --start K --stop M` | Peak x1 of the first integrator alone, driven by the bits of FILE, over cycles K to M - 1 |
+
+The sweep runs from -60 to -1 dBFS with tone bin 75 of 2^15 counted cycles, with 1 dB steps from -6 dBFS up. Every variant is swept on the same amplitudes and reports its own best point. The ideal loop uses the coefficients of `jessdm.coefficients` at td = 0, ideal DAC levels and timing, rout and csum of zero, linear curves and no noise. Its SNDR is compared with 68.7 dB.
+
+A replay runs without noise and holds the second summing node at 0. A servo adds a correction to the DC input, with both poles at 1000 Ts. It steers the mean of x1 towards the value at which the second integrator's DAC currents balance for the replayed bits, which is where the closed loop holds it, and so removes the drift that a small DAC imbalance integrates open loop. A replay starts on the first bit of the file and a closed loop on 0.
+
+## Results with the test parameters
+
+These figures use tests/cases/model_params.txt, plausible typical values with a tanh curve of 0.2 V that the project wrote, not the output of block runs.
+
+| Run | SNDR | Peak x1 | Peak x2 |
+|---|---|---|---|
+| sndr, peak of the sweep (at -6 dBFS) | 69.1 dB | | |
+| sndr, GBW scaled by 0.6 and 1.4 | 67.6 and 68.9 dB | | |
+| sndr, without curves | 69.1 dB | | |
+| sndr, ideal loop at -6 dBFS | 69.0 dB | | |
+| tone, -6 dBFS, bin 5 of 4096 | 67.4 dB | 0.185 V | 0.112 V |
+| tone, same, HRZ levels set to 0 V | 61.4 dB | 0.243 V | 0.171 V |
+
+One `sndr` call takes about 40 CPU seconds, and one run of 2^15 cycles about 1 s.
