@@ -50,6 +50,9 @@ cdout dout 0 20f
 set num_threads=1
 save clk q qb diff d db hp hpb hn hnb hz hzb dout i(vsupply)
 tran 0.05n 3.8u 0 0.1n
+set wr_singlescale
+set wr_vecnames
+wrdata timing.txt clk d db hp hn
 
 let errors = 0
 let worst = 0

@@ -62,6 +62,9 @@ reset
 dc vsweep -0.3 0.3 0.0025
 let vsum = v(sum1p)-v(sum1n)
 let iout = v(holding)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt vsum iout
 let centre = floor(length(vsum)/2)
 let k = 1
 let ratio = 1

@@ -80,6 +80,9 @@ reset
 dc vsweep -0.42 0.42 0.0035
 let vsum = v(sum2p)-v(sum2n)
 let iout = v(holding)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt vsum iout
 let centre = floor(length(vsum)/2)
 let k = 1
 let ratio = 1
