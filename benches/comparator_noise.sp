@@ -1,14 +1,5 @@
 comparator input-referred noise estimate
 
-* ngspice has no periodic noise analysis, so this is an estimate. The input pair
-* is frozen at its operating point halfway through the integration phase, with
-* sp, sn, outp and outn held there and the clock high; its output is the
-* differential current into sp and sn. The input-referred density is integrated
-* from 1 mhz up to the noise bandwidth 1/(2 tint) of a boxcar over the
-* integration time tint, which runs from the tail turning on (sp and sn at
-* vdd/10) until the outputs reach vdd/4, about where the cross-coupled pairs
-* take over.
-
 .param edge=10n
 .csparam tenth={vdd/10}
 .csparam quarter={vdd/4}
@@ -31,6 +22,7 @@ cq q 0 5f
 cqb qb 0 5f
 
 * comparator frozen in evaluation, inputs at vcm
+* sp, sn, outp and outn are held, and the output is the differential current into sp and sn
 vnoise noise 0 dc 0 ac 1
 enoisep noisep_source 0 vol='vcm+v(noise)/2'
 enoisen noisen_source 0 vol='vcm-v(noise)/2'
@@ -64,6 +56,13 @@ let bandwidth = 1/(2*tint)
 let tint_ps = tint*1e12
 echo "tint_ps = $&tint_ps"
 
+* ngspice has no periodic noise analysis, so this is an estimate. The frozen
+* comparator holds the operating point halfway through the integration, and its
+* input-referred density is integrated from 1 mhz up to 1/(2 tint), the noise
+* bandwidth of a boxcar over the integration time. tint runs from the tail turning
+* on (sp and sn at vdd/10) until the outputs reach vdd/4, about where the
+* cross-coupled pairs take over. Noise below 1 mhz acts as a slowly drifting offset,
+* and flicker noise above it adds under 2% at tt.
 alter vdrains dc = $&drains_mid
 alter voutputs dc = $&outputs_mid
 noise v(sense) vnoise dec 20 1meg $&bandwidth

@@ -9,8 +9,8 @@ loop elements at the corner: path resistances, dac levels and capacitors
 .include spice/comparator.sp
 .include benches/dc_servo.sp
 
-* rcdac1 with every port held by its own sources; ac sets the differential
-* ac drive of the input, the references, the summing nodes or the outputs
+* rcdac1 with every port held by its own sources
+* the ac parameters give the differential drive of the input, references, summing nodes or outputs
 .subckt held1 vdd params: bit=1 ac_in=0 ac_ref=0 ac_sum=0 ac_out=0
 vinp_source inp_source 0 dc {vcm} ac {ac_in/2}
 rinp inp_source inp 50
@@ -31,7 +31,7 @@ rdb db_source db 100
 xrcdac1 inp inn sump sumn outp outn refp refn d db vdd 0 rcdac1
 .ends held1
 
-* rcdac2 held the same way; hrz = 1 puts the hrz path in its active state for the bit
+* rcdac2 held the same way, with the hrz path active for the bit when hrz = 1
 .subckt held2 vdd params: bit=1 hrz=0 ac_in=0 ac_ref=0 ac_sum=0 ac_out=0
 vinp_source inp_source 0 dc {vcm} ac {ac_in/2}
 rinp inp_source inp 50
@@ -82,8 +82,8 @@ xrestone vdd held2 bit=1 ac_sum=1
 xrestzero vdd held2 bit=0 ac_sum=1
 xc2 vdd held2 bit=1 ac_out=1
 
-* first integrator with its summing nodes forced through probes; the servo
-* keeps x1 at zero, so the ota sits at its loop operating point
+* first integrator with its summing nodes forced through probes
+* the servo trims the forced voltage until x1 is zero, so ota1 sits at its loop operating point
 vrefp_source refp_source 0 {vrefp}
 rrefp refp_source vrefp 10
 vrefn_source refn_source 0 {vrefn}
@@ -208,8 +208,11 @@ echo "vh_one_v = $&vh_one_v"
 echo "vh_zero_v = $&vh_zero_v"
 
 * capacitors at the clock frequency
-* the forced summing node carries c1 to a moving x1 as well, so c1 (1 + re(x1/vs))
-* is taken off its quadrature current and the rest is csum, ota input included
+* the ota input capacitance falls with frequency (about 3.0 pF at 1 mhz and 1.3 pF at 60 mhz
+* for ota1 at tt). The value at fs lies between the loop bandwidth and the summing-node
+* settling after a dac edge.
+* c1 also reaches a moving x1 from the forced node, so c1 (1 + re(x1/vs)) is taken off the
+* quadrature current and the rest is csum.
 ac lin 1 6.4meg 6.4meg
 let omega = 2*pi*real(frequency)
 let c1_f = -imag(i(v.xc1.vsump) - i(v.xc1.vsumn))/omega

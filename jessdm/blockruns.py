@@ -36,6 +36,7 @@ PARAMETERS = (
     "comp_noise_v", "noise_in_vrms",
 )
 CURVES = ("ota1_curve", "ota2_curve")
+SIGNED = ("vdac1_one_v", "vdac1_zero_v", "vdac2_one_v", "vdac2_zero_v", "vh_one_v", "vh_zero_v")
 
 INCLUDE = re.compile(r"""^\s*\.inc(?:lude)?\s+(?:"([^"]+)"|'([^']+)'|(\S+))\s*$""", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -131,7 +132,7 @@ def run_deck(name, out, header, netlist, root=ROOT):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text()
-    failed = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+    failed = [line.strip() for line in text.splitlines() if FAILURE.search(line) and not FIGURE.match(line)]
     if result.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit status {result.returncode}"
         raise RunError(f"{DECKS[name]}: simulation failed ({reason}); see {log}")
@@ -255,6 +256,8 @@ def write_params(path, params, comments=()):
             raise RunError(f"{name}: {value!r} is not a number") from None
         if not math.isfinite(number):
             raise RunError(f"{name}: {number} is not finite")
+        if name not in SIGNED and number <= 0:
+            raise RunError(f"{name}: {number} is not positive")
         lines.append(f"{name} = {number:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -337,19 +340,26 @@ def block_runs(out, header, netlist, root=ROOT):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
+    latest = []
+
     def run(name):
         print(f"running {DECKS[name]}", file=sys.stderr, flush=True)
+        latest.append(DECKS[name])
         _, figures = run_deck(name, out, header, netlist, root)
         return DECKS[name], figures
 
+    # every deck's output is read right after its run, so a bad file belongs to the latest deck
     params = {}
-    params.update(loop_parameters(run))
-    params.update(curve_parameters(run, out))
-    params.update(noise_parameters(run, out))
-    params.update(timing_parameters(run, out))
-    params.update(step_parameters(run, out))
-    elements, comments = element_parameters(run)
-    params.update(elements)
+    try:
+        params.update(loop_parameters(run))
+        params.update(curve_parameters(run, out))
+        params.update(noise_parameters(run, out))
+        params.update(timing_parameters(run, out))
+        params.update(step_parameters(run, out))
+        elements, comments = element_parameters(run)
+        params.update(elements)
+    except measure.DataError as error:
+        raise RunError(f"{latest[-1] if latest else 'no deck'}: {error}") from None
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     comments = [f"block runs at corner {corner}: {os.environ.get('SIGNOFF_PROCESS', '?')}, "

@@ -189,3 +189,34 @@ def test_figures_from_a_log():
     for name in ("hrz_width_ns", "dc_gain_db", "pm_deg"):
         with pytest.raises(blockruns.RunError, match=name):
             blockruns.figure(figures, "deck", name)
+
+
+def test_params_refuse_a_negative_resistance_but_not_a_dac_level(tmp_path):
+    params = full_params(tmp_path)
+    params["vh_zero_v"] = -1.0
+    blockruns.write_params(tmp_path / "params.txt", params)
+    params["rdac2_ohm"] = -280e3
+    with pytest.raises(blockruns.RunError, match="rdac2_ohm"):
+        blockruns.write_params(tmp_path / "params.txt", params)
+
+
+@pytest.mark.parametrize("log, status", [("Error: no such vector gain\ngbw_mhz = 3.2\n", 0), ("gbw_mhz = 3.2\n", 1)])
+def test_failed_simulation_names_the_deck(project, monkeypatch, log, status):
+    init = project / "pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* kit\n")
+    (project / "benches/deck.sp").write_text("title\n.end\n")
+    monkeypatch.setenv("PDK_ROOT", str(project / "pdk"))
+    monkeypatch.setitem(blockruns.DECKS, "probe", "benches/deck.sp")
+
+    class Finished:
+        returncode = status
+
+    def fake_ngspice(command, cwd, env, stdout, stderr):
+        assert env["PDK"] == "ihp-sg13g2"
+        stdout.write(log)
+        return Finished()
+
+    monkeypatch.setattr(blockruns.subprocess, "run", fake_ngspice)
+    with pytest.raises(blockruns.RunError, match="benches/deck.sp"):
+        blockruns.run_deck("probe", project / "out", project / "header.spice", project / "cells.spice", project)
