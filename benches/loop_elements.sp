@@ -103,7 +103,7 @@ vdrive1 drive1 0 dc 0 ac 1
 xservo1 x1p x1n vcm drive1 force1p force1n dc_servo
 vforce1p force1p xint1.sum1p 0
 vforce1n force1n xint1.sum1n 0
-xbias1 ibias1 ibias2_load 0 0 bias
+xbias1 ibias1 ibias2_load vdd 0 bias
 xint1 in1p in1n x1p x1n vrefp vrefn d db vcm ibias1 vdd 0 integrator1
 xrcdac2_load x1p x1n vcm vcm vcm vcm vrefp vrefn d db 0 vdd 0 vdd vdd 0 vdd 0 rcdac2
 xload2 ibias2_load ibias2_load 0 0 sg13_lv_nmos w=4u l=2u ng=2
@@ -149,7 +149,9 @@ cx2n x2n 0 20f
 set num_threads=1
 op
 let xop = 1e3*max(abs(v(x1p)-v(x1n)), abs(v(x2p)-v(x2n)))
+let xcm = 1e3*max(abs(v(x1p)+v(x1n)-2*v(vcm)), abs(v(x2p)+v(x2n)-2*v(vcm)))/2
 echo "xop_mv = $&xop"
+echo "xcm_mv = $&xcm"
 
 * short-circuit dac currents with the summing nodes at vcm, differential-equivalent
 let idac1one = i(v.xdac1one.vsump) - i(v.xdac1one.vsumn)
@@ -207,12 +209,9 @@ echo "vdac2_zero_v = $&vdac2_zero_v"
 echo "vh_one_v = $&vh_one_v"
 echo "vh_zero_v = $&vh_zero_v"
 
-* capacitors at the clock frequency
-* the ota input capacitance falls with frequency (about 3.0 pF at 1 mhz and 1.3 pF at 60 mhz
-* for ota1 at tt). The value at fs lies between the loop bandwidth and the summing-node
-* settling after a dac edge.
+* capacitors at the clock frequency, where csum1 at tt is within 10% of its values from 1 to 60 mhz
 * c1 also reaches a moving x1 from the forced node, so c1 (1 + re(x1/vs)) is taken off the
-* quadrature current and the rest is csum.
+* quadrature current and the rest is csum
 ac lin 1 6.4meg 6.4meg
 let omega = 2*pi*real(frequency)
 let c1_f = -imag(i(v.xc1.vsump) - i(v.xc1.vsumn))/omega

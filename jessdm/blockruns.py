@@ -44,7 +44,7 @@ LEAF = re.compile(r"^spice/([^/]+)\.sp$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
-# line-fit windows around the dac edge; the summing node takes about 10 ns to settle
+# line-fit windows around the dac edge, the later one after the summing node has settled (about 10 ns)
 STEP_BEFORE = (-20e-9, -1e-9)
 STEP_AFTER = (10e-9, 30e-9)
 
@@ -294,6 +294,11 @@ def step_parameters(run, out):
 
 def element_parameters(run):
     deck, figures = run("loop_elements")
+
+    # a bias block that fails to start leaves both ota outputs railed with x still at zero
+    if figure(figures, deck, "xop_mv") > 10 or figure(figures, deck, "xcm_mv") > 50:
+        raise RunError(f"{deck}: an ota is not at its operating point (xop_mv, xcm_mv)")
+
     value = {name: figure(figures, deck, name) for name in (
         "r1_ohm", "rdac1_one_ohm", "rdac1_zero_ohm", "r2_ohm", "rdac2_one_ohm", "rdac2_zero_ohm",
         "rh_active_one_ohm", "rh_active_zero_ohm", "rh_rest_one_ohm", "rh_rest_zero_ohm", "c1_f", "c2_f", "csum1_f", "csum2_f",
