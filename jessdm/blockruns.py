@@ -26,6 +26,7 @@ DECKS = {
     "loop_elements": "benches/loop_elements.sp",
     "ota1_step": "benches/ota1_step.sp",
     "ota2_step": "benches/ota2_step.sp",
+    "modulator_dc": "benches/modulator_dc.sp",
 }
 
 PARAMETERS = (
@@ -77,12 +78,25 @@ def expand(path, root, leaves, chain=()):
     return lines
 
 
-def prepare_deck(deck, root, header, netlist):
+def set_parameters(lines, deck, values):
+    """Deck lines with each named .param line given a new value; a name the deck does not define fails."""
+    lines = list(lines)
+    for name, value in values.items():
+        pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise RunError(f"{deck}: {len(found)} lines '.param {name}=...' where one is needed")
+        lines[found[0]] = f".param {name}={value!r}"
+    return lines
+
+
+def prepare_deck(deck, root, header, netlist, params=None):
     """Deck text for ngspice as signoff builds it: title, header, cells, then the deck with its includes resolved."""
     leaves = defined_subcircuits(Path(netlist).read_text())
     lines = expand(deck, root, leaves, (Path(deck).resolve(),))
     if not lines:
         raise RunError(f"{deck}: empty deck")
+    lines = set_parameters(lines, deck, params or {})
     body = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     return "\n".join(body + lines[1:]) + "\n"
 
@@ -111,11 +125,11 @@ def figure(figures, deck, name):
     return values[0]
 
 
-def run_deck(name, out, header, netlist, root=ROOT):
+def run_deck(name, out, header, netlist, root=ROOT, params=None):
     deck = Path(root) / DECKS[name]
     folder = Path(out) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(prepare_deck(deck, root, header, netlist))
+    (folder / "run.sp").write_text(prepare_deck(deck, root, header, netlist, params))
 
     # the kit's init loads the psp models, so it must sit beside the deck
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -55,6 +55,23 @@ def test_deck_keeps_a_leaf_the_netlist_lacks(project):
     assert ".subckt bias a" in lines
 
 
+def test_deck_parameter_is_set(project):
+    deck = project / "benches/deck.sp"
+    deck.write_text("title\n.param vin_fs=0\n.param period=156.25n\n.end\n")
+    lines = blockruns.prepare_deck(deck, project, project / "header.spice", project / "cells.spice",
+                                   {"vin_fs": -0.5}).splitlines()
+    assert ".param vin_fs=-0.5" in lines
+    assert ".param vin_fs=0" not in lines
+    assert ".param period=156.25n" in lines
+
+
+def test_deck_parameter_it_lacks_fails(project):
+    deck = project / "benches/deck.sp"
+    deck.write_text("title\n.param period=156.25n\n.end\n")
+    with pytest.raises(blockruns.RunError, match="vin_fs"):
+        blockruns.prepare_deck(deck, project, project / "header.spice", project / "cells.spice", {"vin_fs": 0.5})
+
+
 def test_missing_include_fails(project):
     with pytest.raises(blockruns.RunError, match="nowhere.sp"):
         prepare(project, "title\n.include benches/nowhere.sp\n.end\n")

@@ -1,0 +1,81 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import blockruns, measure, model, post
+
+SWING_VIN_FS = 0.5
+
+
+def environment():
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ.get("SIGNOFF_DIR", "."))
+    except KeyError as missing:
+        raise blockruns.RunError(f"{missing.args[0]} is not set; run under signoff or set it by hand") from None
+
+
+def full_scale():
+    return float(os.environ.get("SIGNOFF_VREFP", "1.0")) - float(os.environ.get("SIGNOFF_VREFN", "0.0"))
+
+
+def parameters(folder, header, netlist):
+    blockruns.block_runs(folder / "blocks", header, netlist)
+    return model.read_params(folder / "blocks" / "params.txt")
+
+
+def sndr(folder, header, netlist):
+    params = parameters(folder, header, netlist)
+    figures, table = model.sndr_figures(params)
+    model.write_sweep(folder / "sweep.txt", table, "python3 -m jessdm.modelbench sndr")
+    return figures
+
+
+def transistor_swing(folder, header, netlist, vin_fs):
+    """Bits of every cycle, loop delay and peak x1 of the counted cycles of one modulator_dc run."""
+    run, _ = blockruns.run_deck("modulator_dc", folder, header, netlist, params={"vin_fs": vin_fs})
+    table = measure.read_table(run / "modulator.txt", post.MODULATOR_COLUMNS)
+    time = table["time"]
+    cycles = post.SETTLE_CYCLES + post.COUNTED_CYCLES
+    edges = measure.clock_edges(time, table["clk"], cycles, 0)
+    bits = measure.bits(time, table["dout"], edges, post.PERIOD)
+    td = measure.loop_delay(time, table["clk"], table["drive"], edges, post.PERIOD)
+    peak = measure.peak(time, table["x1"], edges[post.SETTLE_CYCLES], edges[-1] + post.PERIOD)
+    return bits, td, peak, post.cpu_seconds(run / "run.log")
+
+
+def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
+    params = parameters(folder, header, netlist)
+    bits, td, transistor, cpu = transistor_swing(folder, header, netlist, vin_fs)
+
+    # the replay takes the transistor run's own loop delay
+    replayed = model.replay_peak(model.changed(params, td_s=td), bits, vin_fs * full_scale(),
+                                 post.SETTLE_CYCLES, len(bits))
+    return {
+        "x1_transistor_v": transistor,
+        "x1_model_v": replayed,
+        "swing_error_pct": 100 * abs(replayed - transistor) / transistor,
+        "swing_td_ns": 1e9 * td,
+        "swing_cpu_s": cpu,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jessdm.modelbench",
+                                     description="model benches: block runs at the corner, then the behavioural model")
+    parser.add_argument("bench", choices=("sndr", "swing"))
+    args = parser.parse_args(argv)
+
+    try:
+        header, netlist, folder = environment()
+        figures = sndr(folder, header, netlist) if args.bench == "sndr" else swing(folder, header, netlist)
+    except (blockruns.RunError, model.ModelError, measure.DataError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
