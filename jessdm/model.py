@@ -255,11 +255,19 @@ def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, to
     return Result(bits, figures["x1_peak_v"], figures["x2_peak_v"], table)
 
 
-def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED):
-    """Spectrum figures and peak swings of one coherent tone."""
+def write_bits(path, bits, comment):
+    rows = [" ".join(str(int(bit)) for bit in bits[start:start + 64]) for start in range(0, len(bits), 64)]
+    Path(path).write_text(f"# {comment}\n" + "\n".join(rows) + "\n")
+
+
+def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
+         bits_path=None, comment=""):
+    """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
     cycles = settle + counted
     result = simulate(params, cycles, amplitude_v=FULL_SCALE * 10 ** (dbfs / 20), tone_bin=tone_bin,
                       tone_cycles=counted, seed=seed, window=(settle, cycles))
+    if bits_path is not None:
+        write_bits(bits_path, result.bits[settle:], comment)
     figures = spectrum.tone_figures(spectrum.analyse(2.0 * result.bits[settle:] - 1, tone_bin=tone_bin))
     figures.update({"x1_peak_v": result.x1_peak_v, "x2_peak_v": result.x2_peak_v})
     return figures
@@ -327,6 +335,7 @@ def main(argv=None):
     single.add_argument("--seed", type=int, default=SEED)
     single.add_argument("--nocurve", action="store_true")
     single.add_argument("--gbw-scale", type=float, default=1.0)
+    single.add_argument("--bits", help="file for the counted bits, 64 a line")
 
     open_loop = commands.add_parser("replay", help="first integrator driven by a recorded bit sequence")
     open_loop.add_argument("--params", required=True)
@@ -346,7 +355,9 @@ def main(argv=None):
             if args.nocurve:
                 params = without_curves(params)
             params = gbw_scaled(params, args.gbw_scale)
-            figures = tone(params, args.dbfs, args.bin, args.cycles, args.settle, args.seed)
+            command = "python3 -m jessdm.model " + " ".join(argv if argv is not None else sys.argv[1:])
+            figures = tone(params, args.dbfs, args.bin, args.cycles, args.settle, args.seed,
+                           args.bits, f"counted bits written by {command}")
         else:
             bits = spectrum.read_bitstream(args.bits) > 0
             figures = {"x1_peak_v": replay_peak(params, bits, args.vin, args.start, args.stop)}

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import blockruns, measure, model, post
+from . import blockruns, coefficients, measure, model, post
 
 SWING_VIN_FS = 0.5
 
@@ -44,10 +44,23 @@ def transistor_swing(folder, header, netlist, vin_fs):
     return bits, td, peak, post.cpu_seconds(run / "run.log")
 
 
-def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
-    params = parameters(folder, header, netlist)
-    bits, td, transistor, cpu = transistor_swing(folder, header, netlist, vin_fs)
+def read_transistor_run(run):
+    table = measure.read_table(run / "modulator.txt", post.MODULATOR_COLUMNS)
+    time = table["time"]
+    edges = measure.clock_edges(time, table["clk"], post.SETTLE_CYCLES + post.COUNTED_CYCLES, 0)
+    bits = measure.bits(time, table["dout"], edges, post.PERIOD)
+    td = measure.loop_delay(time, table["clk"], table["drive"], edges, post.PERIOD)
+    peak = measure.peak(time, table["x1"], edges[post.SETTLE_CYCLES], edges[-1] + post.PERIOD)
+    return bits, td, peak
 
+
+def transistor_swing(folder, header, netlist, vin_fs):
+    """Bits of every cycle, loop delay and peak x1 of the counted cycles of one modulator_dc run."""
+    run, _ = blockruns.run_deck("modulator_dc", folder, header, netlist, params={"vin_fs": vin_fs})
+    return (*read_transistor_run(run), post.cpu_seconds(run / "run.log"))
+
+
+def replay_figures(params, bits, td, transistor, vin_fs):
     # the replay takes the transistor run's own loop delay
     replayed = model.replay_peak(model.changed(params, td_s=td), bits, vin_fs * full_scale(),
                                  post.SETTLE_CYCLES, len(bits))
@@ -56,19 +69,51 @@ def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
         "x1_model_v": replayed,
         "swing_error_pct": 100 * abs(replayed - transistor) / transistor,
         "swing_td_ns": 1e9 * td,
-        "swing_cpu_s": cpu,
     }
+
+
+def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
+    params = parameters(folder, header, netlist)
+    bits, td, transistor, cpu = transistor_swing(folder, header, netlist, vin_fs)
+    return {**replay_figures(params, bits, td, transistor, vin_fs), "swing_cpu_s": cpu}
+
+
+def design_elements(params):
+    """The parameters with the first integrator's R and C at their design values instead of the corner's."""
+    design = coefficients.DESIGN
+    k = coefficients.derive(design["c"], design["td_ns"] * 1e-9 * coefficients.FS, design["scale1"], design["scale2"])
+    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
+    return model.changed(params, r1_ohm=e.r1, rdac1_ohm=e.rdac1, c1_f=e.c1, r2_ohm=e.r2)
+
+
+def replay_again(folder, rout_zero=False, design_rc=False, vin_fs=SWING_VIN_FS):
+    """The swing figures of a finished model_swing run folder, replayed with changed parameters."""
+    params = model.read_params(folder / "blocks" / "params.txt")
+    if rout_zero:
+        params = model.changed(params, ota1_rout_ohm=0.0)
+    if design_rc:
+        params = design_elements(params)
+    bits, td, transistor = read_transistor_run(folder / "modulator_dc")
+    return replay_figures(params, bits, td, transistor, vin_fs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.modelbench",
                                      description="model benches: block runs at the corner, then the behavioural model")
-    parser.add_argument("bench", choices=("sndr", "swing"))
+    parser.add_argument("bench", choices=("sndr", "swing", "replay"))
+    parser.add_argument("--dir", help="replay: a finished model_swing run folder")
+    parser.add_argument("--rout-zero", action="store_true", help="replay: OTA1 output resistance set to zero")
+    parser.add_argument("--design-rc", action="store_true", help="replay: design R1, Rdac1, C1 and R2")
     args = parser.parse_args(argv)
+    if (args.bench == "replay") != (args.dir is not None):
+        parser.error("--dir goes with replay, and only with it")
 
     try:
-        header, netlist, folder = environment()
-        figures = sndr(folder, header, netlist) if args.bench == "sndr" else swing(folder, header, netlist)
+        if args.bench == "replay":
+            figures = replay_again(Path(args.dir), args.rout_zero, args.design_rc)
+        else:
+            header, netlist, folder = environment()
+            figures = sndr(folder, header, netlist) if args.bench == "sndr" else swing(folder, header, netlist)
     except (blockruns.RunError, model.ModelError, measure.DataError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

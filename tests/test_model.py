@@ -180,3 +180,15 @@ def test_replay_servo_holds_x1_against_dac_imbalance():
 def test_replay_window_outside_bits_fails():
     with pytest.raises(model.ModelError, match="do not lie within"):
         model.replay_peak(quiet(), np.zeros(100, dtype=int), 0.0, 50, 200)
+
+
+def test_tone_writes_its_counted_bits(tmp_path):
+    path = tmp_path / "bits.txt"
+    figures = model.tone(model.read_params(PARAMS), -6, tone_bin=3, counted=1024, settle=64,
+                         bits_path=path, comment="test")
+    assert path.read_text().startswith("# test\n")
+    data = tmp_path / "data.txt"
+    data.write_text(path.read_text().split("\n", 1)[1])
+    bits = spectrum.read_bitstream(data)
+    assert len(bits) == 1024
+    assert abs(spectrum.analyse(bits, tone_bin=3).sndr_db - figures["sndr_db"]) < 1e-9
