@@ -40,7 +40,10 @@ xcomparator inp inn clk q qb vdd 0 comparator
 xlogic clk q qb d db hp hpb hn hnb hz hzb dout vdd 0 dac_logic
 
 * dac switches as load, with the integrator outputs held at vcm
+* dac1's summing nodes are held at vcm too, by sources that read its current
 xdac1 cm cm g1p g1n cm cm refp refn d db vdddac 0 rcdac1
+vsense1p g1p cm 0
+vsense1n g1n cm 0
 xdac2 cm cm g2p g2n cm cm refp refn d db hp hpb hn hnb hz hzb vdddac 0 rcdac2
 cdout dout 0 20f
 
@@ -48,11 +51,12 @@ cdout dout 0 20f
 
 .control
 set num_threads=1
-save clk q qb diff d db hp hpb hn hnb hz hzb dout i(vsupply)
+save clk q qb diff d db hp hpb hn hnb hz hzb dout i(vsupply) i(vsense1p) i(vsense1n)
 tran 0.05n 3.8u 0 0.1n
 set wr_singlescale
 set wr_vecnames
-wrdata timing.txt clk d db hp hn
+let idac1 = i(vsense1p) - i(vsense1n)
+wrdata timing.txt clk d db hp hn idac1
 
 let errors = 0
 let worst = 0

@@ -24,7 +24,8 @@ NUMBERS = (
     "ota1_gbw_hz", "ota2_gbw_hz", "ota1_dc_gain", "ota2_dc_gain", "ota1_rout_ohm", "ota2_rout_ohm",
     "r1_ohm", "rdac1_ohm", "r2_ohm", "rdac2_ohm", "rh_ohm", "c1_f", "c2_f", "csum1_f", "csum2_f",
     "vdac1_one_v", "vdac1_zero_v", "vdac2_one_v", "vdac2_zero_v", "vh_one_v", "vh_zero_v",
-    "td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "comp_delay_s", "comp_noise_v", "noise_in_vrms",
+    "td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "dac_skew_s", "comp_delay_s", "comp_noise_v",
+    "noise_in_vrms",
 )
 POSITIVE = ("ota1_gbw_hz", "ota2_gbw_hz", "ota1_dc_gain", "ota2_dc_gain", "r1_ohm", "rdac1_ohm", "r2_ohm",
             "rdac2_ohm", "rh_ohm", "c1_f", "c2_f", "hrz_width_s")
@@ -171,7 +172,7 @@ def ideal_params():
         "c1_f": e.c1, "c2_f": e.c2, "csum1_f": 0.0, "csum2_f": 0.0,
         "vdac1_one_v": -FULL_SCALE, "vdac1_zero_v": FULL_SCALE, "vdac2_one_v": -FULL_SCALE,
         "vdac2_zero_v": FULL_SCALE, "vh_one_v": FULL_SCALE, "vh_zero_v": -FULL_SCALE,
-        "td_s": 0.0, "hrz_start_s": PERIOD / 2, "hrz_width_s": PERIOD / 2, "dac_edge_s": 0.0,
+        "td_s": 0.0, "hrz_start_s": PERIOD / 2, "hrz_width_s": PERIOD / 2, "dac_edge_s": 0.0, "dac_skew_s": 0.0,
         "comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0,
     }
     return Parameters(values, {name: LINEAR for name in CURVES})

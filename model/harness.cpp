@@ -23,7 +23,7 @@ const std::vector<std::string> PARAMETERS = {
     "ota1_gbw_hz", "ota2_gbw_hz", "ota1_dc_gain", "ota2_dc_gain", "ota1_rout_ohm", "ota2_rout_ohm",
     "r1_ohm", "rdac1_ohm", "r2_ohm", "rdac2_ohm", "rh_ohm", "c1_f", "c2_f", "csum1_f", "csum2_f",
     "vdac1_one_v", "vdac1_zero_v", "vdac2_one_v", "vdac2_zero_v", "vh_one_v", "vh_zero_v",
-    "td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "comp_delay_s", "comp_noise_v", "noise_in_vrms"};
+    "td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "dac_skew_s", "comp_delay_s", "comp_noise_v", "noise_in_vrms"};
 
 const std::vector<std::string> SETTINGS = {
     "cycles", "tone_cycles", "tone_bin", "amplitude_v", "dc_v", "input_seed", "comparator_seed",

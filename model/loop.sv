@@ -27,7 +27,7 @@ module loop #(
   real ota1_gbw_hz, ota2_gbw_hz, ota1_dc_gain, ota2_dc_gain, ota1_rout_ohm, ota2_rout_ohm;
   real r1_ohm, rdac1_ohm, r2_ohm, rdac2_ohm, rh_ohm, c1_f, c2_f, csum1_f, csum2_f;
   real vdac1_one_v, vdac1_zero_v, vdac2_one_v, vdac2_zero_v, vh_one_v, vh_zero_v;
-  real td_s, hrz_start_s, hrz_width_s, dac_edge_s, comp_delay_s, comp_noise_v, noise_in_vrms;
+  real td_s, hrz_start_s, hrz_width_s, dac_edge_s, dac_skew_s, comp_delay_s, comp_noise_v, noise_in_vrms;
   real dc_v, amplitude_v, tone_hz;
   longint unsigned input_seed, comparator_seed;
   logic replay;
@@ -68,6 +68,7 @@ module loop #(
     hrz_start_s = setting("hrz_start_s");
     hrz_width_s = setting("hrz_width_s");
     dac_edge_s = setting("dac_edge_s");
+    dac_skew_s = setting("dac_skew_s");
     comp_delay_s = setting("comp_delay_s");
     comp_noise_v = setting("comp_noise_v");
     noise_in_vrms = setting("noise_in_vrms");
@@ -115,13 +116,13 @@ module loop #(
 
   // dacs
   nrz_dac dac1_path (
-    .step(STEP), .index(index), .edge_time(edge_time), .rise(rise),
+    .step(STEP), .index(index), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
     .level_one(vdac1_one_v), .level_zero(vdac1_zero_v), .bit_now(bit_now), .bit_before(bit_before),
     .level(dac1)
   );
 
   nrz_dac dac2_path (
-    .step(STEP), .index(index), .edge_time(edge_time), .rise(rise),
+    .step(STEP), .index(index), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
     .level_one(vdac2_one_v), .level_zero(vdac2_zero_v), .bit_now(bit_now), .bit_before(bit_before),
     .level(dac2)
   );

@@ -2,6 +2,7 @@ module nrz_dac (
   input  real  step,
   input  int   index,
   input  real  edge_time,
+  input  real  skew,
   input  real  rise,
   input  real  level_one,
   input  real  level_zero,
@@ -12,13 +13,15 @@ module nrz_dac (
 
   import model_math::*;
 
-  real old_level, new_level;
+  real old_level, new_level, moment;
 
-  // mean over the step, so an edge between grid points moves exactly its charge
+  // a change to 1 comes skew later than a change to 0, both centred on edge_time;
+  // the mean over the step lets an edge between grid points move exactly its charge
   always_comb begin
     old_level = bit_before ? level_one : level_zero;
     new_level = bit_now ? level_one : level_zero;
-    level = old_level + (new_level - old_level) * edge_share(index * step, step, edge_time, rise);
+    moment = edge_time + (bit_now ? 0.5 : -0.5) * skew;
+    level = old_level + (new_level - old_level) * edge_share(index * step, step, moment, rise);
   end
 
 endmodule

@@ -237,3 +237,40 @@ def test_failed_simulation_names_the_deck(project, monkeypatch, log, status):
     monkeypatch.setattr(blockruns.subprocess, "run", fake_ngspice)
     with pytest.raises(blockruns.RunError, match="benches/deck.sp"):
         blockruns.run_deck("probe", project / "out", project / "header.spice", project / "cells.spice", project)
+
+
+def synthetic_dac(rise_delay, fall_delay, ramp=0.5e-9, cycles=12):
+    period = blockruns.PERIOD
+    time = np.arange(0, cycles * period, 0.02e-9)
+    clk = ((time % period) < period / 2).astype(float) * 1.2
+    clk[time < 10e-9] = 0.0
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0]
+    d = np.zeros_like(time)
+    current = np.full_like(time, 10e-6)
+    for index in range(1, cycles):
+        edge = index * period
+        d[time >= edge + 3e-9] = 1.2 * bits[index]
+        if bits[index] != bits[index - 1]:
+            start = edge + (rise_delay if bits[index] else fall_delay) - ramp / 2
+            target = -10e-6 if bits[index] else 10e-6
+            share = np.clip((time - start) / ramp, 0, 1)
+            current = np.where(time >= start, current[np.searchsorted(time, start) - 1] * (1 - share) + target * share,
+                               current)
+    return time, clk, d, current
+
+
+def test_charge_delays_read_each_direction():
+    time, clk, d, current = synthetic_dac(4.3e-9, 3.9e-9)
+    rising, falling = blockruns.charge_delays(time, clk, d, current)
+    assert rising == pytest.approx(4.3e-9, abs=0.03e-9)
+    assert falling == pytest.approx(3.9e-9, abs=0.03e-9)
+    time, clk, d, current = synthetic_dac(3.9e-9, 4.3e-9)
+    rising, falling = blockruns.charge_delays(time, clk, d, current)
+    assert rising == pytest.approx(3.9e-9, abs=0.03e-9)
+    assert falling == pytest.approx(4.3e-9, abs=0.03e-9)
+
+
+def test_charge_delays_need_a_changing_current():
+    time, clk, d, current = synthetic_dac(4e-9, 4e-9)
+    with pytest.raises(measure.DataError, match="does not change"):
+        blockruns.charge_delays(time, clk, d, np.full_like(time, 1e-6))

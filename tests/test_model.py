@@ -192,3 +192,11 @@ def test_tone_writes_its_counted_bits(tmp_path):
     bits = spectrum.read_bitstream(data)
     assert len(bits) == 1024
     assert abs(spectrum.analyse(bits, tone_bin=3).sndr_db - figures["sndr_db"]) < 1e-9
+
+
+def test_dac_skew_adds_second_harmonic():
+    params = model.changed(model.read_params(PARAMS), noise_in_vrms=0.0, comp_noise_v=0.0)
+    even = model.tone(model.changed(params, dac_skew_s=0.0), -6, tone_bin=5, counted=4096)
+    skewed = model.tone(model.changed(params, dac_skew_s=0.3e-9), -6, tone_bin=5, counted=4096)
+    assert skewed["hd2_dbc"] > even["hd2_dbc"] + 10
+    assert skewed["sndr_db"] < even["sndr_db"]

@@ -1,3 +1,4 @@
+import contextlib
 import io
 from pathlib import Path
 
@@ -156,7 +157,22 @@ def test_parse_harness_garbled_fails(text):
         sinc3.parse_harness(text, 140)
 
 
-@pytest.mark.parametrize("path", sorted(CASES.glob("decimator_*.txt")), ids=lambda path: path.stem)
+MODEL_CASES = sorted(path for path in CASES.glob("decimator_*.txt") if "jessdm.model" in path.read_text().split("\n")[0])
+
+
+@pytest.mark.parametrize("path", MODEL_CASES, ids=lambda path: path.stem)
+def test_model_cases_match_their_command(path, tmp_path):
+    from jessdm import model
+    words = path.read_text().splitlines()[0].split("written by ")[1].split()
+    assert words[:4] == ["python3", "-m", "jessdm.model", "tone"]
+    arguments = words[3:]
+    arguments[arguments.index("--bits") + 1] = str(tmp_path / "bits.txt")
+    with contextlib.redirect_stdout(io.StringIO()):
+        assert model.main(arguments) == 0
+    assert (tmp_path / "bits.txt").read_text().split("\n")[1:] == path.read_text().split("\n")[1:]
+
+
+@pytest.mark.parametrize("path", sorted(set(CASES.glob("decimator_*.txt")) - set(MODEL_CASES)), ids=lambda path: path.stem)
 def test_cases_match_their_command(path):
     command = path.read_text().splitlines()[0].split()
     assert command[:5] == ["#", "python3", "-m", "jessdm.sinc3", "case"]

@@ -15,7 +15,7 @@ The model is real-number SystemVerilog with one module per block of the loop, bu
 
 ## Operation
 
-The comparator decides at each clk rising edge on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
+The comparator decides at each clk rising edge on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. A change of the bit to 1 takes effect dac_skew_s later than a change to 0, with both edges centred on that time, because unequal DAC edges leave a charge error at each bit change that depends on the bit pattern (the source of most of the second harmonic). The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
 
 Each integrator is stepped by backward Euler on its node equations, with the input curve linearised at the present summing-node voltage. The product rout csum is close to one step and either term can be zero, which rules out an explicit method. The first stage sees the second summing node of the previous step through R2, so the two stages are solved one after the other.
 
