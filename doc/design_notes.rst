@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while the blocks were built, with its cause and the fix. Figures are from schematic runs of ``signoff sim`` at the corner named.
+Each note records a design failure met while the blocks were built, with its cause and the fix. Figures are from runs of ``signoff sim`` at the corner named, on the schematic unless the note names the extracted layout or the behavioural model.
 
 Bias
 ----
@@ -135,6 +135,24 @@ Whole-modulator sine runs stopped with "timestep too small" at node vdd
         - 73.6
 
    Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt, 900 cycles completed without the breakpoint source, and 620 cycles with the HRZ path tied off, so none of the stops of the review runs recurred within those windows. Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck. Its runs at the inputs of its rows have not stopped, but one run at slow_cold and 0 FS, an input that no row asks for there, made by ``signoff sim`` with the extracted first integrator, stopped at 33.8 us in the same way. The cause is therefore not fully shown, and the item stays open in ``signoff/pending``.
+
+Behavioural model
+-----------------
+
+Model 3 dB above the transistors at the spectrum tone
+   With every parameter from block runs at tt, the model read 69.3 dB without noise at the tone of ``make spectrum`` (-6 dBFS, bin 5 of 4096 cycles), against 66.2 dB for the transistor run, and its HD2 was -96 dBc against -78 dBc. A fully differential loop makes second harmonic only from something that differs between the two bit values. The DAC1 current, read through 0 V sources that now hold its summing nodes in the loop_delay bench, showed that a change of the bit to 1 moves its charge 0.118 ns earlier than a change to 0 at tt (0.216 ns at slow_cold). Each bit change then leaves a charge error at the first summing node that follows the bit pattern and is not shaped by the loop. The model's NRZ DACs now take this skew (``dac_skew_s``, from the charge-equivalent edge time of each direction), and the same tone reads 67.9 dB with HD2 at -77.9 dBc. The skew is the largest single loss in the SNDR budget, and it is left in the design: the row holds with 4.7 dB of margin.
+
+Replay without the output resistance
+   model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.
+
+Element deck without bias
+   The first element deck of the block runs left OTA1's bias block unsupplied, so OTA1 sat far from its operating point and the summing-node capacitance came out wrong. The deck now prints the differential and common-mode output of each OTA at its operating point, and the block runs stop when either is off (10 mV and 50 mV).
+
+Decimator
+---------
+
+Signed output port refused by the timing reader
+   OpenSTA failed to read the synthesised netlist while the word output was declared ``output signed``. The port is now declared without the keyword and still carries two's complement, as the datasheet says.
 
 Testbenches
 -----------

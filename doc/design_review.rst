@@ -16,7 +16,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - A slow OTA holds v_sum = I/(C wu) at its summing node. With the unscaled states OTA1 saw about 100 mV and OTA2 about 190 mV, far past the 21 to 27 mV at which a weak-inversion pair compresses by 5%. A loop model with tanh input stages fell from 70 dB to 47 dB at slow_cold, and no locked row saw it.
      - Blocks the SNDR row on the circuit
      - States scaled down (C1 = 25 pF, x1 at 1/4, x2 at 1/10), coefficients re-derived with the physical poles, split-tail rppd degeneration with gm Rs near 2, and a linear range of at least twice the peak v_sum.
-     - Rows ``ota1_linear_range`` and ``ota2_linear_range`` (benches ``ota1_linear``, ``ota2_linear``, at least 100 mV) and ``vsum1_peak``, ``vsum2_peak`` (``modulator_dc``, at most 50 mV). The model's large-signal curve comes with the behavioural model (pending).
+     - Rows ``ota1_linear_range`` and ``ota2_linear_range`` (benches ``ota1_linear``, ``ota2_linear``, at least 100 mV) and ``vsum1_peak``, ``vsum2_peak`` (``modulator_dc``, at most 50 mV). The model takes each OTA's curve from that bench, and row ``model_curve_effect`` (``model_sndr``) holds the peak SNDR with and without the curves within 1 dB.
    * - R2
      - An integrator has no DC path, so a held DAC current, switch-resistance error or a 1 mV offset rails the OTA and every small-signal figure is read at a wrong point.
      - Blocks the OTA, noise and offset rows
@@ -41,12 +41,12 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - A configuration of kind models runs no DRC, LVS or extraction.
      - Blocks the drawn-block stage
      - The drawn first integrator gets its own configuration of kind analog.
-     - Comes with the layout of the first integrator (pending).
+     - ``signoff run signoff/integrator1.toml`` (drc, lvs, pex and ``noise_in``).
    * - R7
      - Two closed-loop runs settle on different limit cycles, so their peak swings differ by 20% while both are right.
      - Risks the swing comparison
      - The model's first integrator replays the transistor run's own bit stream open loop.
-     - Comes with the behavioural model (pending).
+     - Row ``swing_match`` (``model_swing``, at most 15%).
    * - R8
      - Unscaled second-integrator values gave x2 up to 1.7 V differential at fast_hot.
      - Minor
@@ -81,9 +81,9 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - A model without the OTA's output impedance, the corner RC products and a drift-free replay misses the transistors' peak swing by 16 to 20%, and no run estimated comparator noise.
      - Blocks swing_match
      - The model takes output impedance, RC products, DAC levels and comparator noise from block runs at the corner, and the replay removes its drift with a slow servo.
-     - The behavioural model stage (pending in ``signoff/pending``).
+     - Row ``swing_match`` (``model_swing``, with the block runs of ``jessdm.blockruns`` at the corner) and row ``sndr_peak`` (``model_sndr``, with comparator noise). Replays without the output resistance and with design RC are recorded in ``doc/design_notes.rst``.
    * - S5
      - A sinc3 decimator by 64 with 19-bit registers wraps at positive full scale, because 190 ones sum to +262144.
      - Minor for the rows, a product bug
      - 20-bit registers.
-     - The decimator stage (pending in ``signoff/pending``): a case of reset then 256 ones must read +262144 from the fourth word on.
+     - Row ``decimator_bench``: the case ``tests/cases/decimator_ones.txt`` (reset, then 256 ones) must read +262144 from the fourth word on, and the planted fault ``decimator_19_bit_registers`` is caught by it.

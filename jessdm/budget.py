@@ -9,7 +9,7 @@ import numpy as np
 from . import model
 
 DBFS = -6.0
-SEEDS = (1, 2, 3, 4)
+SEEDS = tuple(range(1, 9))
 
 IDEAL_OTA = {"ota1_gbw_hz": 3.2e6, "ota2_gbw_hz": 3.2e6, "ota1_dc_gain": 1000.0, "ota2_dc_gain": 1000.0,
              "ota1_rout_ohm": 0.0, "ota2_rout_ohm": 0.0}
@@ -19,6 +19,7 @@ OTA = tuple(IDEAL_OTA)
 STEPS = (
     ("quantisation", "ideal loop at td = 0 (plan parameters)"),
     ("elements", "corner R, C, DAC levels, loop delay and HRZ timing; ideal OTAs"),
+    ("skew", "DAC edge skew between bit changes to 1 and to 0"),
     ("ota", "OTA GBW, DC gain and output resistance"),
     ("curve", "OTA large-signal input curves"),
     ("comparator", "comparator noise"),
@@ -29,12 +30,14 @@ STEPS = (
 def variants(params):
     """The parameter set of each budget step, each adding one group to the last."""
     quiet_ideal_ota = model.without_curves(model.changed(params, **IDEAL_OTA, **QUIET))
+    even_edges = model.changed(quiet_ideal_ota, dac_skew_s=0.0)
     with_ota = model.changed(quiet_ideal_ota, **{name: params.values[name] for name in OTA})
     with_curve = model.changed(params, **QUIET)
     with_comparator = model.changed(params, noise_in_vrms=0.0)
     return {
         "quantisation": model.ideal_params(),
-        "elements": quiet_ideal_ota,
+        "elements": even_edges,
+        "skew": quiet_ideal_ota,
         "ota": with_ota,
         "curve": with_curve,
         "comparator": with_comparator,

@@ -20,12 +20,8 @@ BITS = "build/spectrum/tt/spec/modulator_sine/tt/bits.txt"
 PNG = "doc/figures/spectrum_tt.png"
 
 
-def main(argv):
-    bits_path = Path(argv[1] if len(argv) > 1 else BITS)
-    png_path = Path(argv[2] if len(argv) > 2 else PNG)
-    bits = spectrum.read_bitstream(bits_path, spectrum.COUNTED_CYCLES)
-    result = spectrum.analyse(bits)
-
+def draw(bits, title, png_path, floor=-160):
+    """Spectrum of a bit stream of +1 and -1, in dBFS with a Hann window."""
     # a full-scale tone reads 0 dBFS in its own bin
     window = spectrum.window(len(bits))
     magnitude = np.abs(np.fft.rfft(window * bits)) / (np.sum(window) / 2)
@@ -33,19 +29,26 @@ def main(argv):
     frequency = np.arange(len(level)) * coefficients.FS / len(bits)
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.semilogx(frequency[1:], level[1:], linewidth=0.7, color="tab:blue")
+    axes.semilogx(frequency[1:], level[1:], linewidth=0.7 if len(bits) <= 4096 else 0.5, color="tab:blue")
     axes.axvline(spectrum.BAND, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlim(frequency[1], coefficients.FS / 2)
-    axes.set_ylim(-160, 5)
+    axes.set_ylim(floor, 5)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("dBFS, Hann, 4096 bins")
-    axes.set_title(f"tt, {result.signal_dbfs:.1f} dBFS at {frequency[result.tone_bin] / 1e3:.2f} kHz: "
-                   f"SNDR {result.sndr_db:.1f} dB", fontsize=10)
+    axes.set_ylabel(f"dBFS, Hann, {len(bits)} bins")
+    axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
-    png_path.parent.mkdir(parents=True, exist_ok=True)
+    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path)
 
+
+def main(argv):
+    bits_path = Path(argv[1] if len(argv) > 1 else BITS)
+    png_path = Path(argv[2] if len(argv) > 2 else PNG)
+    bits = spectrum.read_bitstream(bits_path, spectrum.COUNTED_CYCLES)
+    result = spectrum.analyse(bits)
+    frequency = result.tone_bin * coefficients.FS / len(bits)
+    draw(bits, f"tt, {result.signal_dbfs:.1f} dBFS at {frequency / 1e3:.2f} kHz: SNDR {result.sndr_db:.1f} dB", png_path)
 
 if __name__ == "__main__":
     main(sys.argv)

@@ -17,6 +17,8 @@ def test_each_step_adds_its_own_group(params):
     assert list(steps) == [step for step, _ in budget.STEPS]
     assert steps["elements"].values["ota1_gbw_hz"] == 3.2e6
     assert steps["elements"].values["r1_ohm"] == params.values["r1_ohm"]
+    assert steps["elements"].values["dac_skew_s"] == 0.0
+    assert steps["skew"].values["dac_skew_s"] == params.values["dac_skew_s"]
     assert steps["ota"].values["ota1_rout_ohm"] == params.values["ota1_rout_ohm"]
     assert steps["ota"].values["comp_noise_v"] == 0.0
     assert steps["curve"].curves == params.curves

@@ -55,8 +55,12 @@ Figures are from one run of `signoff run signoff/jessdm.toml`, with OTA1 and rcd
 | OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | fast_hot | schematic |
 | OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | fast_hot | schematic |
 | Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | slow_cold | schematic |
-| Peak SNDR, model | at least 62 dB | not built | | |
-| Model swing against the transistors | at most 15% | not built | | |
+| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 66.7 to 67.2 dB | slow_cold and fast_hot | model, block-run parameters |
+| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.1% | slow_cold | model against extracted |
+| Peak SNDR at the worst corner (stretch) | at least 68 dB | 66.7 dB, not met | fast_hot | model |
+| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.1 and 66.9 dB | fast_hot, slow_cold | model |
+| Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
+| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | | OpenROAD |
 
 The design checks of the project's own configuration, from the same run:
 
@@ -72,12 +76,20 @@ The design checks of the project's own configuration, from the same run:
 | Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | tt |
 | x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | |
 | Comparator decision for 1 mV | at most 2 ns | 0.43 to 1.60 ns | slow_cold |
-| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (3.99 at tt) | slow_cold |
+| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (4.02 at tt) | slow_cold |
 | HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.15 ns | |
+| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.10 to 0.16 dB | slow_cold |
+| Model with the plan's ideal parameters against 68.7 dB, -6 dBFS | within 1.5 dB | 69.02 dB, 0.32 dB off | |
 
 OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
 
-A whole-modulator transient of 224 cycles (modulator_dc) took 263 to 541 CPU seconds in that run, with eleven such runs and the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds, and the runs of a clean-clone `.ci/run`, which took 10 minutes in all, 249 to 298 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
+A whole-modulator transient of 224 cycles took 296 to 351 CPU seconds in that run (eleven modulator_dc runs, and 316 to 375 s for the three in model_swing), with the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
+
+## Behavioural model and decimator
+
+The behavioural model (`model/`, real-number SystemVerilog under Verilator, `make model`) takes every parameter from block runs at the corner: each OTA's GBW, DC gain, output resistance at a DAC edge and large-signal input curve, the RC products, DAC and HRZ levels, loop delay, HRZ timing, DAC edge time and skew, comparator delay and noise, and the extracted first integrator's input noise (`python3 -m jessdm.blockruns`). `model_sndr` runs those decks and then an amplitude sweep of the model, and `model_swing` runs the transistor modulator at +0.5 FS and replays its bits through the model's first integrator. The SNDR budget, built up one parameter group at a time (`python3 -m jessdm.budget`), and the model against the transistor spectrum are in the [datasheet](doc/datasheet.rst).
+
+The sinc3 decimator by 64 (`rtl/sinc3_decimator.sv`) turns the bit stream into 20-bit words at 100 kHz. `decimator_bench` compares every word of seven streams, one of them from the model, with the bit-exact reference of `jessdm/sinc3.py` under Verilator, `decimator_reset` starts it from an unknown state in Icarus, and `flow/run.sh` takes it through the stock OpenROAD flow of ihp-sg13g2 at 6.4 MHz and times the slow and fast corners with a 5% derate.
 
 ## Drawn first integrator
 
@@ -119,7 +131,7 @@ These are transistor results from `make spectrum` (tt, slow_cold, fast_hot) and 
 
 ## Running it
 
-The project needs ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off.
+The project needs ngspice 45, KLayout, Magic, Verilator, Icarus Verilog, Yosys and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. The plot scripts under `runs/` need matplotlib, which CI does not install. Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off.
 
 ```
 make layout         # ota1, rcdac1 and integrator1 into build/gds
@@ -127,6 +139,8 @@ make extract        # their extracted netlists, fingers merged, into build/extra
 make modulator      # the whole modulator at typical: density, swings, power and CPU time
 make check          # pytest, then signoff run on signoff/integrator1.toml and signoff/jessdm.toml, then the open items
 make crossings      # each block's shortest testbench at the crossings, outside CI
+make model          # the behavioural model into build/model
+make decimator      # decimator bench, reset test and flow, outside signoff
 ```
 
 `make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, HD2 and HD3 of a file of 0/1 or +1/-1 bits.
@@ -142,8 +156,10 @@ Open items stand in `signoff/pending`, one row each, with the reason and the bes
 | spice/ | One subcircuit a file |
 | layout/ | klayout.db script that draws ota1, rcdac1 and integrator1, and the script of the layout figure |
 | benches/ | Plain ngspice testbenches, one per bench of the configurations, and modulator_sine for runs/spectrum.toml |
-| jessdm/ | Coefficient derivation, the post-processing of the testbenches, the SNDR of a bit stream and the finger merge of extracted netlists (Python) |
+| jessdm/ | Coefficient derivation, the post-processing of the testbenches, the SNDR of a bit stream, the finger merge of extracted netlists, the block runs, the model driver and its benches, the SNDR budget and the decimator's reference (Python) |
+| model/ | Real-number SystemVerilog model of the loop and its Verilator harness |
+| rtl/, flow/ | Sinc3 decimator with its Verilator and Icarus benches, and its OpenROAD flow script and constraints |
 | tests/ | pytest, with cases/ (inputs written for the tests) and faults/ (deliberate test bug patches) |
 | signoff/ | jessdm.toml and integrator1.toml, the locked limits copies, and pending |
-| runs/ | Configurations, patch and plot script of the runs outside CI (crossings, spectrum) |
-| doc/ | Design review table, design notes, crossings and figures |
+| runs/ | Configurations, patch and plot scripts of the runs outside CI (crossings, spectrum) and of the datasheet's figures |
+| doc/ | Datasheet with its SNDR budget, design review table, design notes, crossings and figures |
