@@ -140,7 +140,7 @@ Behavioural model
 -----------------
 
 Model 3 dB above the transistors at the spectrum tone
-   With every parameter from block runs at tt, the model read 69.3 dB without noise at the tone of ``make spectrum`` (-6 dBFS, bin 5 of 4096 cycles), against 66.2 dB for the transistor run, and its HD2 was -96 dBc against -78 dBc. A fully differential loop makes second harmonic only from something that differs between the two bit values. The DAC1 current, read through 0 V sources that now hold its summing nodes in the loop_delay bench, showed that a change of the bit to 1 moves its charge 0.118 ns earlier than a change to 0 at tt (0.216 ns at slow_cold). Each bit change then leaves a charge error at the first summing node that follows the bit pattern and is not shaped by the loop. The model's NRZ DACs now take this skew (``dac_skew_s``, from the charge-equivalent edge time of each direction), and the same tone reads 67.9 dB with HD2 at -77.9 dBc. The skew is the largest single loss in the SNDR budget, and it is left in the design: the row holds with 4.7 dB of margin.
+   With every parameter from block runs at tt, the model read 69.3 dB without noise at the tone of ``make spectrum`` (-6 dBFS, bin 5 of 4096 cycles), against 66.2 dB for the transistor run of an earlier state of the design (schematic), and its HD2 was -96 dBc against -78 dBc. A fully differential loop makes second harmonic only from something that differs between the two bit values. The DAC1 current, read through 0 V sources that now hold its summing nodes in the loop_delay bench, showed that a change of the bit to 1 moves its charge 0.118 ns earlier than a change to 0 at tt (0.216 ns at slow_cold). Each bit change then leaves a charge error at the first summing node that follows the bit pattern and is not shaped by the loop. The model's NRZ DACs now take this skew (``dac_skew_s``, from the charge-equivalent edge time of each direction), and the same tone reads 67.9 dB with HD2 at -77.9 dBc. A transistor run of the present design with the extracted first integrator then read 67.9 dB with HD2 at -75.3 dBc. The skew is the largest single loss in the SNDR budget, and it is left in the design: the row holds with 4.7 dB of margin.
 
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.

@@ -21,7 +21,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - An integrator has no DC path, so a held DAC current, switch-resistance error or a 1 mV offset rails the OTA and every small-signal figure is read at a wrong point.
      - Blocks the OTA, noise and offset rows
      - Every integrator bench sets its operating point with a bench-only DC servo on its own input source, and uses the bias leaf.
-     - Rows ``*_operating_point`` (|x| at most 10 mV in every integrator bench), ``known_offset`` (a known 3 mV input offset reads 3 +/- 0.1 mV) and ``noise_gain`` (2.0 +/- 0.1 at 10 kHz).
+     - Rows ``*_operating_point`` (x at most 10 mV in magnitude in every integrator bench), ``known_offset`` (a known 3 mV input offset reads 3 +/- 0.1 mV) and ``noise_gain`` (2.0 +/- 0.1 at 10 kHz).
    * - R3
      - The weak-inversion bias falls to 0.71 of typical at slow_cold, so class-A currents sized at typical starve at 0.75 FS.
      - Risks density and swing rows

@@ -1,0 +1,412 @@
+jessdm datasheet
+================
+
+jessdm is a second-order continuous-time delta-sigma modulator with a single-bit quantizer for the sensor ADC of a microcontroller on IHP SG13G2, built from sg13_lv devices. It samples at 6.4 MHz with an oversampling ratio of 64, so the signal band is 50 kHz, and a sinc3 decimator by 64 turns its bit stream into 20-bit words at 100 kHz. Both active-RC integrators use two-stage Miller OTAs with a gain-bandwidth product of only 3.2 MHz, half the sampling rate. The loop error that such slow OTAs cause is cancelled by a half-return-to-zero (HRZ) DAC path into the second integrator, with coefficients derived for the design GBW and a loop delay of 4 ns. A constant-gm bias ties every OTA's transconductance to an rppd resistor, so GBW follows the same resistors and cap_cmim capacitors that set the integrator time constants.
+
+Unless a row says otherwise, figures are from one run of ``signoff run signoff/jessdm.toml`` on the sources of this release, which ended ``SIGNOFF PASS``. In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V (1.20 V typical)
+   * - Temperature
+     - -40 to 105 C
+   * - Clock clk
+     - 6.4 MHz, 50% duty
+   * - References vrefp, vrefn
+     - 1.0 V and 0 V, giving a full scale (FS) of 1.0 V differential peak
+   * - Common mode vcm
+     - 0.5 V, for the input, the DACs and both OTA outputs
+   * - Input
+     - Differential about vcm, at most 0.75 FS for the rows below
+
+The corners of every row are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 105 C, res and cap bcs). The crossings of these ranges (slow and cold, fast and hot at 1.08 V, each process with the other corner's passives) are recorded in ``doc/crossings.rst``.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 16
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected
+     - at least 62 dB
+     - 67.2 dB
+     - 66.7 dB
+     - 66.7 dB
+     - model
+   * - Input-referred noise, 20 Hz to 50 kHz
+     - at most 40 uVrms
+     - 32.4 uVrms
+     - 29.5 uVrms
+     - 35.7 uVrms
+     - extracted, .noise estimate
+   * - OTA1 loaded GBW
+     - 2.24 to 4.16 MHz
+     - 3.18 MHz
+     - 2.60 MHz
+     - 3.84 MHz
+     - extracted
+   * - OTA1 phase margin
+     - at least 60 deg
+     - 87.4 deg
+     - 89.4 deg
+     - 84.0 deg
+     - extracted
+   * - OTA2 loaded GBW
+     - 2.24 to 4.16 MHz
+     - 3.20 MHz
+     - 2.59 MHz
+     - 3.95 MHz
+     - schematic
+   * - OTA2 phase margin
+     - at least 60 deg
+     - 101.0 deg
+     - 101.5 deg
+     - 100.5 deg
+     - schematic
+   * - Density error at +/-0.5 FS, 192 cycles after 32
+     - at most 0.02
+     - 0
+     - 0
+     - 0.0052
+     - transistors, extracted first integrator
+   * - First-integrator offset sigma, 30 mismatch samples
+     - at most 2 mV
+     - 0.92 mV
+     -
+     -
+     - schematic mismatch on the merged extracted OTA1
+   * - Power, every supply and reference
+     - at most 240 uW
+     - 166.4 uW
+     -
+     -
+     - transistors, extracted first integrator
+   * - Model peak x1 against the transistors' (+0.5 FS)
+     - at most 15%
+     - 4.5%
+     - 6.1%
+     - 3.9%
+     - model against extracted
+   * - Peak SNDR at the worst corner (stretch)
+     - at least 68 dB
+     - 67.2 dB
+     - 66.7 dB
+     - 66.7 dB
+     - model, not met
+   * - Peak SNDR, both GBWs at 0.6 times (stretch)
+     - at least 62 dB
+     - 66.9 dB
+     - 66.0 dB
+     - 63.1 dB
+     - model
+   * - Peak SNDR, both GBWs at 1.4 times (stretch)
+     - at least 62 dB
+     - 68.1 dB
+     - 66.9 dB
+     - 67.2 dB
+     - model
+
+The stretch row of 68 dB at the worst corner is not met. The largest single loss is the DAC edge skew (see the SNDR budget), which a matched DAC driver would remove.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - in
+     - Differential input, common mode at vcm. Each side sees R1 = 100 kOhm to a summing node near vcm
+   * - vrefp, vrefn
+     - in
+     - DAC references. vrefp delivers about 8 uA on average (see the power budget)
+   * - vcm
+     - in
+     - Common mode of input, DAC and both OTA outputs. It carries almost no current
+   * - clk
+     - in
+     - 6.4 MHz clock. The comparator decides on its rising edge
+   * - dout
+     - out
+     - Retimed bit, stable from td after each clk rising edge to td after the next (td is 3.1 to 5.8 ns). A 1 feeds back +FS, so the density of ones is (1 + vin/FS)/2
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+The bench drives the modulator through 50 Ohm per input side, 10 Ohm references and a 50 Ohm clock with 0.5 ns edges, and loads dout with 10 fF. The clock must keep running: with clk held low (an operating point of the OTA2 loop bench at tt with the comparator attached) the StrongARM latch drew a static 29 uA.
+
+Decimator
+---------
+
+``rtl/sinc3_decimator.sv`` holds three integrators at the bit rate on the bit mapped to +1 and -1, three combs at fs/64 and 20-bit two's-complement registers that wrap. The 190 taps of a sinc3 filter by 64 sum to 2^18, so a stream of ones reads +262144 and a stream of zeros -262144, and the input in FS is the word divided by 262144.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Description
+   * - clock
+     - 1
+     - The modulator clock, 6.4 MHz
+   * - reset_n
+     - 1
+     - Active low. Asserted asynchronously, it must be released in step with clock, because the block does not synchronise its release
+   * - modulator_bit
+     - 1
+     - dout of the modulator
+   * - word
+     - 20
+     - Two's complement, declared without the signed keyword
+   * - valid
+     - 1
+     - High for one clock when word is new, at 100 kHz
+
+Word m is taken at clock edge 64 m + 63 after the release of reset and lags its newest bit by three edges. The first three words after reset hold the filter's start-up, and the fourth and later words are settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - decimator_bench (Verilator, every word against the bit-exact reference of ``jessdm/sinc3.py``, seven streams including one of the behavioural model)
+     - 387 words, 0 failures
+   * - decimator_reset (Icarus, every register x before reset)
+     - 0 unknown output bits in 321 samples after reset
+   * - decimator_flow (stock OpenROAD flow on ihp-sg13g2, routing check of the final layout)
+     - 0 violations
+   * - Worst setup slack, slow and fast Liberty, 5% derate
+     - 123.05 ns
+   * - Worst hold slack, slow and fast Liberty, 5% derate
+     - 0.173 ns
+
+The synthesised cells take 18,762 um2 on a die 251.6 um square. The worst setup paths are the reset recovery checks and the outputs, at 20% of the period input and output delay.
+
+SNDR budget
+-----------
+
+The budget is built from the behavioural model (``model/``), whose parameters come from block runs at each corner, one group of parameters at a time. Each step below adds its group to the one above it, and the last step is the model as ``model_sndr`` runs it. Every step is a coherent tone at -6 dBFS in bin 75 of 2^15 cycles, with its noise power averaged over eight seeds. Steps that add no noise source differ from each other by the loop's own limit cycles, so a change of a few tenths of a dB in either direction is within the model's repeatability.
+
+.. include:: sndr_budget.rst
+
+Quantisation noise alone gives 69.0 dB, within 0.3 dB of the single-pole loop model of the plan (68.7 dB). The loss to 66 to 67 dB comes mostly from the DAC edge skew and from the OTAs. The skew is the difference between the charge-equivalent edge times of a DAC1 change of the bit to 1 and to 0, read from the DAC1 current in the loop_delay bench: -0.118 ns at tt, -0.216 ns at slow_cold and -0.074 ns at fast_hot (schematic DAC logic driving the extracted rcdac1). Each bit change then leaves a charge error at the first summing node that depends on the bit pattern, which appears as second harmonic and in-band noise and is not shaped by the loop. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge (2.48 to 2.69 kOhm for OTA1). The large-signal input curves move the peak by at most 0.16 dB (row ``model_curve_effect``). Comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each cost well under 1 dB, because the thermal noise alone would allow 86 dB at -6 dBFS.
+
+The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR reads 63.1 dB at 0.6 times and 67.2 dB at 1.4 times at fast_hot, 66.0 and 66.9 dB at slow_cold, and 66.9 and 68.1 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
+
+.. image:: figures/sndr_amplitude.png
+
+.. image:: figures/model_spectrum.png
+
+Model against the transistors
+-----------------------------
+
+The transistor spectrum of ``make spectrum`` at tt runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), and took 95.8 CPU minutes. The model runs the same tone with the tt parameters of ``model_sndr``, with its noise sources off, because ngspice devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR
+     - HD2
+     - HD3
+     - Peak x1
+     - Peak x2
+   * - Transistors, tt (extracted first integrator)
+     - 67.9 dB
+     - -75.3 dBc
+     - -86.6 dBc
+     - 0.182 V
+     - 0.107 V
+   * - Model, tt block-run parameters, no noise
+     - 67.9 dB
+     - -77.9 dBc
+     - -80.7 dBc
+     - 0.182 V
+     - 0.111 V
+   * - Model, same, DAC edge skew set to zero
+     - 69.2 dB
+     - -96.1 dBc
+     - -85.0 dBc
+     - 0.181 V
+     - 0.110 V
+   * - Model, tt block-run parameters, with noise
+     - 66.9 dB
+     - -75.3 dBc
+     - -83.9 dBc
+     - 0.182 V
+     - 0.110 V
+
+The model and the transistors agree within 0.1 dB in SNDR and within 4% in both peak swings at this tone. Without the DAC edge skew the model reads 1.3 dB high and its second harmonic is 20 dB too low, which is how the skew was found (``doc/design_notes.rst``). The spectrum runs at slow_cold and fast_hot were made only on an earlier state of the design (README, section Transistor spectrum) and are not compared here.
+
+.. image:: figures/spectrum_tt.png
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Plan at 27 C
+   * - R1 pair (2 x 100 kOhm)
+     - 12.9 uVrms
+   * - Rdac1 pair
+     - 12.9 uVrms
+   * - OTA1 with degeneration, noise gain 2, 1/f corner 2 kHz
+     - 23 uVrms
+   * - Switches, second integrator and comparator referred to the input
+     - 5 uVrms
+   * - Total
+     - 30 uVrms
+
+integrator1_noise reads 32.4 uVrms at tt (11.1 uVrms from 20 Hz to 2 kHz and 30.5 uVrms from 2 to 50 kHz), 29.5 uVrms at slow_cold and 35.7 uVrms at fast_hot, with the first integrator extracted. The noise gain of OTA1 referred to the input reads 2.00 to 2.01 at 10 kHz. The drawn block alone, in ``signoff/integrator1.toml``, gives the same figures.
+
+Power budget
+------------
+
+The total is the mean over 192 cycles of modulator_dc at tt, from every supply and reference source. The block currents are one-off operating points at tt, made outside CI: the OTA1 and OTA2 loop benches and the bias block with two diode loads, each less the bias block's own current, and the comparator and logic from loop_delay with the clock running (schematic, OTA1 extracted). The references are the remainder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current from vdd
+     - Power at 1.20 V
+   * - OTA1, with its 1 uA bias input
+     - 98.6 uA
+     - 118.3 uW
+   * - OTA2, with its 1 uA bias input
+     - 30.0 uA
+     - 36.0 uW
+   * - Bias block, own branches
+     - 1.1 uA
+     - 1.3 uW
+   * - Comparator and DAC logic
+     - 2.2 uA
+     - 2.6 uW
+   * - References (remainder)
+     -
+     - 8.2 uW
+   * - Total (modulator_dc, +/-0.5 FS)
+     -
+     - 166.3 to 166.4 uW
+
+OTA1's second stage sinks 35 times its bias current (2 x 35 uA), because the DAC-edge step at its summing node falls as 1/gm2 and the peak summing-node voltage must stay under half the input pair's compression input (44.1 mV at fast_hot and +0.75 FS, against 50 mV).
+
+OTAs over the corners
+---------------------
+
+GBW is read as the magnitude of A(f) times f of each OTA's loaded open-loop differential gain at 320 kHz, and the phase margin at the highest unity crossing of the integrator's differential loop gain with every load attached (``ota1_loop``, ``ota2_loop``). GBW tracks the rppd and cap_cmim corners, from 2.59 MHz at slow_cold to 3.95 MHz at fast_hot, and both typical values lie within 1% of 3.2 MHz.
+
+.. image:: figures/ota_corners.png
+
+Drawn first integrator
+----------------------
+
+OTA1, rcdac1 and integrator1 are drawn by ``layout/integrator1.py`` (162,400 um2 in all) and pass DRC and LVS in ``signoff run signoff/integrator1.toml``. R1 and Rdac1 are split into four units each in one common-centroid row with dummies, C1 is a 2 x 4 common-centroid array, and the OTA1 input pair is a common-centroid quad.
+
+.. image:: figures/integrator1_layout.png
+
+Behavioural model parameters
+----------------------------
+
+``model_sndr`` and ``model_swing`` run these block decks at their corner through the configuration's netlists, and write the parameters to ``params.txt`` in their run folder (``python3 -m jessdm.blockruns``). The model reads every voltage differentially, and each path into a summing node as a per-side resistance fed from a differential Thevenin voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter
+     - Deck
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ota1_gbw_hz, ota2_gbw_hz
+     - ota1_loop, ota2_loop
+     - 3.18, 3.20 MHz
+     - 2.60, 2.59 MHz
+     - 3.84, 3.95 MHz
+   * - ota1_dc_gain, ota2_dc_gain
+     - ota1_loop, ota2_loop
+     - 360, 345
+     - 407, 393
+     - 176, 296
+   * - ota1_rout_ohm, ota2_rout_ohm
+     - ota1_step, ota2_step
+     - 2.48, 6.13 kOhm
+     - 2.69, 6.72 kOhm
+     - 2.50, 5.53 kOhm
+   * - r1_ohm, rdac1_ohm
+     - loop_elements
+     - 100.0, 100.0 kOhm
+     - 109.0, 108.9 kOhm
+     - 91.5, 91.5 kOhm
+   * - r2_ohm, rdac2_ohm, rh_ohm
+     - loop_elements
+     - 60.2, 279.9, 328.4 kOhm
+     - 65.5, 304.6, 357.4 kOhm
+     - 55.0, 256.0, 300.4 kOhm
+   * - c1_f, c2_f
+     - loop_elements
+     - 25.05, 6.251 pF
+     - 27.54, 6.873 pF
+     - 22.56, 5.628 pF
+   * - csum1_f, csum2_f
+     - loop_elements
+     - 0.942, 0.131 pF
+     - 0.891, 0.129 pF
+     - 1.020, 0.135 pF
+   * - vdac1_one_v, vdac2_one_v, vh_one_v
+     - loop_elements
+     - -0.9977, -0.9978, 0.9981 V
+     - -0.9966, -0.9967, 0.9971 V
+     - -0.9983, -0.9984, 0.9988 V
+   * - td_s, dac_skew_s
+     - loop_delay
+     - 4.02, -0.118 ns
+     - 5.79, -0.216 ns
+     - 3.13, -0.074 ns
+   * - hrz_start_s, hrz_width_s
+     - loop_delay
+     - 81.98, 78.15 ns
+     - 83.63, 78.15 ns
+     - 81.16, 78.13 ns
+   * - dac_edge_s
+     - loop_delay
+     - 132 ps
+     - 197 ps
+     - 105 ps
+   * - comp_delay_s
+     - comparator_delay
+     - 0.66 ns
+     - 1.60 ns
+     - 0.43 ns
+   * - comp_noise_v
+     - comparator_noise
+     - 0.48 mV rms
+     - 0.30 mV rms
+     - 0.56 mV rms
+   * - noise_in_vrms
+     - integrator1_noise
+     - 32.4 uVrms
+     - 29.5 uVrms
+     - 35.7 uVrms
+
+The bit-0 levels equal the bit-1 levels with the opposite sign to the printed precision, because both switch sides mirror each other. The input curves (``ota1_linear``, ``ota2_linear``) are written beside ``params.txt`` as ota1_curve.txt and ota2_curve.txt.

@@ -118,16 +118,19 @@ Schematic against extracted, each from the run named. The schematic runs are `si
 
 ## Transistor spectrum
 
-These are transistor results from `make spectrum` (tt, slow_cold, fast_hot) and `make spectrum-nohrz` (tt with the HRZ path tied off), each one run of modulator_sine on the schematic netlists of an earlier state of the design, with OTA1's sinks at 27 times the bias and the wire estimates in place. The first integrator is not extracted in these runs, and they were not repeated after the sinks were raised. The input is a coherent sine of 0.5 FS (-6.0 dBFS) at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours.
+These are transistor results from `make spectrum` and `make spectrum-nohrz` (tt with the HRZ path tied off), each one run of modulator_sine. The first row is the present design at tt with OTA1 and rcdac1 extracted (`make spectrum-tt`). The other rows are schematic runs of an earlier state of the design, with OTA1's sinks at 27 times the bias and the wire estimates in place, which were not repeated after the sinks were raised and the first integrator was drawn. The input is a coherent sine of 0.5 FS (-6.0 dBFS) at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours.
 
 | Run | Cycles | SNDR | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
 |---|---|---|---|---|---|---|---|
-| make spectrum, tt | 4353 of 4353 | 66.2 dB | -78.0 dBc | -83.2 dBc | 0.184 V | 0.107 V | 75.1 min |
-| make spectrum, slow_cold | 4353 of 4353 | 65.4 dB | -70.5 dBc | -77.7 dBc | 0.167 V | 0.083 V | 75.2 min |
-| make spectrum, fast_hot | 4353 of 4353 | 66.4 dB | -85.4 dBc | -82.2 dBc | 0.242 V | 0.188 V | 72.7 min |
-| make spectrum-nohrz, tt | 4353 of 4353 | 60.8 dB | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
+| make spectrum-tt, present design, extracted first integrator | 4353 of 4353 | 67.9 dB | -75.3 dBc | -86.6 dBc | 0.182 V | 0.107 V | 95.8 min |
+| make spectrum, tt, earlier design | 4353 of 4353 | 66.2 dB | -78.0 dBc | -83.2 dBc | 0.184 V | 0.107 V | 75.1 min |
+| make spectrum, slow_cold, earlier design | 4353 of 4353 | 65.4 dB | -70.5 dBc | -77.7 dBc | 0.167 V | 0.083 V | 75.2 min |
+| make spectrum, fast_hot, earlier design | 4353 of 4353 | 66.4 dB | -85.4 dBc | -82.2 dBc | 0.242 V | 0.188 V | 72.7 min |
+| make spectrum-nohrz, tt, earlier design | 4353 of 4353 | 60.8 dB | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
 
-![Spectrum at tt](doc/figures/spectrum_tt.png)
+The behavioural model with the tt block-run parameters and no noise reads 67.9 dB, HD2 -77.9 dBc, and 0.182 V and 0.111 V of peak x1 and x2 at the same tone (datasheet, section Model against the transistors).
+
+![Spectrum at tt, present design](doc/figures/spectrum_tt.png)
 
 ## Running it
 
