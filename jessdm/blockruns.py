@@ -169,7 +169,7 @@ def input_curve(vsum, iout, least=41, span=0.25):
     step = 2 * float(np.median(np.diff(vsum)))
     offset = np.interp(0.0, vsum, iout)
     gsmall = (np.interp(step, vsum, iout) - np.interp(-step, vsum, iout)) / (2 * step)
-    if not gsmall > 0 and not gsmall < 0:
+    if not np.isfinite(gsmall) or gsmall == 0:
         raise measure.DataError("no slope at the centre of the sweep")
     return (iout - offset) / gsmall
 
@@ -192,7 +192,7 @@ def linear_at(time, signal, start, stop, at, points=200):
 def step_resistance(time, x, current, edge, before=STEP_BEFORE, after=STEP_AFTER):
     """Output resistance from the jump of x against the jump of the capacitor current at a DAC edge.
 
-    Both signals are fitted by a line before the edge and a line a few ns after it, and each line is
+    Both signals are fitted by a line before the edge and a line after the summing node has settled, and each line is
     extrapolated to the edge. x jumps against the direction of its ramp, so the result is -dx/di.
     """
     time = np.asarray(time, dtype=float)
