@@ -206,7 +206,7 @@ The budget is built from the behavioural model (``model/``), whose parameters co
 
 .. include:: sndr_budget.rst
 
-Quantisation noise alone gives 69.0 dB, within 0.3 dB of the single-pole loop model of the plan (68.7 dB). The loss to 66 to 67 dB comes mostly from the DAC edge skew and from the OTAs. The skew is the difference between the charge-equivalent edge times of a DAC1 change of the bit to 1 and to 0, read from the DAC1 current in the loop_delay bench: -0.118 ns at tt, -0.216 ns at slow_cold and -0.074 ns at fast_hot (schematic DAC logic driving the extracted rcdac1). Each bit change then leaves a charge error at the first summing node that depends on the bit pattern, which appears as second harmonic and in-band noise and is not shaped by the loop. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge (2.48 to 2.69 kOhm for OTA1). The large-signal input curves move the peak by at most 0.16 dB (row ``model_curve_effect``). Comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each cost well under 1 dB, because the thermal noise alone would allow 86 dB at -6 dBFS.
+Quantisation noise alone gives 69.0 dB, within 0.3 dB of a single-pole loop model with the same coefficients (68.7 dB). The loss to 66 to 67 dB comes mostly from the DAC edge skew and from the OTAs. The skew is the difference between the charge-equivalent edge times of a DAC1 change of the bit to 1 and to 0, read from the DAC1 current in the loop_delay bench: -0.118 ns at tt, -0.216 ns at slow_cold and -0.074 ns at fast_hot (schematic DAC logic driving the extracted rcdac1). Each bit change then leaves a charge error at the first summing node that depends on the bit pattern, which appears as second harmonic and in-band noise and is not shaped by the loop. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge (2.48 to 2.69 kOhm for OTA1). The large-signal input curves move the peak by at most 0.16 dB (row ``model_curve_effect``). Comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each cost well under 1 dB, because the thermal noise alone would allow 86 dB at -6 dBFS.
 
 The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR reads 63.1 dB at 0.6 times and 67.2 dB at 1.4 times at fast_hot, 66.0 and 66.9 dB at slow_cold, and 66.9 and 68.1 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
 
@@ -264,7 +264,7 @@ Noise budget
    :header-rows: 1
 
    * - Source
-     - Plan at 27 C
+     - Allocation at 27 C
    * - R1 pair (2 x 100 kOhm)
      - 12.9 uVrms
    * - Rdac1 pair

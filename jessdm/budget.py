@@ -17,7 +17,7 @@ QUIET = {"comp_noise_v": 0.0, "noise_in_vrms": 0.0}
 OTA = tuple(IDEAL_OTA)
 
 STEPS = (
-    ("quantisation", "ideal loop at td = 0 (plan parameters)"),
+    ("quantisation", "ideal loop at td = 0 (ideal parameters)"),
     ("elements", "corner R, C, DAC levels, loop delay and HRZ timing; ideal OTAs"),
     ("skew", "DAC edge skew between bit changes to 1 and to 0"),
     ("ota", "OTA GBW, DC gain and output resistance"),

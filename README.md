@@ -79,7 +79,7 @@ The design checks of the project's own configuration, from the same run:
 | Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (4.02 at tt) | slow_cold |
 | HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.15 ns | |
 | Model peak SNDR with and without the OTA input curves | within 1 dB | 0.10 to 0.16 dB | slow_cold |
-| Model with the plan's ideal parameters against 68.7 dB, -6 dBFS | within 1.5 dB | 69.02 dB, 0.32 dB off | |
+| Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 69.02 dB, 0.32 dB off | |
 
 OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
 

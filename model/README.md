@@ -37,15 +37,15 @@ A replay runs without noise and holds the second summing node at 0. A servo adds
 
 ## Results with the test parameters
 
-These figures use tests/cases/model_params.txt, plausible typical values with a tanh curve of 0.2 V that the project wrote, not the output of block runs.
+These figures use tests/cases/model_params.txt, plausible typical values with a tanh curve of 0.2 V and a DAC edge skew of 0.1 ns that the project wrote, not the output of block runs. The datasheet gives the figures with block-run parameters.
 
 | Run | SNDR | Peak x1 | Peak x2 |
 |---|---|---|---|
-| sndr, peak of the sweep (at -6 dBFS) | 69.1 dB | | |
-| sndr, GBW scaled by 0.6 and 1.4 | 67.6 and 68.9 dB | | |
-| sndr, without curves | 69.1 dB | | |
+| sndr, peak of the sweep (at -8 dBFS) | 67.3 dB | | |
+| sndr, GBW scaled by 0.6 and 1.4 | 66.7 and 68.8 dB | | |
+| sndr, without curves | 68.1 dB | | |
 | sndr, ideal loop at -6 dBFS | 69.0 dB | | |
-| tone, -6 dBFS, bin 5 of 4096 | 67.4 dB | 0.185 V | 0.112 V |
-| tone, same, HRZ levels set to 0 V | 61.4 dB | 0.243 V | 0.171 V |
+| tone, -6 dBFS, bin 5 of 4096 | 66.1 dB | 0.185 V | 0.112 V |
+| tone, same, HRZ levels set to 0 V | 60.2 dB | 0.242 V | 0.169 V |
 
 One `sndr` call takes about 40 CPU seconds, and one run of 2^15 cycles about 1 s.
