@@ -118,6 +118,12 @@ def elements(coefficients, c1, c2, scale1, scale2, fs=FS):
 DESIGN = dict(c=0.5, td_ns=4.0, scale1=0.25, scale2=0.1, c1=25e-12, c2=6.25e-12)
 
 
+def design(td_ns=DESIGN["td_ns"]):
+    """Coefficients and per-side elements of the design set at the loop delay td_ns."""
+    k = derive(DESIGN["c"], td_ns * 1e-9 * FS, DESIGN["scale1"], DESIGN["scale2"])
+    return k, elements(k, DESIGN["c1"], DESIGN["c2"], DESIGN["scale1"], DESIGN["scale2"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.coefficients",
                                      description="compensated loop coefficients and element values")

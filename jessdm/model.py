@@ -161,10 +161,8 @@ def read_params(path):
 
 def ideal_params():
     """Design coefficients at td = 0 on an ideal loop apart from the OTA GBW and gain."""
-    design = coefficients.DESIGN
-    k = coefficients.derive(design["c"], 0.0, design["scale1"], design["scale2"])
-    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
-    gbw = design["c"] * coefficients.FS
+    _, e = coefficients.design(td_ns=0.0)
+    gbw = coefficients.DESIGN["c"] * coefficients.FS
     values = {
         "ota1_gbw_hz": gbw, "ota2_gbw_hz": gbw, "ota1_dc_gain": 1000.0, "ota2_dc_gain": 1000.0,
         "ota1_rout_ohm": 0.0, "ota2_rout_ohm": 0.0,

@@ -31,20 +31,8 @@ def sndr(folder, header, netlist):
     return figures
 
 
-def transistor_swing(folder, header, netlist, vin_fs):
-    """Bits of every cycle, loop delay and peak x1 of the counted cycles of one modulator_dc run."""
-    run, _ = blockruns.run_deck("modulator_dc", folder, header, netlist, params={"vin_fs": vin_fs})
-    table = measure.read_table(run / "modulator.txt", post.MODULATOR_COLUMNS)
-    time = table["time"]
-    cycles = post.SETTLE_CYCLES + post.COUNTED_CYCLES
-    edges = measure.clock_edges(time, table["clk"], cycles, 0)
-    bits = measure.bits(time, table["dout"], edges, post.PERIOD)
-    td = measure.loop_delay(time, table["clk"], table["drive"], edges, post.PERIOD)
-    peak = measure.peak(time, table["x1"], edges[post.SETTLE_CYCLES], edges[-1] + post.PERIOD)
-    return bits, td, peak, post.cpu_seconds(run / "run.log")
-
-
 def read_transistor_run(run):
+    """Bits of every cycle, loop delay and peak x1 of the counted cycles of one modulator_dc run folder."""
     table = measure.read_table(run / "modulator.txt", post.MODULATOR_COLUMNS)
     time = table["time"]
     edges = measure.clock_edges(time, table["clk"], post.SETTLE_CYCLES + post.COUNTED_CYCLES, 0)
@@ -55,7 +43,6 @@ def read_transistor_run(run):
 
 
 def transistor_swing(folder, header, netlist, vin_fs):
-    """Bits of every cycle, loop delay and peak x1 of the counted cycles of one modulator_dc run."""
     run, _ = blockruns.run_deck("modulator_dc", folder, header, netlist, params={"vin_fs": vin_fs})
     return (*read_transistor_run(run), post.cpu_seconds(run / "run.log"))
 
@@ -80,9 +67,7 @@ def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
 
 def design_elements(params):
     """The parameters with the first integrator's R and C at their design values instead of the corner's."""
-    design = coefficients.DESIGN
-    k = coefficients.derive(design["c"], design["td_ns"] * 1e-9 * coefficients.FS, design["scale1"], design["scale2"])
-    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
+    _, e = coefficients.design()
     return model.changed(params, r1_ohm=e.r1, rdac1_ohm=e.rdac1, c1_f=e.c1, r2_ohm=e.r2)
 
 

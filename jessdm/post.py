@@ -37,9 +37,7 @@ def modulator_figures(folder, vin_fs):
     bitstream = measure.bits(time, table["dout"], edges, PERIOD)
     td = measure.loop_delay(time, table["clk"], table["drive"], edges, PERIOD)
 
-    design = coefficients.DESIGN
-    k = coefficients.derive(design["c"], design["td_ns"] * 1e-9 * coefficients.FS, design["scale1"], design["scale2"])
-    e = coefficients.elements(k, design["c1"], design["c2"], design["scale1"], design["scale2"])
+    k, e = coefficients.design()
     nrz = table["vdac2"] / e.rdac2
     hrz = table["vhrz"] / e.rh
 

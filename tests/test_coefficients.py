@@ -67,3 +67,11 @@ def test_command_prints_elements(capsys):
     out = capsys.readouterr().out
     assert "Rdac2 = 279.8 kOhm" in out
     assert "Rh = 328.3 kOhm" in out
+
+
+def test_design_set_gives_the_design_elements():
+    k, e = coefficients.design()
+    assert e.r1 == pytest.approx(100e3, rel=0.01)
+    assert e.rdac2 == pytest.approx(279.8e3, rel=0.01)
+    _, ideal = coefficients.design(td_ns=0.0)
+    assert ideal.rh != pytest.approx(e.rh, rel=0.01)
