@@ -42,7 +42,7 @@ chz hz 0 20f
 chzb hzb 0 20f
 cdout dout 0 20f
 
-.ic v(q)=0 v(qb)={vdd} v(xlogic.m)=0 v(xlogic.s)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(xlogic.m)=0 v(xlogic.mb)={vdd} v(xlogic.s)={vdd} v(xlogic.sb)=0
 
 .control
 set num_threads=1

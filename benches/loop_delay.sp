@@ -47,7 +47,7 @@ vsense1n g1n cm 0
 xdac2 cm cm g2p g2n cm cm refp refn d db hp hpb hn hnb hz hzb vdddac 0 rcdac2
 cdout dout 0 20f
 
-.ic v(q)=0 v(qb)={vdd} v(xlogic.m)=0 v(xlogic.s)={vdd}
+.ic v(q)=0 v(qb)={vdd} v(xlogic.m)=0 v(xlogic.mb)={vdd} v(xlogic.s)={vdd} v(xlogic.sb)=0
 
 .control
 set num_threads=1

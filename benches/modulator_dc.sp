@@ -31,7 +31,7 @@ xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 * only the summing nodes are held, so each ota starts balanced with its own
 * cm loop closed; holding the outputs as well left ota1's first stage far
 * from its running point and overloaded the loop at slow_cold
-.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.s)={vdd}
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.mb)={vdd} v(xdut.xlogic.s)={vdd} v(xdut.xlogic.sb)=0
 .ic v(xdut.xint1.sum1p)={vcm} v(xdut.xint1.sum1n)={vcm} v(xdut.xint2.sum2p)={vcm} v(xdut.xint2.sum2n)={vcm}
 
 * dout load: decimator input and wire

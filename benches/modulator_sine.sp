@@ -37,7 +37,7 @@ rbreak break 0 1meg
 xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 
 * defined start as in modulator_dc
-.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.s)={vdd}
+.ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.mb)={vdd} v(xdut.xlogic.s)={vdd} v(xdut.xlogic.sb)=0
 .ic v(xdut.xint1.sum1p)={vcm} v(xdut.xint1.sum1n)={vcm} v(xdut.xint2.sum2p)={vcm} v(xdut.xint2.sum2n)={vcm}
 
 * dout load: decimator input and wire

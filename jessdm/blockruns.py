@@ -251,34 +251,6 @@ def transition_time(time, signals):
     return float(np.median(times))
 
 
-def charge_delays(time, clk, d, current, period=PERIOD, settle=25e-9, least=2):
-    """Charge-equivalent DAC edge delays after a clock edge, for a 0 to 1 and a 1 to 0 bit change.
-
-    Each edge is read as the time at which an ideal step between the
-    settled currents before and after it would move the same charge.
-    The bit of a cycle is d half a period after its clock edge.
-    """
-    edges = measure.crossings(time, clk, 0.5 * (np.max(clk) + np.min(clk)))
-    edges = edges[(edges - 5e-9 >= time[0]) & (edges + period <= time[-1])]
-    half = 0.5 * (np.max(d) + np.min(d))
-    bits = np.interp(edges + 0.5 * period, time, d) > half
-    delays = {True: [], False: []}
-    for index in range(1, len(edges)):
-        if bits[index] == bits[index - 1]:
-            continue
-        edge = edges[index]
-        before = measure.integrate(time, current, edge - 5e-9, edge) / 5e-9
-        after = measure.integrate(time, current, edge + settle, edge + settle + 5e-9) / 5e-9
-        if abs(after - before) < 1e-3 * max(abs(after), abs(before), 1e-12):
-            raise measure.DataError(f"the dac current does not change at the edge at {edge:.4g} s")
-        moved = measure.integrate(time, current, edge, edge + settle) - after * settle
-        delays[bool(bits[index])].append(moved / (before - after))
-    if len(delays[True]) < least or len(delays[False]) < least:
-        raise measure.DataError(f"{len(delays[True])} rising and {len(delays[False])} falling bit changes, "
-                                f"{least} of each needed")
-    return float(np.mean(delays[True])), float(np.mean(delays[False]))
-
-
 def write_params(path, params, comments=()):
     missing = [name for name in PARAMETERS if name not in params]
     unknown = [name for name in params if name not in PARAMETERS]
@@ -364,9 +336,8 @@ def timing_parameters(run, out):
     if not widths or not all(math.isfinite(width) for width in widths):
         raise RunError(f"{deck}: no finite figure hrz_width_ns")
     table = measure.read_table(Path(out) / "loop_delay" / "timing.txt", ("time", "clk", "d", "db", "hp", "hn", "idac1"))
-    rising, falling = charge_delays(table["time"], table["clk"], table["d"], table["idac1"])
     params = {
-        "dac_skew_s": rising - falling,
+        "dac_skew_s": 1e-12 * post.timing_figures(Path(out) / "loop_delay")["dac1_skew_ps"],
         "td_s": 1e-9 * figure(figures, deck, "td_ns"),
         "hrz_width_s": 1e-9 * float(np.mean(widths)),
         "hrz_start_s": hrz_start(table["time"], table["clk"], table["hp"], table["hn"]),

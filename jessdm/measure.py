@@ -125,6 +125,34 @@ def hrz_error(time, nrz_current, hrz_current, edges, bitstream, period, td, expe
     return 100 * worst
 
 
+def charge_delays(time, clk, d, current, period, settle=25e-9, least=2):
+    """Charge-equivalent DAC edge delays after a clock edge, for a 0 to 1 and a 1 to 0 bit change.
+
+    Each edge is read as the time at which an ideal step between the
+    settled currents before and after it would move the same charge.
+    The bit of a cycle is d half a period after its clock edge.
+    """
+    edges = crossings(time, clk, 0.5 * (np.max(clk) + np.min(clk)))
+    edges = edges[(edges - 5e-9 >= time[0]) & (edges + period <= time[-1])]
+    half = 0.5 * (np.max(d) + np.min(d))
+    bits = np.interp(edges + 0.5 * period, time, d) > half
+    delays = {True: [], False: []}
+    for index in range(1, len(edges)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = edges[index]
+        before = integrate(time, current, edge - 5e-9, edge) / 5e-9
+        after = integrate(time, current, edge + settle, edge + settle + 5e-9) / 5e-9
+        if abs(after - before) < 1e-3 * max(abs(after), abs(before), 1e-12):
+            raise DataError(f"the dac current does not change at the edge at {edge:.4g} s")
+        moved = integrate(time, current, edge, edge + settle) - after * settle
+        delays[bool(bits[index])].append(moved / (before - after))
+    if len(delays[True]) < least or len(delays[False]) < least:
+        raise DataError(f"{len(delays[True])} rising and {len(delays[False])} falling bit changes, "
+                                f"{least} of each needed")
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
+
+
 def band_noise(frequency, density, low, high):
     """rms of a noise density (V/rtHz) integrated from low to high, trapezoidal in power."""
     if low < frequency[0] or high > frequency[-1]:

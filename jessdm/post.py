@@ -77,10 +77,17 @@ def noise_gain_figures(folder):
     return {"noise_gain_10k": measure.value_at(gain["frequency"], gain["amplifier"] / gain["signal"], 10e3)}
 
 
+def timing_figures(folder):
+    """DAC1 charge edges after the clock for a bit change to 1 and to 0, and the skew between them."""
+    table = measure.read_table(folder / "timing.txt", ("time", "clk", "d", "idac1"))
+    rising, falling = measure.charge_delays(table["time"], table["clk"], table["d"], table["idac1"], PERIOD)
+    return {"dac1_rise_ns": 1e9 * rising, "dac1_fall_ns": 1e9 * falling, "dac1_skew_ps": 1e12 * (rising - falling)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.post",
                                      description="figures from a bench's own output files")
-    parser.add_argument("bench", choices=("modulator", "noise", "block_noise"))
+    parser.add_argument("bench", choices=("modulator", "noise", "block_noise", "timing"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
     parser.add_argument("--vin-fs", type=float, default=None, help="DC input in FS (default: $SIGNOFF_VIN_FS)")
     args = parser.parse_args(argv)
@@ -97,6 +104,8 @@ def main(argv=None):
             figures["cpu_s"] = cpu_seconds(folder / "run.log")
         elif args.bench == "noise":
             figures = {**noise_figures(folder), **noise_gain_figures(folder)}
+        elif args.bench == "timing":
+            figures = timing_figures(folder)
         else:
             figures = noise_figures(folder)
     except measure.DataError as error:

@@ -64,21 +64,33 @@ xbuf4 c3 ck vdd vss drive
 xbuf5 ck ckb vdd vss inv
 
 * master latch, transparent while ck is low
+* both rails are passed and held by a cross-coupled keeper pair, so m and mb switch together
 xpm q m ckb ck vdd vss pass
-xim m mb vdd vss inv
+xpmb qb mb ckb ck vdd vss pass
 xkm mb m ck ckb vdd vss keep
+xkmb m mb ck ckb vdd vss keep
+xim m nm vdd vss inv
+ximb mb nmb vdd vss inv
 
-* slave latch, transparent while ck is high
-xps mb s ck ckb vdd vss pass
-xis s sb vdd vss inv
+* slave latch, transparent while ck is high, built as the master
+xps nm s ck ckb vdd vss pass
+xpsb nmb sb ck ckb vdd vss pass
 xks sb s ckb ck vdd vss keep
+xksb s sb ckb ck vdd vss keep
 
-* nrz drivers and output bit
-xid sb dx vdd vss inv
-xdd dx d vdd vss strong
-xidb s dbx vdd vss inv
-xddb dbx db vdd vss strong
-xio sb ox vdd vss inv
+* nrz drivers
+* d and db come from the two slave nodes through identical stages into equal loads,
+* so a bit change to 1 and one to 0 move the dac charge at the same time at any load
+xis s ds1 vdd vss inv
+xisb sb dbs1 vdd vss inv
+xds ds1 ds2 vdd vss drive
+xdsb dbs1 dbs2 vdd vss drive
+xdd ds2 d vdd vss strong
+xddb dbs2 db vdd vss strong
+
+* output bit, with a matching gate on the other side
+xio ds1 ox vdd vss inv
+xiob dbs1 oxb vdd vss inv
 xdo ox dout vdd vss drive
 
 * hrz gating
@@ -105,7 +117,9 @@ cr2 r2 vss 2f
 cck ck vss 5f
 cckb ckb vss 5f
 cm m vss 2f
+cmb mb vss 2f
 cs s vss 2f
+csb sb vss 2f
 cpn pn vss 3f
 cnn nn vss 3f
 czn zn vss 3f

@@ -261,11 +261,11 @@ def synthetic_dac(rise_delay, fall_delay, ramp=0.5e-9, cycles=12):
 
 def test_charge_delays_read_each_direction():
     time, clk, d, current = synthetic_dac(4.3e-9, 3.9e-9)
-    rising, falling = blockruns.charge_delays(time, clk, d, current)
+    rising, falling = measure.charge_delays(time, clk, d, current, blockruns.PERIOD)
     assert rising == pytest.approx(4.3e-9, abs=0.03e-9)
     assert falling == pytest.approx(3.9e-9, abs=0.03e-9)
     time, clk, d, current = synthetic_dac(3.9e-9, 4.3e-9)
-    rising, falling = blockruns.charge_delays(time, clk, d, current)
+    rising, falling = measure.charge_delays(time, clk, d, current, blockruns.PERIOD)
     assert rising == pytest.approx(3.9e-9, abs=0.03e-9)
     assert falling == pytest.approx(4.3e-9, abs=0.03e-9)
 
@@ -273,4 +273,4 @@ def test_charge_delays_read_each_direction():
 def test_charge_delays_need_a_changing_current():
     time, clk, d, current = synthetic_dac(4e-9, 4e-9)
     with pytest.raises(measure.DataError, match="does not change"):
-        blockruns.charge_delays(time, clk, d, np.full_like(time, 1e-6))
+        measure.charge_delays(time, clk, d, np.full_like(time, 1e-6), blockruns.PERIOD)
