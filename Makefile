@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz
+.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak
 
 all: check
 
@@ -74,6 +74,12 @@ spectrum-tt spectrum-slow_cold spectrum-fast_hot: spectrum-%:
 	@mkdir -p build/spectrum
 	signoff sim $(SPECTRUM) modulator_sine --corner $* --out build/spectrum/$* -j 1 > build/spectrum/$*.log 2>&1; \
 	status=$$?; grep -E "^ *(cycles|sndr_db|hd2_dbc|hd3_dbc|x1_peak_v|x2_peak_v|cpu_min|signal_dbfs)\b" build/spectrum/$*.log | sed 's/^/$*: /'; exit $$status
+
+# the transistor loop near its own peak: tt at -3 dBFS
+spectrum-peak: extract
+	@mkdir -p build/spectrum
+	signoff sim $(SPECTRUM) modulator_sine --corner tt --at amp_fs=0.7079 --out build/spectrum/tt_peak -j 1 > build/spectrum/tt_peak.log 2>&1; \
+	status=$$?; grep -E "^ *(cycles|sndr_db|hd2_dbc|hd3_dbc|x1_peak_v|x2_peak_v|cpu_min|signal_dbfs)\b" build/spectrum/tt_peak.log | sed 's/^/tt_peak: /'; exit $$status
 
 # tt with the HRZ path tied off, on a patched copy of the project
 spectrum-nohrz: extract
