@@ -45,10 +45,18 @@ def draw(bits, title, png_path, floor=-160):
 def main(argv):
     bits_path = Path(argv[1] if len(argv) > 1 else BITS)
     png_path = Path(argv[2] if len(argv) > 2 else PNG)
-    bits = spectrum.read_bitstream(bits_path, spectrum.COUNTED_CYCLES)
-    result = spectrum.analyse(bits)
+    try:
+        record = spectrum.read_bitstream(bits_path)
+        result = spectrum.analyse(record.bits, record.tone_bin)
+    except spectrum.SpectrumError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    bits = record.bits
     frequency = result.tone_bin * coefficients.FS / len(bits)
     draw(bits, f"tt, {result.signal_dbfs:.1f} dBFS at {frequency / 1e3:.2f} kHz: SNDR {result.sndr_db:.1f} dB", png_path)
+    return 0
+
 
 if __name__ == "__main__":
-    main(sys.argv)
+    sys.exit(main(sys.argv))
