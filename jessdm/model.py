@@ -5,6 +5,7 @@ import math
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -44,11 +45,26 @@ SEED = 1
 # the replay servo's two poles lie at 2 SERVO_CYCLES = 1000 Ts
 SERVO_CYCLES = 500
 
-# dense near the top, where the peak lies
-SWEEP_DBFS = (-60, -45, -30, -20, -15, -10, -8, -6, -5, -4, -3, -2, -1)
+# noiseless runs repeat exactly, so their means are taken over settling lengths
+SETTLES = (256, 259, 262, 265)
+
+# peak search: tones whose HD2 and HD3 fall in band, 1 dB steps where the peak lies
+SEARCH_BINS = (13, 41, 75)
+FINE_DBFS = tuple(range(-12, 0))
+SWEEP_DBFS = (-40, -20) + FINE_DBFS
+SEARCH_SEEDS = (1, 2, 3)
 GBW_LOW, GBW_HIGH = 0.6, 1.4
 IDEAL_DBFS = -6.0
 IDEAL_REFERENCE_DB = 68.7
+
+# the transistor spectrum's tone: 0.5 FS in bin 5 of 4096 counted cycles
+COMPARE_BIN = 5
+COMPARE_CYCLES = 4096
+COMPARE_DBFS = 20 * math.log10(0.5)
+COMPARE_SETTLES = tuple(range(256, 264))
+
+# model processes at a time
+WORKERS = 2
 
 
 class ModelError(measure.DataError):
@@ -208,12 +224,14 @@ def build():
 
 
 def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, tone_cycles=COUNTED_CYCLES,
-             seed=SEED, window=None, replay=None, servo_cycles=0, trace=False):
-    """One run of the model; peaks and the trace cover the cycles in window (start, stop)."""
+             tone_phase=0.0, seed=SEED, window=None, replay=None, servo_cycles=0, trace=False):
+    """One run of the model; the tone has tone_phase (rad) at time 0, and peaks and the trace cover the cycles in
+    window (start, stop)."""
     build()
     start, stop = window if window is not None else (0, cycles)
     settings = {
-        "cycles": cycles, "tone_cycles": tone_cycles, "tone_bin": tone_bin, "amplitude_v": amplitude_v,
+        "cycles": cycles, "tone_cycles": tone_cycles, "tone_bin": tone_bin, "tone_phase": tone_phase,
+        "amplitude_v": amplitude_v,
         "dc_v": dc_v, "input_seed": seed, "comparator_seed": seed + 1, "peak_start": start, "peak_stop": stop,
         "servo_cycles": servo_cycles,
     }
@@ -254,58 +272,173 @@ def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, to
     return Result(bits, figures["x1_peak_v"], figures["x2_peak_v"], table)
 
 
-def write_bits(path, bits, comment):
-    rows = [" ".join(str(int(bit)) for bit in bits[start:start + 64]) for start in range(0, len(bits), 64)]
-    Path(path).write_text(f"# {comment}\n" + "\n".join(rows) + "\n")
+def write_bits(path, bits, comment, tone_bin=None):
+    """The counted bits as a record for spectrum.read_bitstream: the comment, the header, one bit a line."""
+    spectrum.write_bitstream(path, np.asarray(bits, dtype=int), tone_bin, comment)
 
 
 def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
-         bits_path=None, comment=""):
+         bits_path=None, comment="", full_scale=FULL_SCALE):
     """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
     cycles = settle + counted
-    result = simulate(params, cycles, amplitude_v=FULL_SCALE * 10 ** (dbfs / 20), tone_bin=tone_bin,
-                      tone_cycles=counted, seed=seed, window=(settle, cycles))
+
+    # the tone keeps its phase at the first counted cycle, so a longer settling starts the loop on another phase
+    # of the tone and leads it through another limit cycle, where a plain shift of the window would not
+    phase = -2 * math.pi * tone_bin * ((settle - SETTLE_CYCLES) % counted) / counted
+    result = simulate(params, cycles, amplitude_v=full_scale * 10 ** (dbfs / 20), tone_bin=tone_bin,
+                      tone_cycles=counted, tone_phase=phase, seed=seed, window=(settle, cycles))
     if bits_path is not None:
-        write_bits(bits_path, result.bits[settle:], comment)
-    figures = spectrum.tone_figures(spectrum.analyse(2.0 * result.bits[settle:] - 1, tone_bin=tone_bin))
+        write_bits(bits_path, result.bits[settle:], comment, tone_bin)
+    samples = 2.0 * result.bits[settle:] - 1
+    figures = spectrum.tone_figures(spectrum.analyse(samples, tone_bin=tone_bin))
     figures.update({"x1_peak_v": result.x1_peak_v, "x2_peak_v": result.x2_peak_v})
     return figures
 
 
-def sweep(params):
-    return [tone(params, dbfs)["sndr_db"] for dbfs in SWEEP_DBFS]
+def tones(jobs):
+    """Figures of tone(**job) for every job, in order, with at most WORKERS model runs at a time."""
+    build()
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: tone(**job), jobs))
 
 
-def sndr_figures(params):
-    """Peak SNDR of the parameters as given and of their variants, and the ideal loop's SNDR."""
-    variants = {
-        "sndr_db": params,
-        "sndr_gbw_low_db": gbw_scaled(params, GBW_LOW),
-        "sndr_gbw_high_db": gbw_scaled(params, GBW_HIGH),
-        "sndr_nocurve_db": without_curves(params),
+def power_mean(values_db):
+    return float(10 * np.log10(np.mean(10 ** (np.asarray(values_db) / 10))))
+
+
+def mean(runs):
+    """Mean, minimum and maximum of SNDR, HD2, HD3 and in-band noise over runs of one tone.
+
+    Noise and distortion, HD2, HD3 and the in-band noise are averaged as powers, and the SNDR of the mean is the
+    mean signal over the mean noise and distortion.
+    """
+    signals = [run["signal_dbfs"] for run in runs]
+    signal = float(np.mean(signals))
+    summary = {"signal_dbfs": (signal, min(signals), max(signals))}
+    distortion = power_mean([run["signal_dbfs"] - run["sndr_db"] for run in runs])
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        values = [run[name] for run in runs]
+        average = signal - distortion if name == "sndr_db" else power_mean(values)
+        summary[name] = (float(average), float(min(values)), float(max(values)))
+    return summary
+
+
+def spread(summary, name="sndr_db"):
+    _, low, high = summary[name]
+    return high - low
+
+
+def search(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
+    """Seed means of every tone and amplitude, keyed by (tone_bin, dbfs)."""
+    points = [(tone_bin, dbfs) for tone_bin in tone_bins for dbfs in amplitudes]
+    jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "seed": seed, "full_scale": full_scale}
+            for tone_bin, dbfs in points for seed in seeds]
+    runs = tones(jobs)
+    count = len(seeds)
+    return {point: mean(runs[index * count:(index + 1) * count]) for index, point in enumerate(points)}
+
+
+def peaks(table):
+    """Amplitude of the highest mean SNDR of each tone, keyed by tone bin."""
+    best = {}
+    for (tone_bin, dbfs), summary in table.items():
+        if tone_bin not in best or summary["sndr_db"][0] > table[(tone_bin, best[tone_bin])]["sndr_db"][0]:
+            best[tone_bin] = dbfs
+    return best
+
+
+def worst_peak(table):
+    """Tone bin, amplitude and mean SNDR of the lowest of the tones' peaks."""
+    best = peaks(table)
+    tone_bin = min(best, key=lambda key: table[(key, best[key])]["sndr_db"][0])
+    return tone_bin, best[tone_bin], table[(tone_bin, best[tone_bin])]["sndr_db"][0]
+
+
+def settled_mean(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
+    jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "counted": counted, "settle": settle,
+             "full_scale": full_scale} for settle in settles]
+    return mean(tones(jobs))
+
+
+def sndr_figures(params, full_scale=FULL_SCALE):
+    """Peak search of the parameters as given and with both GBWs scaled, the curve effect and the ideal loop."""
+    tables = {
+        "sndr": search(params, full_scale=full_scale),
+        "sndr_gbw_low": search(gbw_scaled(params, GBW_LOW), full_scale=full_scale),
+        "sndr_gbw_high": search(gbw_scaled(params, GBW_HIGH), full_scale=full_scale),
     }
-    table = {name: sweep(variant) for name, variant in variants.items()}
-    best = int(np.argmax(table["sndr_db"]))
-    ideal = tone(ideal_params(), IDEAL_DBFS)["sndr_db"]
-    figures = {
-        "sndr_peak_db": table["sndr_db"][best],
-        "sndr_gbw_low_db": max(table["sndr_gbw_low_db"]),
-        "sndr_gbw_high_db": max(table["sndr_gbw_high_db"]),
-        "sndr_nocurve_db": max(table["sndr_nocurve_db"]),
-        "peak_dbfs": float(SWEEP_DBFS[best]),
-        "sndr_ideal_db": ideal,
-        "ideal_error_db": abs(ideal - IDEAL_REFERENCE_DB),
-    }
-    figures["curve_effect_db"] = abs(figures["sndr_peak_db"] - figures["sndr_nocurve_db"])
-    return figures, table
+    nominal = tables["sndr"]
+    figures = peak_figures(nominal)
+    worst_bin = figures["peak_bin"]
+    for name in ("sndr_gbw_low", "sndr_gbw_high"):
+        figures[f"{name}_db"] = worst_peak(tables[name])[2]
+
+    # lighter: the curves act at large amplitude, so only the worst tone's 1 dB grid is run without them
+    tables["sndr_nocurve"] = search(without_curves(params), (worst_bin,), FINE_DBFS, full_scale=full_scale)
+    with_curves = max(nominal[(worst_bin, dbfs)]["sndr_db"][0] for dbfs in FINE_DBFS)
+    figures["sndr_nocurve_db"] = worst_peak(tables["sndr_nocurve"])[2]
+    figures["curve_effect_db"] = abs(with_curves - figures["sndr_nocurve_db"])
+
+    ideal = settled_mean(ideal_params(), IDEAL_DBFS)
+    figures["sndr_ideal_db"] = ideal["sndr_db"][0]
+    figures["sndr_ideal_spread_db"] = spread(ideal)
+    figures["ideal_error_db"] = abs(figures["sndr_ideal_db"] - IDEAL_REFERENCE_DB)
+    return figures, tables
 
 
-def write_sweep(path, table, command):
-    names = list(table)
-    lines = [f"# {command}", "amplitude_dbfs " + " ".join(names)]
-    for row, dbfs in enumerate(SWEEP_DBFS):
-        lines.append(f"{dbfs:g} " + " ".join(f"{table[name][row]:.2f}" for name in names))
+def write_sweep(path, tables, command):
+    """Every tone and amplitude of the search, with the spread over the seeds; nan where a variant was not run."""
+    names = list(tables)
+    header = ["tone_bin", "amplitude_dbfs"]
+    for name in names:
+        header += [f"{name}_db", f"{name}_spread_db"]
+    lines = [f"# {command}", " ".join(header)]
+    points = sorted({point for table in tables.values() for point in table})
+    for tone_bin, dbfs in points:
+        row = [f"{tone_bin:d}", f"{dbfs:g}"]
+        for name in names:
+            summary = tables[name].get((tone_bin, dbfs))
+            row += [f"{summary['sndr_db'][0]:.2f}", f"{spread(summary):.2f}"] if summary else ["nan", "nan"]
+        lines.append(" ".join(row))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compare(params, full_scale=FULL_SCALE):
+    """The transistor spectrum's tone on the noiseless model, over settling lengths: mean, minimum and maximum."""
+    quiet = changed(params, noise_in_vrms=0.0, comp_noise_v=0.0)
+    summary = settled_mean(quiet, COMPARE_DBFS, COMPARE_BIN, COMPARE_CYCLES, COMPARE_SETTLES, full_scale)
+    figures = {"runs": len(COMPARE_SETTLES)}
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        stem, unit = name.rsplit("_", 1)
+        figures[name], figures[f"{stem}_min_{unit}"], figures[f"{stem}_max_{unit}"] = summary[name]
+    return figures
+
+
+def override(params, settings, scales):
+    """The parameters with NAME=VALUE settings and NAME=FACTOR scales applied; every name must be a parameter."""
+    values = dict(params.values)
+    for pairs, scaled in ((settings, False), (scales, True)):
+        for pair in pairs:
+            name, equals, text = pair.partition("=")
+            if not equals or name not in values or isinstance(values[name], str):
+                raise ModelError(f"'{pair}' is not NAME=NUMBER of a numeric model parameter")
+            try:
+                number = float(text)
+            except ValueError:
+                raise ModelError(f"'{pair}': '{text}' is not a number") from None
+            values[name] = values[name] * number if scaled else number
+    return replace(params, values=values)
+
+
+def peak_figures(table):
+    """The lowest of the tones' peaks in a search table, each tone's peak and the largest spread of the seeds there."""
+    worst_bin, worst_dbfs, worst = worst_peak(table)
+    figures = {"sndr_peak_db": worst, "peak_bin": worst_bin, "peak_dbfs": worst_dbfs}
+    for tone_bin, dbfs in peaks(table).items():
+        figures[f"sndr_peak_bin{tone_bin}_db"] = table[(tone_bin, dbfs)]["sndr_db"][0]
+        figures[f"peak_bin{tone_bin}_dbfs"] = dbfs
+    figures["sndr_seed_spread_db"] = max(spread(table[(tone_bin, dbfs)]) for tone_bin, dbfs in peaks(table).items())
+    return figures
 
 
 def replay_peak(params, bits, vin, start, stop):
@@ -322,8 +455,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.model", description="behavioural model of the loop")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    sndr = commands.add_parser("sndr", help="amplitude sweep with its variants and the ideal loop")
+    sndr = commands.add_parser("sndr", help="peak search with its variants and the ideal loop")
     sndr.add_argument("--params", required=True)
+
+    alone = commands.add_parser("search", help="peak search of the parameters alone, with changes for a what-if")
+    alone.add_argument("--params", required=True)
+    alone.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="set a parameter")
+    alone.add_argument("--scale", action="append", default=[], metavar="NAME=FACTOR", help="scale a parameter")
+
+    against = commands.add_parser("compare", help="the transistor spectrum's tone, noiseless, over settling lengths")
+    against.add_argument("--params", required=True)
 
     single = commands.add_parser("tone", help="one coherent tone")
     single.add_argument("--params", required=True)
@@ -334,11 +475,13 @@ def main(argv=None):
     single.add_argument("--seed", type=int, default=SEED)
     single.add_argument("--nocurve", action="store_true")
     single.add_argument("--gbw-scale", type=float, default=1.0)
-    single.add_argument("--bits", help="file for the counted bits, 64 a line")
+    single.add_argument("--bits", help="file for the counted bits, with a header line and one bit a line")
 
     open_loop = commands.add_parser("replay", help="first integrator driven by a recorded bit sequence")
     open_loop.add_argument("--params", required=True)
     open_loop.add_argument("--bits", required=True, help="file of 0/1 or +1/-1, one bit a cycle")
+    open_loop.add_argument("--length", type=int, default=None,
+                           help="number of bits, for a file without a '# bits N' header")
     open_loop.add_argument("--vin", type=float, required=True, help="DC input, differential volts")
     open_loop.add_argument("--start", type=int, required=True, help="first cycle of the peak window")
     open_loop.add_argument("--stop", type=int, required=True, help="cycle after the peak window")
@@ -350,6 +493,10 @@ def main(argv=None):
             figures, table = sndr_figures(params)
             write_sweep(params.folder / "model_sweep.txt", table,
                         f"python3 -m jessdm.model sndr --params {args.params}")
+        elif args.command == "search":
+            figures = peak_figures(search(override(params, args.set, args.scale)))
+        elif args.command == "compare":
+            figures = compare(params)
         elif args.command == "tone":
             if args.nocurve:
                 params = without_curves(params)
@@ -358,7 +505,7 @@ def main(argv=None):
             figures = tone(params, args.dbfs, args.bin, args.cycles, args.settle, args.seed,
                            args.bits, f"counted bits written by {command}")
         else:
-            bits = spectrum.read_bitstream(args.bits) > 0
+            bits = spectrum.read_bitstream(args.bits, args.length).bits > 0
             figures = {"x1_peak_v": replay_peak(params, bits, args.vin, args.start, args.stop)}
     except measure.DataError as error:
         print(f"error: {error}", file=sys.stderr)

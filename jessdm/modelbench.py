@@ -1,5 +1,7 @@
 import argparse
+import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -15,8 +17,25 @@ def environment():
         raise blockruns.RunError(f"{missing.args[0]} is not set; run under signoff or set it by hand") from None
 
 
+def reference(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise blockruns.RunError(f"{name} is not set; signoff sets it at every corner")
+    try:
+        value = float(text)
+    except ValueError:
+        raise blockruns.RunError(f"{name} = '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise blockruns.RunError(f"{name} = '{text}' is not finite")
+    return value
+
+
 def full_scale():
-    return float(os.environ.get("SIGNOFF_VREFP", "1.0")) - float(os.environ.get("SIGNOFF_VREFN", "0.0"))
+    """Differential full scale of the corner, vrefp - vrefn."""
+    scale = reference("SIGNOFF_VREFP") - reference("SIGNOFF_VREFN")
+    if scale <= 0:
+        raise blockruns.RunError(f"SIGNOFF_VREFP - SIGNOFF_VREFN = {scale:g} V, a positive full scale is needed")
+    return scale
 
 
 def parameters(folder, header, netlist):
@@ -24,10 +43,18 @@ def parameters(folder, header, netlist):
     return model.read_params(folder / "blocks" / "params.txt")
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def sndr(folder, header, netlist):
+    scale = full_scale()
     params = parameters(folder, header, netlist)
-    figures, table = model.sndr_figures(params)
-    model.write_sweep(folder / "sweep.txt", table, "python3 -m jessdm.modelbench sndr")
+    start = cpu_seconds()
+    figures, tables = model.sndr_figures(params, scale)
+    figures["model_cpu_s"] = cpu_seconds() - start
+    model.write_sweep(folder / "sweep.txt", tables, "python3 -m jessdm.modelbench sndr")
     return figures
 
 
@@ -47,10 +74,9 @@ def transistor_swing(folder, header, netlist, vin_fs):
     return (*read_transistor_run(run), post.cpu_seconds(run / "run.log"))
 
 
-def replay_figures(params, bits, td, transistor, vin_fs):
+def replay_figures(params, bits, td, transistor, vin_fs, scale):
     # the replay takes the transistor run's own loop delay
-    replayed = model.replay_peak(model.changed(params, td_s=td), bits, vin_fs * full_scale(),
-                                 post.SETTLE_CYCLES, len(bits))
+    replayed = model.replay_peak(model.changed(params, td_s=td), bits, vin_fs * scale, post.SETTLE_CYCLES, len(bits))
     return {
         "x1_transistor_v": transistor,
         "x1_model_v": replayed,
@@ -60,9 +86,10 @@ def replay_figures(params, bits, td, transistor, vin_fs):
 
 
 def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
+    scale = full_scale()
     params = parameters(folder, header, netlist)
     bits, td, transistor, cpu = transistor_swing(folder, header, netlist, vin_fs)
-    return {**replay_figures(params, bits, td, transistor, vin_fs), "swing_cpu_s": cpu}
+    return {**replay_figures(params, bits, td, transistor, vin_fs, scale), "swing_cpu_s": cpu}
 
 
 def design_elements(params):
@@ -73,13 +100,14 @@ def design_elements(params):
 
 def replay_again(folder, rout_zero=False, design_rc=False, vin_fs=SWING_VIN_FS):
     """The swing figures of a finished model_swing run folder, replayed with changed parameters."""
+    scale = full_scale()
     params = model.read_params(folder / "blocks" / "params.txt")
     if rout_zero:
         params = model.changed(params, ota1_rout_ohm=0.0)
     if design_rc:
         params = design_elements(params)
     bits, td, transistor = read_transistor_run(folder / "modulator_dc")
-    return replay_figures(params, bits, td, transistor, vin_fs)
+    return replay_figures(params, bits, td, transistor, vin_fs, scale)
 
 
 def main(argv=None):

@@ -26,7 +26,7 @@ const std::vector<std::string> PARAMETERS = {
     "td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "dac_skew_s", "comp_delay_s", "comp_noise_v", "noise_in_vrms"};
 
 const std::vector<std::string> SETTINGS = {
-    "cycles", "tone_cycles", "tone_bin", "amplitude_v", "dc_v", "input_seed", "comparator_seed",
+    "cycles", "tone_cycles", "tone_bin", "tone_phase", "amplitude_v", "dc_v", "input_seed", "comparator_seed",
     "peak_start", "peak_stop", "servo_cycles"};
 
 struct Curve {

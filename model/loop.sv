@@ -28,7 +28,7 @@ module loop #(
   real r1_ohm, rdac1_ohm, r2_ohm, rdac2_ohm, rh_ohm, c1_f, c2_f, csum1_f, csum2_f;
   real vdac1_one_v, vdac1_zero_v, vdac2_one_v, vdac2_zero_v, vh_one_v, vh_zero_v;
   real td_s, hrz_start_s, hrz_width_s, dac_edge_s, dac_skew_s, comp_delay_s, comp_noise_v, noise_in_vrms;
-  real dc_v, amplitude_v, tone_hz;
+  real dc_v, amplitude_v, tone_hz, tone_phase;
   longint unsigned input_seed, comparator_seed;
   logic replay;
 
@@ -76,6 +76,7 @@ module loop #(
     dc_v = setting("dc_v");
     amplitude_v = setting("amplitude_v");
     tone_hz = setting("tone_hz");
+    tone_phase = setting("tone_phase");
     input_seed = longint'(setting("input_seed"));
     comparator_seed = longint'(setting("comparator_seed"));
     replay = setting("replay") != 0.0;
@@ -87,8 +88,8 @@ module loop #(
     count = 0;
     turn_cos = $cos(TWO_PI * tone_hz * STEP);
     turn_sin = $sin(TWO_PI * tone_hz * STEP);
-    tone_cos = $cos(TWO_PI * tone_hz * 0.5 * STEP);
-    tone_sin = $sin(TWO_PI * tone_hz * 0.5 * STEP);
+    tone_cos = $cos(TWO_PI * tone_hz * 0.5 * STEP + tone_phase);
+    tone_sin = $sin(TWO_PI * tone_hz * 0.5 * STEP + tone_phase);
     vin = dc_v + amplitude_v * tone_sin;
   end
 

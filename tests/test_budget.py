@@ -27,13 +27,18 @@ def test_each_step_adds_its_own_group(params):
     assert steps["thermal"] is params
 
 
+def test_quiet_steps_vary_the_settling_and_noisy_steps_the_seed(params):
+    steps = budget.variants(params)
+    assert budget.runs(steps["curve"], seeds=(1, 2)) == [(1, settle) for settle in budget.SETTLES]
+    assert budget.runs(steps["comparator"], seeds=(1, 2)) == [(1, 256), (2, 256)]
+    assert len(budget.SETTLES) >= 4 and len(set(budget.SETTLES)) == len(budget.SETTLES)
+
+
 def test_large_input_noise_shows_in_the_last_step(params):
-    loud = model.changed(params, noise_in_vrms=3e-3)
-    quiet_sndr = budget.budget(params, seeds=(1,))[-1]
-    loud_sndr = budget.budget(loud, seeds=(1,))[-1]
     # 3 mVrms against a -6 dBFS sine of 0.354 Vrms is 41.4 dB
-    assert 39 < loud_sndr < 43
-    assert quiet_sndr > 55
+    loud, spread = budget.step_sndr(model.changed(params, noise_in_vrms=3e-3), seeds=(1, 2))
+    assert 39 < loud < 43
+    assert 0 <= spread < 2
 
 
 def test_bad_corner_argument_fails(capsys):

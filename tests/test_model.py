@@ -186,12 +186,10 @@ def test_tone_writes_its_counted_bits(tmp_path):
     path = tmp_path / "bits.txt"
     figures = model.tone(model.read_params(PARAMS), -6, tone_bin=3, counted=1024, settle=64,
                          bits_path=path, comment="test")
-    assert path.read_text().startswith("# test\n")
-    data = tmp_path / "data.txt"
-    data.write_text(path.read_text().split("\n", 1)[1])
-    bits = spectrum.read_bitstream(data)
-    assert len(bits) == 1024
-    assert abs(spectrum.analyse(bits, tone_bin=3).sndr_db - figures["sndr_db"]) < 1e-9
+    assert path.read_text().startswith("# test\n# bits 1024 tone_bin 3\n")
+    record = spectrum.read_bitstream(path)
+    assert len(record.bits) == 1024 and record.tone_bin == 3
+    assert abs(spectrum.analyse(record.bits, tone_bin=3).sndr_db - figures["sndr_db"]) < 1e-9
 
 
 def test_dac_skew_adds_second_harmonic():
@@ -200,3 +198,58 @@ def test_dac_skew_adds_second_harmonic():
     skewed = model.tone(model.changed(params, dac_skew_s=0.3e-9), -6, tone_bin=5, counted=4096)
     assert skewed["hd2_dbc"] > even["hd2_dbc"] + 10
     assert skewed["sndr_db"] < even["sndr_db"]
+
+
+# averaging and the peak search
+
+def test_mean_averages_noise_as_power():
+    runs = [{"signal_dbfs": -6.0, "sndr_db": sndr, "hd2_dbc": -80.0, "hd3_dbc": hd3, "noise_dbfs": -70.0}
+            for sndr, hd3 in ((60.0, -90.0), (66.0, -84.0))]
+    summary = model.mean(runs)
+    expected = -6.0 - 10 * np.log10(0.5 * (10 ** -6.6 + 10 ** -7.2))
+    assert summary["sndr_db"] == pytest.approx((expected, 60.0, 66.0))
+    assert summary["hd3_dbc"][0] == pytest.approx(10 * np.log10(0.5 * (1e-9 + 10 ** -8.4)))
+    assert model.spread(summary) == pytest.approx(6.0)
+
+
+def fake_table(sndr):
+    return {point: {"sndr_db": (value, value - 0.5, value + 0.5)} for point, value in sndr.items()}
+
+
+def test_worst_peak_is_the_lowest_of_the_tones_best():
+    table = fake_table({(13, -6): 67.0, (13, -3): 68.0, (75, -6): 66.5, (75, -3): 66.0})
+    assert model.peaks(table) == {13: -3, 75: -6}
+    assert model.worst_peak(table) == (75, -6, 66.5)
+
+
+def test_sweep_holds_every_tone_and_amplitude(tmp_path):
+    tables = {"sndr": fake_table({(13, -6): 67.0, (75, -6): 66.5, (75, -3): 66.0}),
+              "sndr_nocurve": fake_table({(75, -3): 66.2})}
+    path = tmp_path / "sweep.txt"
+    model.write_sweep(path, tables, "test")
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["# test", "tone_bin amplitude_dbfs sndr_db sndr_spread_db sndr_nocurve_db sndr_nocurve_spread_db"]
+    assert lines[2:] == ["13 -6 67.00 1.00 nan nan", "75 -6 66.50 1.00 nan nan", "75 -3 66.00 1.00 66.20 1.00"]
+
+
+def test_compare_runs_the_transistor_tone_without_noise():
+    figures = model.compare(model.read_params(PARAMS))
+    assert figures["runs"] >= 8
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        stem, unit = name.rsplit("_", 1)
+        assert figures[f"{stem}_min_{unit}"] <= figures[name] <= figures[f"{stem}_max_{unit}"]
+    assert figures["noise_dbfs"] < -6.02 - figures["sndr_db"]
+
+
+def test_override_sets_and_scales_named_parameters():
+    params = model.read_params(PARAMS)
+    changed = model.override(params, ["comp_noise_v=0"], ["c1_f=1.1"])
+    assert changed.values["comp_noise_v"] == 0.0
+    assert changed.values["c1_f"] == pytest.approx(1.1 * params.values["c1_f"])
+    assert changed.values["r1_ohm"] == params.values["r1_ohm"]
+
+
+@pytest.mark.parametrize("pair", ["nosuch=1", "c1_f", "c1_f=big", "ota1_curve=2"])
+def test_override_refuses_what_is_no_numeric_parameter(pair):
+    with pytest.raises(model.ModelError):
+        model.override(model.read_params(PARAMS), [pair], [])

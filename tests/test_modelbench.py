@@ -1,4 +1,8 @@
-from jessdm import modelbench
+from pathlib import Path
+
+import pytest
+
+from jessdm import blockruns, model, modelbench
 
 
 def test_bench_without_signoff_environment_fails(monkeypatch, capsys):
@@ -14,9 +18,33 @@ def test_full_scale_follows_the_references(monkeypatch):
     assert abs(modelbench.full_scale() - 0.8) < 1e-12
 
 
+@pytest.mark.parametrize("vrefp, vrefn, message", [
+    (None, "0.0", "SIGNOFF_VREFP is not set"),
+    ("1.0", None, "SIGNOFF_VREFN is not set"),
+    ("1.0", "zero", "SIGNOFF_VREFN = 'zero' is not a number"),
+    ("nan", "0.0", "not finite"),
+    ("0.5", "0.5", "positive full scale"),
+])
+def test_bench_without_a_full_scale_fails_before_the_block_runs(monkeypatch, tmp_path, capsys, vrefp, vrefn,
+                                                                 message):
+    for name, value in (("SIGNOFF_VREFP", vrefp), ("SIGNOFF_VREFN", vrefn)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def block_runs(*arguments):
+        raise AssertionError("block runs started without a full scale")
+
+    monkeypatch.setattr(blockruns, "block_runs", block_runs)
+    assert modelbench.main(["sndr"]) == 1
+    assert message in capsys.readouterr().err
+
+
 def test_design_elements_replace_the_first_integrator_only():
-    from pathlib import Path
-    from jessdm import model
     params = model.read_params(Path(__file__).parent / "cases/model_params.txt")
     corner = model.changed(params, r1_ohm=111e3, c1_f=27e-12, rdac2_ohm=300e3)
     design = modelbench.design_elements(corner).values

@@ -27,11 +27,18 @@ The curve files are interpolated linearly with the end slopes held outside. The 
 
 | Command | Output |
 |---|---|
-| `python3 -m jessdm.model sndr --params DIR/params.txt` | Peak SNDR of the sweep, of both GBW scalings (0.6 and 1.4) and without curves, the ideal loop at -6 dBFS, and the sweep in DIR/model_sweep.txt |
-| `python3 -m jessdm.model tone --params P --dbfs A --bin B --cycles N` | SNDR, HD2, HD3 and peak x1 and x2 of one coherent tone, after 256 settling cycles unless `--settle` is given |
+| `python3 -m jessdm.model sndr --params DIR/params.txt` | Peak search over tones and amplitudes, of the parameters as given and with both GBWs scaled (0.6 and 1.4), the curve effect, the ideal loop at -6 dBFS, and every point of the search in DIR/model_sweep.txt |
+| `python3 -m jessdm.model compare --params P` | Mean, minimum and maximum of SNDR, HD2, HD3 and in-band noise of the transistor spectrum's tone without noise sources, over eight settling lengths |
+| `python3 -m jessdm.model tone --params P --dbfs A --bin B --cycles N` | SNDR, HD2, HD3, in-band noise and peak x1 and x2 of one coherent tone, after 256 settling cycles unless `--settle` is given |
 | `python3 -m jessdm.model replay --params P --bits FILE --vin V --start K --stop M` | Peak x1 of the first integrator alone, driven by the bits of FILE, over cycles K to M - 1 |
 
-The sweep runs from -60 to -1 dBFS with tone bin 75 of 2^15 counted cycles, with 1 dB steps from -6 dBFS up. Every variant is swept on the same amplitudes and reports its own best point. The ideal loop uses the coefficients of `jessdm.coefficients` at td = 0, ideal DAC levels and timing, rout and csum of zero, linear curves and no noise. Its SNDR is compared with 68.7 dB.
+A tone has the same phase at the first counted cycle whatever the settling length. A run with a longer settling therefore starts the loop on an earlier phase of the tone and leads it through another limit cycle. Without noise the loop repeats exactly, and a longer settling with the tone fixed to the start of the run would only shift the window over the same periodic pattern.
+
+The peak search runs tones in bins 13, 41 and 75 of 2^15 counted cycles (2.5, 8.0 and 14.6 kHz), so that HD2 and HD3 of each fall in the band. Each tone is run at -40 and -20 dBFS and in 1 dB steps from -12 to -1 dBFS. Every point is the mean of seeds 1 to 3, with the noise and distortion of the seeds averaged as powers. The peak of each tone is its best point, and the peak SNDR is the lowest of the three peaks. The GBW variants use the same search. The curve effect compares the peak with and without the input curves on the 1 dB steps of the tone with the lowest peak only, because the curves act at large amplitude. Two model runs go at a time.
+
+The ideal loop uses the coefficients of `jessdm.coefficients` at td = 0, ideal DAC levels and timing, rout and csum of zero, linear curves and no noise. Its SNDR is the mean over settling lengths of 256, 259, 262 and 265 cycles, and is compared with 68.7 dB.
+
+The in-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS. Means of SNDR, HD2, HD3 and noise are means of powers.
 
 A replay runs without noise and holds the second summing node at 0. A servo adds a correction to the DC input, with both poles at 1000 Ts. It steers the mean of x1 towards the value at which the second integrator's DAC currents balance for the replayed bits, which is where the closed loop holds it, and so removes the drift that a small DAC imbalance integrates open loop. A replay starts on the first bit of the file and a closed loop on 0.
 
