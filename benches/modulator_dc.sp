@@ -27,6 +27,11 @@ rclk clk_source clk 50
 
 xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 
+* 1 TOhm from every node to ground, 1 pA at 1 V: without it the run at slow_cold and
+* +0.5 FS stopped with "timestep too small" at 15 ns, on the first dac clock edge
+* that flips the slave latch of dac_logic, and so did +0.75 FS at 9.3 us
+.options rshunt=1e12
+
 * defined start: latches set, integrators empty
 * only the summing nodes are held, so each ota starts balanced with its own
 * cm loop closed; holding the outputs as well left ota1's first stage far
