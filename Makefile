@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak
+.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load
 
 all: check
 
@@ -90,6 +90,16 @@ spectrum-nohrz: extract
 	patch -d build/nohrz -p1 < runs/nohrz.patch
 	cd build/nohrz && signoff sim $(SPECTRUM) modulator_sine --corner tt --out build/spectrum/tt -j 1 > ../spectrum/nohrz.log 2>&1; \
 	status=$$?; grep -E "^ *(cycles|sndr_db|hd2_dbc|hd3_dbc|x1_peak_v|x2_peak_v|cpu_min|signal_dbfs)\b" ../spectrum/nohrz.log | sed 's/^/nohrz: /'; exit $$status
+
+# dac1 skew with the drawn macro's d and db wire loads, on a patched copy of the project
+skew-load: extract
+	rm -rf build/dacload
+	mkdir -p build/dacload/build
+	git ls-files -z | xargs -0 cp --parents -t build/dacload
+	cp -r build/gds build/extracted build/dacload/build/
+	patch -d build/dacload -p1 < runs/dac_load.patch
+	cd build/dacload && for corner in tt slow_cold fast_hot; do \
+		signoff sim signoff/jessdm.toml loop_delay --corner $$corner -j 1 | grep -E "^row (loop_delay|dac1_skew)"; done
 
 # sinc3 decimator: reference tests, Verilator bench, Icarus reset test and the routed block
 # more bit streams for the bench, for example: make decimator-bench STREAMS=dout.txt

@@ -36,6 +36,9 @@ rbreak break 0 1meg
 
 xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 
+* 1 TOhm from every node to ground, as in modulator_dc
+.options rshunt=1e12
+
 * defined start as in modulator_dc
 .ic v(xdut.q)=0 v(xdut.qb)={vdd} v(xdut.xlogic.m)=0 v(xdut.xlogic.mb)={vdd} v(xdut.xlogic.s)={vdd} v(xdut.xlogic.sb)=0
 .ic v(xdut.xint1.sum1p)={vcm} v(xdut.xint1.sum1n)={vcm} v(xdut.xint2.sum2p)={vcm} v(xdut.xint2.sum2n)={vcm}

@@ -37,7 +37,7 @@ The testbenches are ota1_loop, ota1_linear, ota2_loop, ota2_linear, integrator1_
 Results
 -------
 
-Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic. Every row held at every crossing, so no block needed mending and no row was added.
+Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic. The comparator and DAC logic rows (comparator_delay and loop_delay) are from a rerun of those two testbenches after the DAC logic's retiming flip-flop was made differential, each with ``signoff sim runs/crossings.toml BENCH --corner CORNER``. Every row held at every crossing, so no block needed mending and no row was added.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +110,10 @@ Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from 
      - 2.008
    * - Comparator decision, 1 mV (ns)
      - at most 2
-     - 1.60
-     - 0.62
-     - 1.60
-     - 0.43
+     - 1.61
+     - 0.64
+     - 1.61
+     - 0.44
    * - Wrong comparator decisions
      - 0
      - 0
@@ -122,16 +122,22 @@ Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from 
      - 0
    * - Loop delay td (ns)
      - at most 7
-     - 5.79
+     - 5.78
      - 4.01
-     - 4.69
+     - 4.68
      - 4.03
    * - HRZ width (ns)
      - 76.6 to 79.6
-     - 78.15
-     - 78.13
+     - 78.16
      - 78.14
-     - 78.13
+     - 78.15
+     - 78.14
+   * - DAC1 edge skew (ps)
+     - -30 to 30
+     - 1.31
+     - 0.48
+     - 1.32
+     - 0.55
    * - DAC logic errors
      - 0
      - 0
@@ -145,7 +151,7 @@ Figures are from one ``make crossings`` run with OTA1 and rcdac1 simulated from 
      - 2.22
      - 2.34
 
-An earlier ``make crossings`` run on the schematic netlists of every block, before the first integrator was drawn and with OTA1's sinks at 27 times the bias, also held every row. Its OTA1 figures were within 0.02 MHz of GBW and 2.3 degrees of both phase margins of those above, its noise within 0.1 uVrms, and every other figure agrees to the digits shown.
+An earlier ``make crossings`` run on the schematic netlists of every block, before the first integrator was drawn and with OTA1's sinks at 27 times the bias, also held every row. Its OTA1 figures were within 0.02 MHz of GBW and 2.3 degrees of both phase margins of those above, its noise within 0.1 uVrms, and every other figure agreed to the digits shown, except the comparator and DAC logic rows, which were read again on the present DAC logic.
 
 The tightest figure is the input-referred noise at fast_hot_wcs, 39.8 uVrms against 40 uVrms. High resistors and high temperature both raise the thermal noise of R1 and Rdac1 there. OTA1's CM loop phase margin is lowest at slow_cold_bcs, at 56.6 degrees against 45.
 

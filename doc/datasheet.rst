@@ -150,7 +150,7 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-The bench drives the modulator through 50 Ohm per input side, 10 Ohm references and a 50 Ohm clock with 0.5 ns edges, and loads dout with 10 fF. The clock must keep running: with clk held low (an operating point of the OTA2 loop bench at tt with the comparator attached) the StrongARM latch drew a static 29 uA.
+The bench drives the modulator through 50 Ohm per input side, 10 Ohm references and a 50 Ohm clock with 0.5 ns edges, and loads dout with 10 fF. With the clock stopped the comparator draws leakage only, once its SR latch holds a state. With the latch set by .ic to each state, inputs at the common mode and 5 fF on each output, it draws 0.55 nA with clk held low and 0.68 nA with clk held high at tt, 0.016 and 0.050 nA at slow_cold, and 81 and 54 nA at fast_hot, the same in both states (``signoff sim runs/comparator_static.toml comparator_static``, schematic, mean over 1 to 2 us of a 2 us transient). An operating point alone finds the latch at its metastable balance (q = qb = 0.585 V at tt), where it draws 29 uA (2.3 uA at slow_cold, 101 uA at fast_hot). That is no state of a running part: in the transient of the same run the latch has left that balance before 100 ns with no input to push it, and then draws the leakage above.
 
 Decimator
 ---------
@@ -202,13 +202,13 @@ The synthesised cells take 18,762 um2 on a die 251.6 um square. The worst setup 
 SNDR budget
 -----------
 
-The budget is built from the behavioural model (``model/``), whose parameters come from block runs at each corner, one group of parameters at a time. Each step below adds its group to the one above it, and the last step is the model as ``model_sndr`` runs it. Every step is a coherent tone at -6 dBFS in bin 75 of 2^15 cycles, with its noise power averaged over eight seeds. Steps that add no noise source differ from each other by the loop's own limit cycles, so a change of a few tenths of a dB in either direction is within the model's repeatability.
+The budget is built from the behavioural model (``model/``), whose parameters come from block runs at each corner, one group of parameters at a time. Each step below adds its group to the one above it, and the last step is the model as ``model_sndr`` runs it. Every step is a coherent tone at -6 dBFS in bin 75 of 2^15 cycles. A step with a noise source is the mean of seeds 1 to 8, and a step without one, which repeats exactly, the mean of four runs with 256, 259, 262 and 265 settling cycles, whose tone keeps its phase at the first counted cycle, so that each run leads the loop through another limit cycle. Noise and distortion are averaged as powers. Each cell gives the step's mean, its change from the step above and the spread (largest less smallest) of its runs.
 
 .. include:: sndr_budget.rst
 
-Quantisation noise alone gives 69.0 dB, within 0.3 dB of a single-pole loop model with the same coefficients (68.7 dB). The loss to 66 to 67 dB comes mostly from the DAC edge skew and from the OTAs. The skew is the difference between the charge-equivalent edge times of a DAC1 change of the bit to 1 and to 0, read from the DAC1 current in the loop_delay bench: -0.118 ns at tt, -0.216 ns at slow_cold and -0.074 ns at fast_hot (schematic DAC logic driving the extracted rcdac1). Each bit change then leaves a charge error at the first summing node that depends on the bit pattern, which appears as second harmonic and in-band noise and is not shaped by the loop. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge (2.48 to 2.69 kOhm for OTA1). The large-signal input curves move the peak by at most 0.16 dB (row ``model_curve_effect``). Comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each cost well under 1 dB, because the thermal noise alone would allow 86 dB at -6 dBFS.
+The ideal loop reads 69.7 dB with a spread of 2.0 dB over its four settling lengths, 1.0 dB above a single-pole loop model with the same coefficients (68.7 dB). Most changes between steps lie inside the spreads. Only the OTA step at tt and at slow_cold (-1.5 and -1.6 dB, against spreads of 0.3 to 0.9 dB in the two steps) lies outside both, and the corner elements at fast_hot (-1.6 dB) lie outside that step's own spread of 1.0 dB but inside the ideal loop's 2.0 dB. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge. The DAC edge skew, once the largest loss (up to 2.4 dB at slow_cold), is now 0.5 to 1.3 ps (row ``dac1_skew``) and its step lies inside the spread at every corner. The corner elements cost most at fast_hot because the bcs passives set the first integrator's RC product 17.5% under its design value there (design notes, section Behavioural model). The large-signal input curves, the comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each change the SNDR by less than the spread, because the thermal noise alone would allow 86 dB at -6 dBFS.
 
-The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR reads 63.1 dB at 0.6 times and 67.2 dB at 1.4 times at fast_hot, 66.0 and 66.9 dB at slow_cold, and 66.9 and 68.1 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
+The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR of the same search reads 63.5 dB at 0.6 times and 67.9 dB at 1.4 times at fast_hot, 68.4 and 70.2 dB at slow_cold, and 68.0 and 68.6 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
 
 .. image:: figures/sndr_amplitude.png
 
@@ -380,24 +380,24 @@ Behavioural model parameters
      - -0.9983, -0.9984, 0.9988 V
    * - td_s, dac_skew_s
      - loop_delay
-     - 4.02, -0.118 ns
-     - 5.79, -0.216 ns
-     - 3.13, -0.074 ns
+     - 4.02 ns, +0.63 ps
+     - 5.78 ns, +1.32 ps
+     - 3.13 ns, +0.46 ps
    * - hrz_start_s, hrz_width_s
      - loop_delay
-     - 81.98, 78.15 ns
-     - 83.63, 78.15 ns
-     - 81.16, 78.13 ns
+     - 82.00, 78.16 ns
+     - 83.65, 78.16 ns
+     - 81.17, 78.13 ns
    * - dac_edge_s
      - loop_delay
-     - 132 ps
-     - 197 ps
-     - 105 ps
+     - 123 ps
+     - 184 ps
+     - 97 ps
    * - comp_delay_s
      - comparator_delay
-     - 0.66 ns
-     - 1.60 ns
-     - 0.43 ns
+     - 0.67 ns
+     - 1.61 ns
+     - 0.44 ns
    * - comp_noise_v
      - comparator_noise
      - 0.48 mV rms

@@ -69,6 +69,9 @@ HRZ width drift
 HRZ zero state overlapping a drive state
    An overlap of hz with hp or hn would join vrefp and vrefn through the switches. The gating is a cross-coupled NAND3 set fed from the driven d and db, which breaks before it makes.
 
+DAC1 edges of a change to 1 and to 0 apart by 0.12 ns
+   loop_delay read the charge-equivalent DAC1 edge of a bit change to 1 0.118 ns ahead of a change to 0 at tt (-0.216 ns at slow_cold, -0.074 ns at fast_hot). The skew is half of (T_d rise - T_d fall) - (T_db rise - T_db fall). In the retiming flip-flop db came two stages after the slave node s and d three, and s itself rose and fell through unequal pass-gate and keeper paths, so the two directions did not cancel. A drive trim at the bench's load would not hold at the drawn macro's wire loads. The flip-flop is now differential: the master passes q and qb to m and mb, the slave passes the buffered nm and nmb to s and sb, each pair held by cross-coupled clocked keepers, and d and db come from s and sb through identical chains of three inverters into equal loads, dout from the d chain with a matching dummy on the db chain. ``signoff sim signoff/jessdm.toml loop_delay`` (schematic logic, extracted rcdac1) reads the skew at +0.63 ps at tt, +1.31 ps at slow_cold and +0.46 ps at fast_hot (row ``dac1_skew``, at most 30 ps), with the loop delay at 4.02, 5.78 and 3.13 ns and the HRZ width at 78.13 to 78.16 ns. The logic draws 2.20 uA at tt, against 2.16 uA before. With 180 fF added on each of d and db, the upper end of the drawn macro's estimated d wire (``make skew-load``, loop_delay on a copy patched by ``runs/dac_load.patch``), the skew reads 1.27 ps at tt, 1.89 ps at slow_cold and 0.82 ps at fast_hot. The loop delay then grows to 4.31, 6.22 and 3.35 ns, which leaves 0.78 ns to the 7 ns row at slow_cold for the macro's real wires.
+
 Whole modulator
 ---------------
 
@@ -77,6 +80,8 @@ Start-up transient inside the counted cycles
 
 Relaxed solver tolerances stalled the modulator run
    The modulator_dc transient takes 255 to 284 CPU seconds at tt with the default tolerances, over the 240 s budget. reltol = 3e-4 saved 35% but stalled with "timestep too small" at +0.75 FS, and trtol = 20 saved 37% but stalled at every input once OTA1 had its final sizes, each time at a DAC edge (the message names node vdd; an on-chip decap of 2.7 pF did not change it). trtol = 10 passed a 3 us check at 0 FS. The deck keeps the default tolerances, and the budget stays open.
+
+   Three attempts are recorded against the budget of 4 CPU minutes (240 s) for a run of 224 cycles. First, the relaxed tolerances above, which stalled. Second, the parallel fingers of the extracted OTA1 merged into one device each (``make extract``), which brought a run at tt and +0.5 FS alone on the machine to 278 s. Third, trtol = 10 over the whole run (``signoff sim runs/stops.toml dc_trtol10 --corner tt --at vin_fs=0.5``, against ``dc_plain``, the bench's deck as it stands, in the same load): 52,950 accepted and 18,589 rejected timepoints against 59,110 and 21,143, but 323 against 320 CPU seconds, and 36 of the 226 bits differ from cycle 137 on (``python3 runs/compare_bits.py``), so the looser truncation changes the result and saves no time. Analysis: in these runs about 80% of the analysis time is the loading of the PSP devices through OSDI (1327 of 1660 s in the 1000-cycle run of ``sine_itl4_only`` below), which scales with the number of Newton iterations, about 3.7 a timepoint, and with the device count. A quarter of the timepoints are rejected, mostly at the clock and DAC edges, where the step must shrink to the edge's 0.5 ns anyway. The same deck's CPU time also moves by a fifth with the load of the machine: two slow_cold runs with identical iteration counts (305,141) took 465 and 367 s on eight loaded cores. Short of fewer devices or a looser accuracy, which changes the bits, the budget is out of reach for this netlist; the best figure stays 278 s alone at tt.
 
 Summing-node spike of OTA1 at each DAC edge
    At every DAC transition the 10 uA per-side step of DAC1 current meets OTA1's output before the Miller loop can react, where the output impedance is about 1/gm2 of the second stage. The summing node and the far side of C1 then jump together, and v_sum peaked at 62 to 71 mV differential over the corners (first full run) against 33 mV from the single-pole loop model of the plan and 50 mV allowed by the linear-range budget. The plateau that follows, 2 I/(C1 wu), agrees with the plan. Attempts, all read at tt and +0.75 FS from modulator_dc:
@@ -136,11 +141,30 @@ Whole-modulator sine runs stopped with "timestep too small" at node vdd
 
    Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt, 900 cycles completed without the breakpoint source, and 620 cycles with the HRZ path tied off, so none of the stops of the review runs recurred within those windows. Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck. Its runs at the inputs of its rows have not stopped, but one run at slow_cold and 0 FS, an input that no row asks for there, made by ``signoff sim`` with the extracted first integrator, stopped at 33.8 us in the same way. The cause is therefore not fully shown, and the item stays open in ``signoff/pending``.
 
+modulator_dc stopped at slow_cold on the first slave flip
+   Once the retiming flip-flop was made differential, modulator_dc at slow_cold stopped with "timestep too small" at node vdd at 15 ns for +0.5 FS and at 9.3 us for +0.75 FS (``signoff sim signoff/jessdm.toml modulator_dc --corner slow_cold --at vin_fs=V``), with and without itl4 = 100. 15 ns is the first DAC clock edge after the clock's first rise, and at +0.5 FS the first decision flips the slave latch there; -0.5 FS, whose first bit does not flip it, completed. Copies of the deck cut to 1 us failed the same way with method = trapezoidal (xmu = 0.49) and passed with a maximum step of 0.1 ns and with ``.options rshunt=1e12``, 1 TOhm from every node to ground. The bench now carries that shunt, which draws 1 pA at 1 V a node: slow_cold +0.5 and +0.75 FS then completed with every row met, and tt +0.5 FS read every figure of the bench within 0.3% of the run without the shunt (density 0.75 in both, x1 0.17783 against 0.17785 V, x2 0.0989 against 0.0992 V, 166.44 uW in both), its bits differing from the run without the shunt from cycle 171 on (24 of 226, ``python3 runs/compare_bits.py``), as any change of the time steps does in this loop. A maximum step of 0.1 ns would have multiplied the time points by about four.
+
+Kit models
+----------
+
+rppd warnings "V(i1,c) voltage is greater than specified by vmax"
+   The kit's rppd is the r3_cmc model (``libs.tech/verilog-a/r3_cmc/r3_cmc.va``), which warns when a terminal-to-control voltage exceeds vmax; vmax defaults there to 9.9e9 V and the kit's model cards do not set it. The warnings appeared in the spectrum runs at fast_hot, in ota1_linear and ota2_linear, in integrator1_noise and integrator1_offset. ``signoff sim runs/rppd.toml rppd_ota2_linear --corner slow_cold`` runs the ota2_linear bench (schematic) with each solution written out, and ``runs/rppd_voltages.py`` reads every rppd's terminal-to-bulk voltages from it. Its log prints 33 such warnings, all ahead of the "Starting dynamic gmin stepping" note of the operating point and of the sweep's first point, that is, on Newton iterates that failed before gmin stepping took over. At the 242 solutions (the operating point and 241 sweep points) the 12 rppd instances (bias, OTA2 and rcdac2) span 0 to 0.999 V from either terminal to the bulk. The warnings therefore mark iterates, no solution comes near the model's limit, and no row is affected.
+
 Behavioural model
 -----------------
 
 Model 3 dB above the transistors at the spectrum tone
-   With every parameter from block runs at tt, the model read 69.3 dB without noise at the tone of ``make spectrum`` (-6 dBFS, bin 5 of 4096 cycles), against 66.2 dB for the transistor run of an earlier state of the design (schematic), and its HD2 was -96 dBc against -78 dBc. A fully differential loop makes second harmonic only from something that differs between the two bit values. The DAC1 current, read through 0 V sources that now hold its summing nodes in the loop_delay bench, showed that a change of the bit to 1 moves its charge 0.118 ns earlier than a change to 0 at tt (0.216 ns at slow_cold). Each bit change then leaves a charge error at the first summing node that follows the bit pattern and is not shaped by the loop. The model's NRZ DACs now take this skew (``dac_skew_s``, from the charge-equivalent edge time of each direction), and the same tone reads 67.9 dB with HD2 at -77.9 dBc. A transistor run of the present design with the extracted first integrator then read 67.9 dB with HD2 at -75.3 dBc. The skew is the largest single loss in the SNDR budget, and it is left in the design: the row holds with 4.7 dB of margin.
+   With every parameter from block runs at tt, the model read 69.3 dB without noise at the tone of ``make spectrum`` (-6 dBFS, bin 5 of 4096 cycles), against 66.2 dB for the transistor run of an earlier state of the design (schematic), and its HD2 was -96 dBc against -78 dBc. A fully differential loop makes second harmonic only from something that differs between the two bit values. The DAC1 current, read through 0 V sources that now hold its summing nodes in the loop_delay bench, showed that a change of the bit to 1 moves its charge 0.118 ns earlier than a change to 0 at tt (0.216 ns at slow_cold). Each bit change then leaves a charge error at the first summing node that follows the bit pattern and is not shaped by the loop. The model's NRZ DACs now take this skew (``dac_skew_s``, from the charge-equivalent edge time of each direction), and the same tone reads 67.9 dB with HD2 at -77.9 dBc. A transistor run of the present design with the extracted first integrator then read 67.9 dB with HD2 at -75.3 dBc. The skew was the largest single loss in the SNDR budget. It is now mended in the DAC logic (note DAC1 edges of a change to 1 and to 0 apart by 0.12 ns).
+
+Peak SNDR under 68 dB at fast_hot
+   The stretch row asks 68 dB at the worst corner. With the peak search of ``model_sndr`` (tones on bins 13, 41 and 75 of 2^15 cycles, 1 dB steps from -12 to -1 dBFS, three seeds a point) the model reads 68.0 dB at tt, 70.0 dB at slow_cold and 67.1 dB at fast_hot (``signoff sim signoff/jessdm.toml model_sndr --corner C``, block-run parameters, schematic apart from the extracted OTA1 and rcdac1). The seeds of one point spread by up to 1.5 dB at fast_hot, so a change of a few tenths of a dB is no finding. Each attempt below is one ``python3 -m jessdm.model search`` on the fast_hot parameters of that run, with the change given:
+
+   1. DAC1 edge skew removed in the circuit (note DAC1 edges of a change to 1 and to 0 apart by 0.12 ns): 67.1 dB, against 66.7 dB with the earlier skew put back (``--set dac_skew_s=-0.074e-9``), a gain inside the spread at this corner. At slow_cold, where the skew was largest, the peak rose from 66.7 dB (the earlier single-tone search) to 70.0 dB.
+   2. Comparator noise, 0.56 mV rms at fast_hot: halved (``--scale comp_noise_v=0.5``) 66.6 dB, removed (``--set comp_noise_v=0``) 66.7 dB. Both lie inside the spread, so no comparator with less noise was drawn.
+   3. OTA1 DC gain, 176 at fast_hot: 400 (``--set ota1_dc_gain=400``) 66.9 dB, 1000 66.7 dB, inside the spread, so OTA1 was not changed.
+   4. Loop delay and HRZ start of tt (``--set td_s=4.017e-9 --set hrz_start_s=8.2e-8``): 66.8 dB.
+
+   What moves the peak is the first integrator's RC product, which the bcs passives at fast_hot set 17.5% under its design value (20% over at slow_cold, where the peak is highest). The design R1, Rdac1, C1 and R2 in the fast_hot parameters (``--set r1_ohm=100e3 --set rdac1_ohm=100e3 --set c1_f=25e-12 --set r2_ohm=60108``) read 69.8 dB. C1 10% over its design value at every corner (``--scale c1_f=1.1``) reads 68.1 dB at fast_hot, 68.8 dB at tt and 69.6 dB at slow_cold, the fast_hot gain again inside the spread. That is a change of the loop coefficients away from the derived set, in the drawn first integrator, and it is left to the stage that redraws integrator1, with the x1 swing rows and the transistor spectrum to be read again. The row stays in ``signoff/pending`` with 67.1 dB.
 
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1, and a review of the plan for the drawn first integrator, the model and the decimator added S1 to S5. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
+The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1, a review of the plan for the drawn first integrator, the model and the decimator added S1 to S5, a review of the built design after the behavioural model added V1 to V8, and a review of the plan for the release and the drawn macro added W1 to W5. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,69 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - Minor for the rows, a product bug
      - 20-bit registers.
      - Row ``decimator_bench``: the case ``tests/cases/decimator_ones.txt`` (reset, then 256 ones) must read +262144 from the fourth word on, and the planted fault ``decimator_19_bit_registers`` is caught by it.
+
+   * - V1
+     - loop_delay read the charge-equivalent DAC1 edges of a bit change to 1 and to 0 apart by -0.118 ns at tt, -0.216 ns at slow_cold and -0.074 ns at fast_hot, because db came two stages after the slave latch node and d three. Each bit change left a charge error that follows the bit pattern, which cost the model about 0.5 dB at tt and up to 2.4 dB at slow_cold and raised HD2 from about -95 to -76 dBc.
+     - Misses the stretch row at slow_cold and fast_hot
+     - The retiming flip-flop passes and holds both rails, and d and db come from the two complementary slave nodes through identical stages into equal loads, so the skew cancels at any load. rcdac1 stays as drawn.
+     - Row ``dac1_skew`` (``loop_delay``, at most 30 ps in magnitude at every corner), with ``loop_delay``, ``hrz_width`` and ``logic_function``; the crossings of ``loop_delay`` and ``comparator_delay``; ``sndr_peak_68`` read again.
+   * - V2
+     - model_sndr read one tone (bin 75 of 2^15) with one seed a point on a grid without -7 and -9 dBFS. Tones above 29 kHz, whose harmonics leave the band, read up to 4 dB higher at slow_cold, so a choice of tone could pass the stretch row.
+     - The peak SNDR can flatter or miss the peak
+     - The worst, over tones on bins 13, 41 and 75, of each tone's peak over a 1 dB grid from -12 to -1 dBFS, each point the mean of three seeds.
+     - ``model_sndr`` prints each tone's peak and the seeds' spread; rows ``sndr_peak``, ``sndr_peak_68``, ``sndr_gbw_low`` and ``sndr_gbw_high`` use that search.
+   * - V3
+     - A noiseless model run is deterministic, so a budget step averaged over seeds was one run. Ten runs that differ only in settling length (250 to 262 cycles) read 67.9 to 68.5 dB, a noiseless 4096-cycle tone moves by up to 2 dB when the run is barely changed, and the datasheet stated model-transistor agreement within 0.1 dB from one tone.
+     - The datasheet stated differences that are scatter
+     - Each noiseless budget step is the mean of at least four runs that differ in settling length, with its spread. Model and transistors are compared on SNDR, HD2, HD3 and in-band noise at all three corners, with the model's spread over eight settling lengths.
+     - ``python3 -m jessdm.budget`` (``doc/sndr_budget.rst``) and the datasheet's comparison table, with the transistor spectra of ``make spectrum``.
+   * - V4
+     - The SNDR code read a 4096-bit record cut to 4000 lines as 26.7 dB with exit 0, read a split or dropped line, guessed the tone bin one off, failed with a traceback on a mixed alphabet, and printed HD2 and HD3 for harmonics above the band.
+     - The specification's truncated-file test did not hold
+     - A record carries its length and tone bin, and a record that disagrees, a mixed alphabet or a tone outside bins 3 to N/128 - 1 fails with a clear message. Harmonics above the band are not printed as figures.
+     - ``tests/test_spectrum.py``, one case each.
+   * - V5
+     - The datasheet gave 29 uA of comparator static current with clk held low. That run held the NAND SR latch at its metastable DC solution (q = qb = 0.585 V at tt), which a real latch leaves on its own noise.
+     - A false product statement
+     - The static current is read with the latch set by .ic in each state, clk held low and high.
+     - A one-off run named in the datasheet, section Ports (``runs/comparator_static.toml``).
+   * - V6
+     - In integrator1 the two halves of C1's top-plate links run on different metals, and OTA1's track band gives each net of a pair a different neighbour (sum1p to x1n 55.1 fF against sum1n to x1p 33.6 fF). Tail and load centroids sit 1.6 and 2.6 um apart.
+     - A systematic imbalance that the common-centroid arrays cannot cancel
+     - Both halves on the same layers, mirrored, track order mirrored about the OTA's axis, tails and loads in common centroid.
+     - The stage that draws integrator2 and the bias: a test on the extracted netlist holds the capacitance of every mirrored pair of nets within 2 fF.
+   * - V7
+     - integrator1 is 612 by 265 um, of which cap_cmim covers 22.5% and a third holds no shape.
+     - Area, and the macro's floorplan
+     - The macro's floorplan compacts integrator1, to at most 0.20 mm2 for the macro.
+     - The stage that draws the macro: the README gives each cell's area and share of cap_cmim.
+   * - V8
+     - The kit's r3_cmc rppd model defaults vmax to 9.9e9 V, so its warning can only come from a Newton iterate, yet the warning stood as an open item.
+     - Blocks a release
+     - The resistor voltages at the solution of a run that warned are printed and recorded.
+     - One run named in ``doc/design_notes.rst``, section Kit models.
+   * - W1
+     - Once ota2 and rcdac2 are drawn, a circuit fault in the schematic alone makes the extracted netlist no extraction of its cell, and one in the layout alone fails the build's extraction, which is no catch.
+     - Blocks the faults check
+     - Each circuit fault patches the schematic and the layout script together, with ``build = "make layout extract"``.
+     - The stage that draws integrator2: ``signoff run signoff/jessdm.toml --only faults``.
+   * - W2
+     - CI runs 16 whole-modulator transients once the macro is drawn, and an unmerged macro netlist would take 700 to 1,200 CPU s a run, about 170 to 190 CPU minutes in all.
+     - Blocks CI's 30 minutes
+     - The macro is simulated finger-merged, and each configuration's ``signoff run`` takes a ``-j`` share, the shares adding up to 8.
+     - The drawing stages: CI wall time on a clean clone after each.
+   * - W3
+     - A drive trim that cancels the DAC1 skew at the bench's 30 to 35 fF of d and db would leave about +470 and +860 ps at the macro's 150 to 210 fF.
+     - A binding row could be lost with CI green
+     - The skew is mended by symmetry (V1), so it holds at any equal load. Once the macro is drawn, loop_delay carries the extracted loads of the d, db and HRZ wires.
+     - Row ``dac1_skew``; a one-off loop_delay run with 180 fF added on d and on db, recorded in ``doc/design_notes.rst``; the macro stage.
+   * - W4
+     - With the skew removed the budget still leaves about 67.4 dB at fast_hot, so the skew mend alone cannot reach 68 dB at the worst corner.
+     - Low, the stretch row gates nothing
+     - The next items at fast_hot are tried in turn (comparator noise, OTA1's DC gain), and the row stays printed with its figure when it is still missed.
+     - Row ``sndr_peak_68`` (stretch) and the attempts in ``doc/design_notes.rst``.
+   * - W5
+     - Common centroid in one row needs an even number of units a side, and OTA1's loads have three.
+     - Low, the matching claim cannot hold
+     - An even number of equal units a side, with the schematic split to match.
+     - The stage that draws integrator2: the centroid of every matched group read from the GDS.

@@ -146,7 +146,7 @@ make model          # the behavioural model into build/model
 make decimator      # decimator bench, reset test and flow, outside signoff
 ```
 
-`make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, HD2 and HD3 of a file of 0/1 or +1/-1 bits.
+`make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-peak` runs tt at -3 dBFS, `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`, and `make skew-load` runs loop_delay at the three corners on a copy with 180 fF added on d and on db by `runs/dac_load.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, in-band noise, HD2 and HD3 of a record of 0/1 or +1/-1 bits, one a line, whose header line `# bits N tone_bin K` states its length and tone bin (or give `--length` and `--tone-bin`); a record that disagrees with its header, mixes the two alphabets or puts the tone outside bins 3 to N/128 - 1 fails with a message. `python3 -m jessdm.model search --params P [--set NAME=VALUE] [--scale NAME=FACTOR]` runs the peak search of `model_sndr` on changed parameters, for a what-if. The one-off runs of the design notes (solver settings, rppd voltages, comparator static current) have their configurations under `runs/`.
 
 `make check` is the project's test command and is what `.ci/run` calls. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
 
@@ -164,5 +164,5 @@ Open items stand in `signoff/pending`, one row each, with the reason and the bes
 | rtl/, flow/ | Sinc3 decimator with its Verilator and Icarus benches, and its OpenROAD flow script and constraints |
 | tests/ | pytest, with cases/ (inputs written for the tests) and faults/ (deliberate test bug patches) |
 | signoff/ | jessdm.toml and integrator1.toml, the locked limits copies, and pending |
-| runs/ | Configurations, patch and plot scripts of the runs outside CI (crossings, spectrum) and of the datasheet's figures |
+| runs/ | Configurations, decks, patches and scripts of the runs outside CI (crossings, spectrum, solver settings, the DAC load, rppd voltages, comparator static current, bit comparison) and the plot scripts of the datasheet's figures |
 | doc/ | Datasheet with its SNDR budget, design review table, design notes, crossings and figures |
