@@ -310,13 +310,15 @@ def mean(runs):
     """Mean, minimum and maximum of SNDR, HD2, HD3 and in-band noise over runs of one tone.
 
     Noise and distortion, HD2, HD3 and the in-band noise are averaged as powers, and the SNDR of the mean is the
-    mean signal over the mean noise and distortion.
+    mean signal over the mean noise and distortion. A harmonic above the band has no figure and no mean.
     """
     signals = [run["signal_dbfs"] for run in runs]
     signal = float(np.mean(signals))
     summary = {"signal_dbfs": (signal, min(signals), max(signals))}
     distortion = power_mean([run["signal_dbfs"] - run["sndr_db"] for run in runs])
     for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        if not all(name in run for run in runs):
+            continue
         values = [run[name] for run in runs]
         average = signal - distortion if name == "sndr_db" else power_mean(values)
         summary[name] = (float(average), float(min(values)), float(max(values)))

@@ -253,3 +253,10 @@ def test_override_sets_and_scales_named_parameters():
 def test_override_refuses_what_is_no_numeric_parameter(pair):
     with pytest.raises(model.ModelError):
         model.override(model.read_params(PARAMS), [pair], [])
+
+
+def test_mean_leaves_out_a_harmonic_above_the_band():
+    runs = [{"signal_dbfs": -6.0, "sndr_db": 60.0, "hd2_dbc": -80.0, "noise_dbfs": -70.0}] * 2
+    summary = model.mean(runs)
+    assert "hd3_dbc" not in summary
+    assert summary["hd2_dbc"][0] == pytest.approx(-80.0)
