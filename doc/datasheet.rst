@@ -3,7 +3,7 @@ jessdm datasheet
 
 jessdm is a second-order continuous-time delta-sigma modulator with a single-bit quantizer for the sensor ADC of a microcontroller on IHP SG13G2, built from sg13_lv devices. It samples at 6.4 MHz with an oversampling ratio of 64, so the signal band is 50 kHz, and a sinc3 decimator by 64 turns its bit stream into 20-bit words at 100 kHz. Both active-RC integrators use two-stage Miller OTAs with a gain-bandwidth product of only 3.2 MHz, half the sampling rate. The loop error that such slow OTAs cause is cancelled by a half-return-to-zero (HRZ) DAC path into the second integrator, with coefficients derived for the design GBW and a loop delay of 4 ns. A constant-gm bias ties every OTA's transconductance to an rppd resistor, so GBW follows the same resistors and cap_cmim capacitors that set the integrator time constants.
 
-Unless a row says otherwise, figures are from one run of ``signoff run signoff/jessdm.toml`` on the sources of this release, which ended ``SIGNOFF PASS``. In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Unless a row says otherwise, figures are from one run of ``signoff run --release signoff/jessdm.toml`` on the sources of this release, which ended ``SIGNOFF PASS`` (46 of 46 rows, 3 of 3 planted faults caught, the stretch row printed as missed at fast_hot). In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Operating conditions
 --------------------
@@ -43,9 +43,9 @@ Results
      - Source
    * - Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected
      - at least 62 dB
-     - 67.2 dB
-     - 66.7 dB
-     - 66.7 dB
+     - 68.0 dB
+     - 70.0 dB
+     - 67.1 dB
      - model
    * - Input-referred noise, 20 Hz to 50 kHz
      - at most 40 uVrms
@@ -79,9 +79,9 @@ Results
      - schematic
    * - Density error at +/-0.5 FS, 192 cycles after 32
      - at most 0.02
-     - 0
-     - 0
      - 0.0052
+     - 0.0052
+     - 0
      - transistors, extracted first integrator
    * - First-integrator offset sigma, 30 mismatch samples
      - at most 2 mV
@@ -97,30 +97,30 @@ Results
      - transistors, extracted first integrator
    * - Model peak x1 against the transistors' (+0.5 FS)
      - at most 15%
-     - 4.5%
-     - 6.1%
+     - 5.3%
+     - 6.7%
      - 3.9%
      - model against extracted
    * - Peak SNDR at the worst corner (stretch)
      - at least 68 dB
-     - 67.2 dB
-     - 66.7 dB
-     - 66.7 dB
-     - model, not met
+     - 68.0 dB
+     - 70.0 dB
+     - 67.1 dB
+     - model, not met at fast_hot
    * - Peak SNDR, both GBWs at 0.6 times (stretch)
      - at least 62 dB
-     - 66.9 dB
-     - 66.0 dB
-     - 63.1 dB
+     - 68.0 dB
+     - 68.4 dB
+     - 63.5 dB
      - model
    * - Peak SNDR, both GBWs at 1.4 times (stretch)
      - at least 62 dB
-     - 68.1 dB
-     - 66.9 dB
-     - 67.2 dB
+     - 68.6 dB
+     - 70.2 dB
+     - 67.9 dB
      - model
 
-The stretch row of 68 dB at the worst corner is not met. The largest single loss is the DAC edge skew (see the SNDR budget), which a matched DAC driver would remove.
+The peak SNDR is the lowest, over three tones (bins 13, 41 and 75 of 2^15 cycles, 2.5, 8.0 and 14.6 kHz, whose HD2 and HD3 fall in the band), of each tone's best point on a 1 dB grid from -12 to -1 dBFS with -40 and -20 dBFS below, each point the mean of three noise seeds. The seeds of one point spread by up to 1.4 dB at tt, 2.2 dB at slow_cold and 1.5 dB at fast_hot. The stretch row of 68 dB at the worst corner is not met at fast_hot (67.1 dB). Its attempts and the analysis, which finds the loss in the first integrator's RC product at the bcs passives, are in the design notes (section Behavioural model).
 
 Ports
 -----
@@ -217,43 +217,65 @@ The compensation holds while GBW stays near its design value. With both GBWs sca
 Model against the transistors
 -----------------------------
 
-The transistor spectrum of ``make spectrum`` at tt runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), and took 95.8 CPU minutes. The model runs the same tone with the tt parameters of ``model_sndr``, with its noise sources off, because ngspice devices are silent in transient.
+``make spectrum`` runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), one run a corner, each over 100 CPU minutes. The model runs the same tone with the parameters of ``model_sndr`` at the same corner and its noise sources off, because ngspice devices are silent in transient (``python3 -m jessdm.model compare --params PARAMS``). A noiseless loop repeats exactly, so the model is run eight times with 256 to 263 settling cycles, the tone keeping its phase at the first counted cycle, and each run leads the loop through another limit cycle. The table gives the model's mean (powers averaged) and, in brackets, the lowest and highest of the eight runs. In-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS. The transistor figures are one run each.
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
 
-   * - Run
-     - SNDR
-     - HD2
-     - HD3
-     - Peak x1
-     - Peak x2
-   * - Transistors, tt (extracted first integrator)
-     - 67.9 dB
-     - -75.3 dBc
-     - -86.6 dBc
-     - 0.182 V
-     - 0.107 V
-   * - Model, tt block-run parameters, no noise
-     - 67.9 dB
-     - -77.9 dBc
-     - -80.7 dBc
-     - 0.182 V
-     - 0.111 V
-   * - Model, same, DAC edge skew set to zero
-     - 69.2 dB
-     - -96.1 dBc
-     - -85.0 dBc
-     - 0.181 V
-     - 0.110 V
-   * - Model, tt block-run parameters, with noise
-     - 66.9 dB
-     - -75.3 dBc
-     - -83.9 dBc
-     - 0.182 V
-     - 0.110 V
+   * - Figure
+     - tt, transistors
+     - tt, model
+     - slow_cold, transistors
+     - slow_cold, model
+     - fast_hot, transistors
+     - fast_hot, model
+   * - SNDR
+     - 68.0 dB
+     - 68.7 dB [67.4, 70.4]
+     - stopped after 3827 of 4353 cycles
+     - 68.6 dB [66.5, 71.9]
+     - 63.5 dB
+     - 67.6 dB [63.8, 70.0]
+   * - In-band noise
+     - -74.0 dBFS
+     - -74.8 dBFS [-76.7, -73.4]
+     -
+     - -74.8 dBFS [-78.1, -72.6]
+     - -69.7 dBFS
+     - -73.8 dBFS [-76.1, -69.8]
+   * - HD2
+     - -96.3 dBc
+     - -90.9 dBc [-93.0, -87.4]
+     -
+     - -90.6 dBc [-96.7, -86.4]
+     - -92.6 dBc
+     - -90.7 dBc [-94.7, -87.9]
+   * - HD3
+     - -92.0 dBc
+     - -84.8 dBc [-88.3, -81.1]
+     -
+     - -85.9 dBc [-87.8, -83.5]
+     - -77.5 dBc
+     - -81.7 dBc [-85.0, -78.2]
+   * - Peak x1, x2
+     - 0.186, 0.110 V
+     -
+     -
+     -
+     - 0.253, 0.220 V
+     -
+   * - CPU
+     - 107.6 min
+     -
+     -
+     -
+     - 109.9 min
+     -
 
-The model and the transistors agree within 0.1 dB in SNDR and within 4% in both peak swings at this tone. Without the DAC edge skew the model reads 1.3 dB high and its second harmonic is 20 dB too low, which is how the skew was found (``doc/design_notes.rst``). The spectrum runs at slow_cold and fast_hot were made only on an earlier state of the design (README, section Transistor spectrum) and are not compared here.
+At tt the transistors' SNDR and in-band noise lie inside the model's spread, and both harmonics lie 4 to 7 dB under the model's lowest run, so the model overstates the distortion at this tone; at tt every harmonic of both lies below -81 dBc, more than 10 dB under the in-band noise. At fast_hot the transistor run lies at the low edge of the model's spread, the widest of the three corners: its SNDR is 0.3 dB under the model's lowest run, its in-band noise 0.2 dB over the highest and its HD3 0.7 dB over the highest. One transistor run cannot say where in that spread the transistors lie, and this is the lowest transistor SNDR read at -6 dBFS, 1.5 dB above the 62 dB row, which the model's peak search meets at fast_hot with 67.1 dB. The slow_cold transistor run stopped with "timestep too small" after 3827 cycles (design notes, section Long transient runs), so slow_cold has no transistor figures. The DAC edge skew is gone from both: the transistors' HD2 at tt moved from -75.3 dBc before the DAC logic was mended to -96.3 dBc.
+
+The transistor loop's own peak at tt: the same run at -3.0 dBFS (``make spectrum-peak``) reads 68.9 dB, HD2 -92.7 dBc, HD3 -79.8 dBc, in-band noise -72.2 dBFS and peak x1 and x2 of 0.212 and 0.167 V, in 107.0 CPU minutes, against 68.0 dB at -6.0 dBFS. The model's peak search at tt finds the peaks of its three tones at -6 to -1 dBFS (``model_sndr``).
 
 .. image:: figures/spectrum_tt.png
 
@@ -308,7 +330,7 @@ The total is the mean over 192 cycles of modulator_dc at tt, from every supply a
      -
      - 166.3 to 166.4 uW
 
-OTA1's second stage sinks 35 times its bias current (2 x 35 uA), because the DAC-edge step at its summing node falls as 1/gm2 and the peak summing-node voltage must stay under half the input pair's compression input (44.1 mV at fast_hot and +0.75 FS, against 50 mV).
+OTA1's second stage sinks 35 times its bias current (2 x 35 uA), because the DAC-edge step at its summing node falls as 1/gm2 and the peak summing-node voltage must stay under half the input pair's compression input (44.0 mV at fast_hot and +0.75 FS, against 50 mV).
 
 OTAs over the corners
 ---------------------

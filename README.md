@@ -39,12 +39,12 @@ The element values are the output of `python3 -m jessdm.coefficients` at td = 4 
 
 ## Results
 
-Figures are from one run of `signoff run signoff/jessdm.toml`, with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Figures are from one run of `signoff run --release signoff/jessdm.toml` (SIGNOFF PASS: 46 of 46 rows, 3 of 3 planted faults caught; `signoff run --release signoff/integrator1.toml` also ended SIGNOFF PASS), with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | fast_hot, -0.5 FS | extracted first integrator |
-| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 to 0.0052 | tt, -0.75 FS | extracted first integrator |
+| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | tt and slow_cold, -0.5 FS | extracted first integrator |
+| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | | extracted first integrator |
 | Power, every supply and reference, typical | at most 240 uW | 166.4 uW | tt | extracted first integrator |
 | Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.7 uVrms | fast_hot | extracted, .noise estimate |
 | First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | tt | extracted, fingers merged |
@@ -55,10 +55,10 @@ Figures are from one run of `signoff run signoff/jessdm.toml`, with OTA1 and rcd
 | OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | fast_hot | schematic |
 | OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | fast_hot | schematic |
 | Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | slow_cold | schematic |
-| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 66.7 to 67.2 dB | slow_cold and fast_hot | model, block-run parameters |
-| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.1% | slow_cold | model against extracted |
-| Peak SNDR at the worst corner (stretch) | at least 68 dB | 66.7 dB, not met | fast_hot | model |
-| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.1 and 66.9 dB | fast_hot, slow_cold | model |
+| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 67.1 to 70.0 dB (68.0 at tt) | fast_hot | model, block-run parameters |
+| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.7% | slow_cold | model against extracted |
+| Peak SNDR at the worst corner (stretch) | at least 68 dB | 67.1 dB, not met | fast_hot | model |
+| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.5 and 67.9 dB | fast_hot | model |
 | Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | | OpenROAD |
 
@@ -67,23 +67,24 @@ The design checks of the project's own configuration, from the same run:
 | Check | Limit | Result | Worst at |
 |---|---|---|---|
 | OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | slow_cold |
-| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.1, 38.0 mV | fast_hot and tt, +0.75 FS |
-| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.229, 0.223 V | fast_hot, +0.75 FS |
-| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.81, 1.64 | slow_cold |
-| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.1 to 5.6% | slow_cold, +0.75 FS |
+| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.0, 41.1 mV | fast_hot, +0.75 FS |
+| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.260, 0.325 V | fast_hot, +0.75 FS |
+| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.80, 1.59 | slow_cold |
+| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.3 to 5.6% | slow_cold, +0.75 FS |
 | Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | |
 | Noise below and above 2 kHz, typical | printed | 11.1 and 30.5 uVrms | tt |
 | Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | tt |
 | x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | |
-| Comparator decision for 1 mV | at most 2 ns | 0.43 to 1.60 ns | slow_cold |
-| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.79 ns (4.02 at tt) | slow_cold |
-| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.15 ns | |
-| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.10 to 0.16 dB | slow_cold |
-| Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 69.02 dB, 0.32 dB off | |
+| Comparator decision for 1 mV | at most 2 ns | 0.44 to 1.61 ns | slow_cold |
+| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.78 ns (4.02 at tt) | slow_cold |
+| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.16 ns | |
+| DAC1 edge skew, bit change to 1 against to 0, charge-equivalent | within 30 ps | +0.46 to +1.31 ps | slow_cold |
+| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.03 to 0.67 dB | fast_hot |
+| Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 69.70 dB (mean of four settling lengths, spread 2.0 dB), 1.00 dB off | |
 
 OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
 
-A whole-modulator transient of 224 cycles took 296 to 351 CPU seconds in that run (eleven modulator_dc runs, and 316 to 375 s for the three in model_swing), with the other testbenches sharing eight cores, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. This budget stays open in `signoff/pending`.
+A whole-modulator transient of 224 cycles took 262 to 301 CPU seconds in that run (eleven modulator_dc runs, and 280 to 287 s for the three in model_swing), with the other testbenches sharing six cores and two long spectrum runs the other two, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. Three attempts and the analysis are in the design notes; the budget stays open in `signoff/pending`.
 
 ## Behavioural model and decimator
 
@@ -113,22 +114,22 @@ Schematic against extracted, each from the run named. The schematic runs are `si
 | OTA1 phase margin (ota1_loop) | slow_cold, tt, fast_hot | 88.1, 85.9, 82.3 deg | 89.4, 87.4, 84.0 deg |
 | OTA1 CM phase margin (ota1_loop) | slow_cold, tt, fast_hot | 61.9, 63.7, 67.1 deg | 62.5, 64.7, 68.1 deg |
 | Input-referred noise (integrator1_noise) | slow_cold, tt, fast_hot | 29.5, 32.4, 35.7 uVrms | 29.5, 32.4, 35.7 uVrms |
-| Peak v_sum1 (modulator_dc, +0.75 FS) | slow_cold, tt, fast_hot | 37.7, 37.6, 41.3 mV | 40.4, 40.3, 44.1 mV |
+| Peak v_sum1 (modulator_dc, +0.75 FS) | slow_cold, tt, fast_hot | 37.7, 37.6, 41.3 mV (before the DAC logic was mended) | 40.3, 40.4, 44.0 mV |
 | Power (modulator_dc, +/-0.5 FS) | tt | 166.3 uW | 166.3 to 166.4 uW |
 
 ## Transistor spectrum
 
-These are transistor results from `make spectrum` and `make spectrum-nohrz` (tt with the HRZ path tied off), each one run of modulator_sine. The first row is the present design at tt with OTA1 and rcdac1 extracted (`make spectrum-tt`). The other rows are schematic runs of an earlier state of the design, with OTA1's sinks at 27 times the bias and the wire estimates in place, which were not repeated after the sinks were raised and the first integrator was drawn. The input is a coherent sine of 0.5 FS (-6.0 dBFS) at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours.
+These are transistor results of `make spectrum` (one run of modulator_sine a corner), `make spectrum-peak` (tt at -3 dBFS) and `make spectrum-nohrz` (tt with the HRZ path tied off), with OTA1 and rcdac1 extracted and every other block schematic, except the last row. The input is a coherent sine at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours; the in-band noise leaves out the lobes of HD2 and HD3 as well.
 
-| Run | Cycles | SNDR | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
-|---|---|---|---|---|---|---|---|
-| make spectrum-tt, present design, extracted first integrator | 4353 of 4353 | 67.9 dB | -75.3 dBc | -86.6 dBc | 0.182 V | 0.107 V | 95.8 min |
-| make spectrum, tt, earlier design | 4353 of 4353 | 66.2 dB | -78.0 dBc | -83.2 dBc | 0.184 V | 0.107 V | 75.1 min |
-| make spectrum, slow_cold, earlier design | 4353 of 4353 | 65.4 dB | -70.5 dBc | -77.7 dBc | 0.167 V | 0.083 V | 75.2 min |
-| make spectrum, fast_hot, earlier design | 4353 of 4353 | 66.4 dB | -85.4 dBc | -82.2 dBc | 0.242 V | 0.188 V | 72.7 min |
-| make spectrum-nohrz, tt, earlier design | 4353 of 4353 | 60.8 dB | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
+| Run | Input | Cycles | SNDR | In-band noise | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| make spectrum-tt | -6.0 dBFS | 4353 of 4353 | 68.0 dB | -74.0 dBFS | -96.3 dBc | -92.0 dBc | 0.186 V | 0.110 V | 107.6 min |
+| make spectrum-slow_cold | -6.0 dBFS | 3827 of 4353, stopped with "timestep too small" | | | | | | | |
+| make spectrum-fast_hot | -6.0 dBFS | 4353 of 4353 | 63.5 dB | -69.7 dBFS | -92.6 dBc | -77.5 dBc | 0.253 V | 0.220 V | 109.9 min |
+| make spectrum-peak, tt | -3.0 dBFS | 4353 of 4353 | 68.9 dB | -72.2 dBFS | -92.7 dBc | -79.8 dBc | 0.212 V | 0.167 V | 107.0 min |
+| make spectrum-nohrz, tt, schematic of an earlier state of the design | -6.0 dBFS | 4353 of 4353 | 60.8 dB | | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
 
-The behavioural model with the tt block-run parameters and no noise reads 67.9 dB, HD2 -77.9 dBc, and 0.182 V and 0.111 V of peak x1 and x2 at the same tone (datasheet, section Model against the transistors).
+The model against these runs, with its spread over eight settling lengths, is in the datasheet (section Model against the transistors). Before the DAC logic was mended, the tt run read 67.9 dB with HD2 at -75.3 dBc.
 
 ![Spectrum at tt, present design](doc/figures/spectrum_tt.png)
 

@@ -28,6 +28,7 @@ The curve files are interpolated linearly with the end slopes held outside. The 
 | Command | Output |
 |---|---|
 | `python3 -m jessdm.model sndr --params DIR/params.txt` | Peak search over tones and amplitudes, of the parameters as given and with both GBWs scaled (0.6 and 1.4), the curve effect, the ideal loop at -6 dBFS, and every point of the search in DIR/model_sweep.txt |
+| `python3 -m jessdm.model search --params P [--set NAME=VALUE] [--scale NAME=FACTOR]` | The peak search of the parameters alone, with the changes given, for a what-if: the lowest peak, each tone's peak and the seeds' spread |
 | `python3 -m jessdm.model compare --params P` | Mean, minimum and maximum of SNDR, HD2, HD3 and in-band noise of the transistor spectrum's tone without noise sources, over eight settling lengths |
 | `python3 -m jessdm.model tone --params P --dbfs A --bin B --cycles N` | SNDR, HD2, HD3, in-band noise and peak x1 and x2 of one coherent tone, after 256 settling cycles unless `--settle` is given |
 | `python3 -m jessdm.model replay --params P --bits FILE --vin V --start K --stop M` | Peak x1 of the first integrator alone, driven by the bits of FILE, over cycles K to M - 1 |
