@@ -192,6 +192,12 @@ Noise spectrum not found
 Planted fault that voided its bench
    A first planted fault swapped clkd and its complement at the HRZ gates. loop_delay then found no HRZ pulse where its width measure looks, the run gave no figure, and a run with no figure catches nothing. The planted fault is now a slip in OTA1's degeneration resistor, which moves ota1_gbw to 6.2 to 9.6 MHz and fails it with a measured figure.
 
+SNDR of a cut or malformed bit record read as a figure
+   ``python3 -m jessdm.spectrum`` took the length of a record from the file and guessed its tone bin, so a coherent 4096-bit record cut to 4000 lines read 26.7 dB instead of 66.1 dB with exit 0, a line split into "1 0" or a dropped line read 43.9 and 50.8 dB, a "+1" in a 0/1 record ended in a traceback, a tone on bin 32 of 4096 was read as bin 31, and HD2 and HD3 were printed for harmonics above the band (the cases of finding V4 in the design review). A record now carries a header line "# bits N tone_bin K", written by modulator_sine's post-processing and by the model, or needs --length and --tone-bin; a record that disagrees, mixes alphabets or puts the tone outside bins 3 to N/128 - 1 fails with a message, and a harmonic above the band has no figure. ``tests/test_spectrum.py`` holds one case for each.
+
+Comparator static current read at a metastable latch
+   The datasheet gave 29 uA of comparator current with the clock held low, from an operating point at which the NAND SR latch sat at its balance (q = qb = 0.585 V at tt). A transient from that point leaves the balance within 100 ns. With the latch set by .ic in each state the comparator draws 0.55 nA (clk low) and 0.68 nA (clk high) at tt (``signoff sim runs/comparator_static.toml comparator_static``), and the datasheet now gives those figures.
+
 Comparator and logic benches
    The HRZ width measure first caught the previous pulse's fall when two ones came in a row, and now starts half a period after the clock edge. In ngspice control lines, > in a let is read as output redirection, so gt is used, and PWL times given as parameters need braces.
 
