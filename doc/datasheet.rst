@@ -217,7 +217,7 @@ The compensation holds while GBW stays near its design value. With both GBWs sca
 Model against the transistors
 -----------------------------
 
-``make spectrum`` runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), one run a corner, each over 100 CPU minutes. The model runs the same tone with the parameters of ``model_sndr`` at the same corner and its noise sources off, because ngspice devices are silent in transient (``python3 -m jessdm.model compare --params PARAMS``). A noiseless loop repeats exactly, so the model is run eight times with 256 to 263 settling cycles, the tone keeping its phase at the first counted cycle, and each run leads the loop through another limit cycle. The table gives the model's mean (powers averaged) and, in brackets, the lowest and highest of the eight runs. In-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS. The transistor figures are one run each.
+``make spectrum`` runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), one run a corner, each 94 to 110 CPU minutes. The model runs the same tone with the parameters of ``model_sndr`` at the same corner and its noise sources off, because ngspice devices are silent in transient (``python3 -m jessdm.model compare --params PARAMS``). A noiseless loop repeats exactly, so the model is run eight times with 256 to 263 settling cycles, the tone keeping its phase at the first counted cycle, and each run leads the loop through another limit cycle. The table gives the model's mean (powers averaged) and, in brackets, the lowest and highest of the eight runs. In-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS. The transistor figures are one run each.
 
 .. list-table::
    :header-rows: 1
@@ -233,47 +233,47 @@ Model against the transistors
    * - SNDR
      - 68.0 dB
      - 68.7 dB [67.4, 70.4]
-     - stopped after 3827 of 4353 cycles
+     - 69.0 dB
      - 68.6 dB [66.5, 71.9]
      - 63.5 dB
      - 67.6 dB [63.8, 70.0]
    * - In-band noise
      - -74.0 dBFS
      - -74.8 dBFS [-76.7, -73.4]
-     -
+     - -75.0 dBFS
      - -74.8 dBFS [-78.1, -72.6]
      - -69.7 dBFS
      - -73.8 dBFS [-76.1, -69.8]
    * - HD2
      - -96.3 dBc
      - -90.9 dBc [-93.0, -87.4]
-     -
+     - -94.9 dBc
      - -90.6 dBc [-96.7, -86.4]
      - -92.6 dBc
      - -90.7 dBc [-94.7, -87.9]
    * - HD3
      - -92.0 dBc
      - -84.8 dBc [-88.3, -81.1]
-     -
+     - -90.7 dBc
      - -85.9 dBc [-87.8, -83.5]
      - -77.5 dBc
      - -81.7 dBc [-85.0, -78.2]
    * - Peak x1, x2
      - 0.186, 0.110 V
      -
-     -
+     - 0.161, 0.079 V
      -
      - 0.253, 0.220 V
      -
    * - CPU
      - 107.6 min
      -
-     -
+     - 94.2 min
      -
      - 109.9 min
      -
 
-At tt the transistors' SNDR and in-band noise lie inside the model's spread, and both harmonics lie 4 to 7 dB under the model's lowest run, so the model overstates the distortion at this tone; at tt every harmonic of both lies below -81 dBc, more than 10 dB under the in-band noise. At fast_hot the transistor run lies at the low edge of the model's spread, the widest of the three corners: its SNDR is 0.3 dB under the model's lowest run, its in-band noise 0.2 dB over the highest and its HD3 0.7 dB over the highest. One transistor run cannot say where in that spread the transistors lie, and this is the lowest transistor SNDR read at -6 dBFS, 1.5 dB above the 62 dB row, which the model's peak search meets at fast_hot with 67.1 dB. The slow_cold transistor run stopped with "timestep too small" after 3827 cycles (design notes, section Long transient runs), so slow_cold has no transistor figures. The DAC edge skew is gone from both: the transistors' HD2 at tt moved from -75.3 dBc before the DAC logic was mended to -96.3 dBc.
+At tt the transistors' SNDR and in-band noise lie inside the model's spread, and both harmonics lie 4 to 7 dB under the model's lowest run, so the model overstates the distortion at this tone; at tt every harmonic of both lies below -81 dBc, more than 10 dB under the in-band noise. At fast_hot the transistor run lies at the low edge of the model's spread, the widest of the three corners: its SNDR is 0.3 dB under the model's lowest run, its in-band noise 0.2 dB over the highest and its HD3 0.7 dB over the highest. One transistor run cannot say where in that spread the transistors lie, and this is the lowest transistor SNDR read at -6 dBFS, 1.5 dB above the 62 dB row, which the model's peak search meets at fast_hot with 67.1 dB. At slow_cold the transistors' SNDR, in-band noise and HD2 lie inside the model's spread and HD3 2.9 dB under its lowest run. That run carries the 1 TOhm shunt of modulator_dc, without which it had stopped after 3827 cycles (design notes, section Long transient runs); the tt and fast_hot runs were made without it. The DAC edge skew is gone from both: the transistors' HD2 at tt moved from -75.3 dBc before the DAC logic was mended to -96.3 dBc.
 
 The transistor loop's own peak at tt: the same run at -3.0 dBFS (``make spectrum-peak``) reads 68.9 dB, HD2 -92.7 dBc, HD3 -79.8 dBc, in-band noise -72.2 dBFS and peak x1 and x2 of 0.212 and 0.167 V, in 107.0 CPU minutes, against 68.0 dB at -6.0 dBFS. The model's peak search at tt finds the peaks of its three tones at -6 to -1 dBFS (``model_sndr``).
 

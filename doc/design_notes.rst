@@ -141,7 +141,7 @@ Whole-modulator sine runs stopped with "timestep too small" at node vdd
 
    Shorter runs of the same bench did not reproduce a stop, so the share of each setting is not yet shown. At slow_cold, 352 cycles completed with the breakpoint source, with and without a 0.5 ns maximum step. At tt, 900 cycles completed without the breakpoint source, and 620 cycles with the HRZ path tied off, so none of the stops of the review runs recurred within those windows. Each pair with itl4 at 10 and at 100 gave exactly the same Newton iteration and rejected-timepoint counts, because no timepoint in them needed more than 10 iterations, so the higher limit costs nothing where it is not used. Not yet run with these settings: the -3 dBFS sine, which stopped after 3168 cycles at tt and 3352 at slow_cold with the breakpoint source alone. modulator_dc keeps its deck. Its runs at the inputs of its rows have not stopped, but one run at slow_cold and 0 FS, an input that no row asks for there, made by ``signoff sim`` with the extracted first integrator, stopped at 33.8 us in the same way. The cause is therefore not fully shown, and the item stays open in ``signoff/pending``.
 
-   On the present design, with the differential retiming flip-flop, the shares read as follows. The -3 dBFS sine at tt with the breakpoint source alone (``signoff sim runs/stops.toml sine_break_only --corner tt --at amp_fs=0.7079``) completed all 4353 cycles, with the same figures to every digit as ``make spectrum-peak``, which adds itl4 = 100 (68.87 dB in both), and without the breakpoint source (``sine_itl4_only``, 1000 cycles) it completed too. modulator_dc at slow_cold and 0 FS, which had stopped at 33.8 us, completed with neither setting, with each and with both (``dc_plain``, ``dc_break_only``, ``dc_itl4_only``, ``dc_both`` in ``runs/stops.toml``). itl4 = 100 left the Newton iteration counts and the bits exactly as they were there and at tt and fast_hot at +0.5 FS (305,141, 295,096 and 297,021 iterations, 226 of 226 bits the same), so no timepoint of these runs needed more than 10 iterations and itl4 had no share in any of them. The breakpoint source changed 20 of the 226 bits at slow_cold and 0 FS from cycle 96 on, so it was not added to modulator_dc. At slow_cold and +0.5 FS the deck stopped with and without itl4 (next note), and the 1 TOhm shunt that let it through is now in modulator_dc and modulator_sine. The 4352-cycle sine at slow_cold with both settings and no shunt (``make spectrum-slow_cold``) stopped after 3827 cycles, at 597.9 us.
+   On the present design, with the differential retiming flip-flop, the shares read as follows. The -3 dBFS sine at tt with the breakpoint source alone (``signoff sim runs/stops.toml sine_break_only --corner tt --at amp_fs=0.7079``) completed all 4353 cycles, with the same figures to every digit as ``make spectrum-peak``, which adds itl4 = 100 (68.87 dB in both), and without the breakpoint source (``sine_itl4_only``, 1000 cycles) it completed too. modulator_dc at slow_cold and 0 FS, which had stopped at 33.8 us, completed with neither setting, with each and with both (``dc_plain``, ``dc_break_only``, ``dc_itl4_only``, ``dc_both`` in ``runs/stops.toml``). itl4 = 100 left the Newton iteration counts and the bits exactly as they were there and at tt and fast_hot at +0.5 FS (305,141, 295,096 and 297,021 iterations, 226 of 226 bits the same), so no timepoint of these runs needed more than 10 iterations and itl4 had no share in any of them. The breakpoint source changed 20 of the 226 bits at slow_cold and 0 FS from cycle 96 on, so it was not added to modulator_dc. At slow_cold and +0.5 FS the deck stopped with and without itl4 (next note), and the 1 TOhm shunt that let it through is now in modulator_dc and modulator_sine. The 4352-cycle sine at slow_cold with both settings and no shunt (``make spectrum-slow_cold``) stopped after 3827 cycles, at 597.9 us, and with the shunt added it completed all 4353 cycles (69.0 dB, 94.2 CPU minutes). Every stop reproduced on the present design thus stops without the shunt and completes with it. itl4 = 100 is shown to have had no share; the breakpoint source's share is not shown, since no run without it stopped (1000 cycles at tt), and both stay in modulator_sine, where they cost nothing measurable.
 
 modulator_dc stopped at slow_cold on the first slave flip
    Once the retiming flip-flop was made differential, modulator_dc at slow_cold stopped with "timestep too small" at node vdd at 15 ns for +0.5 FS and at 9.3 us for +0.75 FS (``signoff sim signoff/jessdm.toml modulator_dc --corner slow_cold --at vin_fs=V``), with and without itl4 = 100. 15 ns is the first DAC clock edge after the clock's first rise, and at +0.5 FS the first decision flips the slave latch there; -0.5 FS, whose first bit does not flip it, completed. Copies of the deck cut to 1 us failed the same way with method = trapezoidal (xmu = 0.49) and passed with a maximum step of 0.1 ns and with ``.options rshunt=1e12``, 1 TOhm from every node to ground. The bench now carries that shunt, which draws 1 pA at 1 V a node: slow_cold +0.5 and +0.75 FS then completed with every row met, and tt +0.5 FS read every figure of the bench within 0.3% of the run without the shunt (density 0.75 in both, x1 0.17783 against 0.17785 V, x2 0.0989 against 0.0992 V, 166.44 uW in both), its bits differing from the run without the shunt from cycle 171 on (24 of 226, ``python3 runs/compare_bits.py``), as any change of the time steps does in this loop. A maximum step of 0.1 ns would have multiplied the time points by about four.

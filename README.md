@@ -124,12 +124,12 @@ These are transistor results of `make spectrum` (one run of modulator_sine a cor
 | Run | Input | Cycles | SNDR | In-band noise | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | make spectrum-tt | -6.0 dBFS | 4353 of 4353 | 68.0 dB | -74.0 dBFS | -96.3 dBc | -92.0 dBc | 0.186 V | 0.110 V | 107.6 min |
-| make spectrum-slow_cold | -6.0 dBFS | 3827 of 4353, stopped with "timestep too small" | | | | | | | |
+| make spectrum-slow_cold, with the 1 TOhm shunt | -6.0 dBFS | 4353 of 4353 | 69.0 dB | -75.0 dBFS | -94.9 dBc | -90.7 dBc | 0.161 V | 0.079 V | 94.2 min |
 | make spectrum-fast_hot | -6.0 dBFS | 4353 of 4353 | 63.5 dB | -69.7 dBFS | -92.6 dBc | -77.5 dBc | 0.253 V | 0.220 V | 109.9 min |
 | make spectrum-peak, tt | -3.0 dBFS | 4353 of 4353 | 68.9 dB | -72.2 dBFS | -92.7 dBc | -79.8 dBc | 0.212 V | 0.167 V | 107.0 min |
 | make spectrum-nohrz, tt, schematic of an earlier state of the design | -6.0 dBFS | 4353 of 4353 | 60.8 dB | | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
 
-The model against these runs, with its spread over eight settling lengths, is in the datasheet (section Model against the transistors). Before the DAC logic was mended, the tt run read 67.9 dB with HD2 at -75.3 dBc.
+The slow_cold run carries the 1 TOhm shunt that modulator_dc and modulator_sine now hold; without it the same run stopped with "timestep too small" after 3827 cycles, and the tt, fast_hot and -3 dBFS runs were made before the shunt was added. The model against these runs, with its spread over eight settling lengths, is in the datasheet (section Model against the transistors). Before the DAC logic was mended, the tt run read 67.9 dB with HD2 at -75.3 dBc.
 
 ![Spectrum at tt, present design](doc/figures/spectrum_tt.png)
 
