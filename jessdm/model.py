@@ -436,10 +436,11 @@ def peak_figures(table):
     """The lowest of the tones' peaks in a search table, each tone's peak and the largest spread of the seeds there."""
     worst_bin, worst_dbfs, worst = worst_peak(table)
     figures = {"sndr_peak_db": worst, "peak_bin": worst_bin, "peak_dbfs": worst_dbfs}
-    for tone_bin, dbfs in peaks(table).items():
+    best = peaks(table)
+    for tone_bin, dbfs in best.items():
         figures[f"sndr_peak_bin{tone_bin}_db"] = table[(tone_bin, dbfs)]["sndr_db"][0]
         figures[f"peak_bin{tone_bin}_dbfs"] = dbfs
-    figures["sndr_seed_spread_db"] = max(spread(table[(tone_bin, dbfs)]) for tone_bin, dbfs in peaks(table).items())
+    figures["sndr_seed_spread_db"] = max(spread(table[point]) for point in best.items())
     return figures
 
 

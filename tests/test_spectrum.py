@@ -371,28 +371,18 @@ def test_plus_one_in_zero_one_record_fails(capsys):
     assert "mixes 0/1 and +1/-1" in printed(capsys)[1]
 
 
-def test_tone_on_bin_32_fails(tmp_path, capsys):
-    # the largest in-band bin of this record is 31
-    bits = second_order_bits(4096, 32, 0.5)
-    spectrum.write_bitstream(tmp_path / "bin32.txt", bits, 32)
-    assert spectrum.main([str(tmp_path / "bin32.txt")]) == 1
+@pytest.mark.parametrize("tone_bin", [32, 2])
+def test_tone_outside_bins_3_to_31_fails(tmp_path, capsys, tone_bin):
+    # a tone of 4096 bits must lie from bin 3, above the DC bins and a lobe, to bin 31, a lobe inside the band
+    bits = second_order_bits(4096, tone_bin, 0.5)
+    path = tmp_path / f"bin{tone_bin}.txt"
+    spectrum.write_bitstream(path, bits, tone_bin)
+    assert spectrum.main([str(path)]) == 1
     figures, error = printed(capsys)
     assert figures == {}
-    assert error == f"error: {tmp_path / 'bin32.txt'}: tone bin 32 of 4096 must lie from 3 to 31\n"
-    with pytest.raises(spectrum.SpectrumError, match="tone bin 32 of 4096 must lie from 3 to 31"):
-        spectrum.analyse(bits, tone_bin=32)
-
-
-def test_tone_on_bin_2_fails(tmp_path, capsys):
-    # the largest in-band bin of this record is 3
-    bits = second_order_bits(4096, 2, 0.5)
-    spectrum.write_bitstream(tmp_path / "bin2.txt", bits, 2)
-    assert spectrum.main([str(tmp_path / "bin2.txt")]) == 1
-    figures, error = printed(capsys)
-    assert figures == {}
-    assert error == f"error: {tmp_path / 'bin2.txt'}: tone bin 2 of 4096 must lie from 3 to 31\n"
-    with pytest.raises(spectrum.SpectrumError, match="tone bin 2 of 4096 must lie from 3 to 31"):
-        spectrum.analyse(bits, tone_bin=2)
+    assert error == f"error: {path}: tone bin {tone_bin} of 4096 must lie from 3 to 31\n"
+    with pytest.raises(spectrum.SpectrumError, match=f"tone bin {tone_bin} of 4096 must lie from 3 to 31"):
+        spectrum.analyse(bits, tone_bin=tone_bin)
 
 
 def test_harmonics_above_the_band_are_omitted(tmp_path, capsys):
