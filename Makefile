@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load
+.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
 
 all: check
 
@@ -53,10 +53,11 @@ signoff: extract
 	signoff run signoff/integrator1.toml
 	signoff run $(CONFIG)
 
-# the project's test command
+# the project's test command; each configuration's cpu time covers signoff and every simulation it ran
 check: test extract
-	@status=0; signoff run signoff/integrator1.toml || status=$$?; \
-	signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in signoff/integrator1.toml $(CONFIG); do \
+		/usr/bin/time -f "cpu time of $$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 lock:
@@ -100,6 +101,34 @@ skew-load: extract
 	patch -d build/dacload -p1 < runs/dac_load.patch
 	cd build/dacload && for corner in tt slow_cold fast_hot; do \
 		signoff sim signoff/jessdm.toml loop_delay --corner $$corner -j 1 | grep -E "^row (loop_delay|dac1_skew)"; done
+
+# unit of the run-time budget: the release's modulator_dc deck at tt and +0.5 FS, built and run
+# from the release's own commit in a worktree under build/, so it is timed on the machine at hand
+YARDSTICK_COMMIT := 01c18ec
+YARDSTICK := build/yardstick
+
+$(YARDSTICK)/build/extracted/rcdac1_merged.spice:
+	rm -rf $(YARDSTICK)
+	git worktree prune
+	git worktree add --detach $(YARDSTICK) $(YARDSTICK_COMMIT)
+	$(MAKE) -C $(YARDSTICK) extract
+
+yardstick: $(YARDSTICK)/build/extracted/rcdac1_merged.spice
+	cd $(YARDSTICK) && signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=0.5 --out build/run -j 1 \
+		| grep -E "^modulator_dc" | sed 's/^.*cpu_s=\([0-9.]*\).*$$/yardstick: \1 cpu s/'
+
+# the yardstick and today's deck side by side, one core each, with today's figures and cpu in yardsticks
+runtime: extract $(YARDSTICK)/build/extracted/rcdac1_merged.spice
+	@mkdir -p build/runtime
+	@(cd $(YARDSTICK) && signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=0.5 --out build/run -j 1 \
+		> ../runtime/yardstick.log 2>&1) & \
+	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0.5 --out build/runtime/present -j 1 \
+		> build/runtime/present.log 2>&1; wait
+	@grep -hE "^modulator_dc" build/runtime/yardstick.log build/runtime/present.log
+	@awk '/^modulator_dc/ { match($$0, /cpu_s=[0-9.]+/); cpu[n++] = substr($$0, RSTART + 6, RLENGTH - 6) } \
+		END { if (n != 2 || cpu[0] <= 0) { print "runtime: a run gave no cpu time" > "/dev/stderr"; exit 1 } \
+		printf "yardstick %.1f cpu s, present deck %.1f cpu s, %.3f yardstick\n", cpu[0], cpu[1], cpu[1] / cpu[0] }' \
+		build/runtime/yardstick.log build/runtime/present.log
 
 # sinc3 decimator: reference tests, Verilator bench, Icarus reset test and the routed block
 # more bit streams for the bench, for example: make decimator-bench STREAMS=dout.txt

@@ -76,6 +76,7 @@ let iout2p = @n.xdut.xint2.xota2.xmop.nsg13_lv_pmos[ids] - @n.xdut.xint2.xota2.x
 let iout2n = @n.xdut.xint2.xota2.xmon.nsg13_lv_pmos[ids] - @n.xdut.xint2.xota2.xmsn.nsg13_lv_nmos[ids]
 let isink2 = @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids]
 wrdata modulator.txt clk dout x1 x2 vsum1 vsum2 drive power vdac2 vhrz iout1p iout1n iout2p iout2n ibias1 isink2
-rusage time
+inventory
+rusage all
 .endc
 .end

@@ -62,6 +62,7 @@ let x2 = v(xdut.x2p) - v(xdut.x2n)
 let clk = v(clk)
 let dout = v(dout)
 wrdata sine.txt clk dout x1 x2
-rusage time
+inventory
+rusage all
 .endc
 .end

@@ -71,7 +71,7 @@ def read_transistor_run(run):
 
 def transistor_swing(folder, header, netlist, vin_fs):
     run, _ = blockruns.run_deck("modulator_dc", folder, header, netlist, params={"vin_fs": vin_fs})
-    return (*read_transistor_run(run), post.cpu_seconds(run / "run.log"))
+    return (*read_transistor_run(run), post.run_statistics(run / "run.log"))
 
 
 def replay_figures(params, bits, td, transistor, vin_fs, scale):
@@ -88,8 +88,10 @@ def replay_figures(params, bits, td, transistor, vin_fs, scale):
 def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
     scale = full_scale()
     params = parameters(folder, header, netlist)
-    bits, td, transistor, cpu = transistor_swing(folder, header, netlist, vin_fs)
-    return {**replay_figures(params, bits, td, transistor, vin_fs, scale), "swing_cpu_s": cpu}
+    bits, td, transistor, statistics = transistor_swing(folder, header, netlist, vin_fs)
+    figures = replay_figures(params, bits, td, transistor, vin_fs, scale)
+    figures.update({f"swing_{name}": value for name, value in statistics.items()})
+    return figures
 
 
 def design_elements(params):

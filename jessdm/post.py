@@ -28,6 +28,39 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+# models the kit loads through OSDI, as ngspice's inventory names them
+OSDI_MODELS = ("PSP103VA", "PSPNQS103VA", "r3_cmc", "mosvar")
+COUNTS = {
+    "timepoints": "Accepted timepoints",
+    "rejected_timepoints": "Rejected timepoints",
+    "iterations": "Transient iterations",
+}
+
+
+def run_statistics(log):
+    """CPU time, accepted and rejected time points, Newton iterations and OSDI devices of a transient run.
+
+    The deck must run 'inventory' and 'rusage all' after its transient.
+    """
+    statistics = {"cpu_s": cpu_seconds(log)}
+    text = Path(log).read_text()
+    for name, label in COUNTS.items():
+        found = re.findall(rf"^{label} = ([0-9]+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise measure.DataError(f"{log}: no '{label}' line; the deck must run 'rusage all'")
+        statistics[name] = int(found[-1])
+
+    inventory = text.rpartition("Circuit Inventory")
+    if not inventory[1]:
+        raise measure.DataError(f"{log}: no circuit inventory; the deck must run 'inventory'")
+    devices = dict(re.findall(r"^(\S+): ([0-9]+)\s*$", inventory[2], re.MULTILINE))
+    statistics["psp_devices"] = int(devices.get("PSP103VA", 0))
+    statistics["osdi_devices"] = sum(int(devices.get(model, 0)) for model in OSDI_MODELS)
+    if statistics["osdi_devices"] == 0:
+        raise measure.DataError(f"{log}: the inventory lists no OSDI device")
+    return statistics
+
+
 def modulator_figures(folder, vin_fs):
     table = measure.read_table(folder / "modulator.txt", MODULATOR_COLUMNS)
     time = table["time"]
@@ -101,7 +134,7 @@ def main(argv=None):
                     raise measure.DataError("no DC input given: set --vin-fs or SIGNOFF_VIN_FS")
                 vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
             figures = modulator_figures(folder, vin_fs)
-            figures["cpu_s"] = cpu_seconds(folder / "run.log")
+            figures.update(run_statistics(folder / "run.log"))
         elif args.bench == "noise":
             figures = {**noise_figures(folder), **noise_gain_figures(folder)}
         elif args.bench == "timing":

@@ -298,7 +298,9 @@ def main(argv=None):
         if args.post:
             folder = Path(args.dir)
             figures = sine_figures(folder, deck_tone_bin())
-            figures["cpu_min"] = post.cpu_seconds(folder / "run.log") / 60
+            statistics = post.run_statistics(folder / "run.log")
+            figures["cpu_min"] = statistics.pop("cpu_s") / 60
+            figures.update(statistics)
             if "sndr_db" not in figures:
                 measure.print_figures(figures)
                 print(f"error: {folder / 'sine.txt'}: the run stopped after {figures['cycles']} of "

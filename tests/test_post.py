@@ -40,6 +40,8 @@ def test_modulator_figures(tmp_path, capsys, vin_fs):
     assert got["td_ns"] == pytest.approx(4, abs=2.5)
     assert got["cpu_s"] == 61.25
     assert got["hrz_error_pct"] < 3
+    assert (got["timepoints"], got["rejected_timepoints"], got["iterations"]) == (59091, 21119, 294904)
+    assert (got["psp_devices"], got["osdi_devices"]) == (192, 239)
 
 
 def test_modulator_wrong_input_sign_shows(tmp_path, capsys):
@@ -86,6 +88,31 @@ def test_modulator_needs_cpu_time(tmp_path, capsys):
     (folder / "run.log").write_text("No. of Data Rows : 12\n")
     assert post.main(["modulator", "--dir", str(folder), "--vin-fs", "0.5"]) == 1
     assert "Total analysis time" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("missing, message", [("Accepted timepoints", "'rusage all'"),
+                                              ("Transient iterations", "'rusage all'"),
+                                              ("Circuit Inventory", "'inventory'")])
+def test_modulator_needs_run_statistics(tmp_path, capsys, missing, message):
+    folder = run_folder(tmp_path, 0.5)
+    log = folder / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if missing not in line))
+    assert post.main(["modulator", "--dir", str(folder), "--vin-fs", "0.5"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_inventory_without_osdi_devices(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "run.log").read_text().replace("PSP103VA: 192\n", "").replace("r3_cmc: 47\n", ""))
+    with pytest.raises(post.measure.DataError, match="no OSDI device"):
+        post.run_statistics(log)
+
+
+def test_statistics_read_the_last_run(tmp_path):
+    log = tmp_path / "run.log"
+    text = (CASES / "run.log").read_text()
+    log.write_text(text.replace("Accepted timepoints = 59091", "Accepted timepoints = 10") + text)
+    assert post.run_statistics(log)["timepoints"] == 59091
 
 
 def write_noise(folder, density):

@@ -412,7 +412,8 @@ def write_sine_run(folder, bits, steps=8, period=156.25e-9, first_edge=10.25e-9)
     rows = np.column_stack((time, clk, dout, x1, x2))
     lines = ["time clk dout x1 x2"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     (folder / "sine.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text("Total analysis time (seconds) = 4800\n")
+    log = (Path(__file__).parent / "cases" / "run.log").read_text()
+    (folder / "run.log").write_text(log.replace("Total analysis time (seconds) = 61.25", "Total analysis time (seconds) = 4800"))
 
 
 def test_post_reads_a_run(tmp_path, capsys, monkeypatch):
@@ -431,6 +432,7 @@ def test_post_reads_a_run(tmp_path, capsys, monkeypatch):
     assert figures["x1_peak_v"] == pytest.approx(0.2, rel=1e-3)
     assert figures["x2_peak_v"] == pytest.approx(0.3, rel=1e-3)
     assert figures["cpu_min"] == 80
+    assert (figures["timepoints"], figures["iterations"], figures["psp_devices"]) == (59091, 294904, 192)
 
     lines = (tmp_path / "bits.txt").read_text().splitlines()
     assert lines[1] == "# bits 4096 tone_bin 5"
