@@ -47,7 +47,7 @@ cdout dout 0 20f
 .control
 set num_threads=1
 save clk q qb diff inp inn
-tran 0.05n 2.25u 0 0.1n
+tran 0.05n 2.25u 0 1n
 
 * each decision flips q, so a missed decision leaves tq without a crossing and voids the run
 compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0
