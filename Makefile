@@ -23,11 +23,15 @@ modulator: extract
 	signoff sim $(CONFIG) modulator_dc --corner $(CORNER)
 
 # verilator model of the loop, driven by python3 -m jessdm.model
+# no flag may reorder or contract floating-point arithmetic, so that the bits stay those of the equations
+MODEL_LANES := 6
+MODEL_CFLAGS := -O3 -fno-math-errno -fno-trapping-math -DLANES=$(MODEL_LANES)
 model:
 	mkdir -p build/model
-	verilator --cc --exe --build --build-jobs 1 -O2 -CFLAGS -O2 -Wall --top-module loop --Mdir build/model \
+	verilator --cc --exe --build --build-jobs 1 -O2 -CFLAGS "$(MODEL_CFLAGS)" -GLANES=$(MODEL_LANES) \
+		--output-split-cfuncs 1000 -Wall --top-module lanes --Mdir build/model \
 		-o jessdm_model model/model_math.sv model/integrator.sv model/comparator.sv model/nrz_dac.sv \
-		model/hrz_dac.sv model/input_noise.sv model/loop.sv model/harness.cpp
+		model/hrz_dac.sv model/input_noise.sv model/loop.sv model/lanes.sv model/harness.cpp
 
 coefficients:
 	$(PYTHON) -m jessdm.coefficients

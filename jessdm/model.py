@@ -223,11 +223,10 @@ def build():
         raise ModelError("make model failed:\n" + "\n".join(log[-20:]))
 
 
-def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, tone_cycles=COUNTED_CYCLES,
-             tone_phase=0.0, seed=SEED, window=None, replay=None, servo_cycles=0, trace=False):
-    """One run of the model; the tone has tone_phase (rad) at time 0, and peaks and the trace cover the cycles in
-    window (start, stop)."""
-    build()
+def run_file(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, tone_cycles=COUNTED_CYCLES,
+             tone_phase=0.0, seed=SEED, window=None, replay=None, servo_cycles=0):
+    """Text of the harness's run file; the tone has tone_phase (rad) at time 0, and peaks and the trace cover the
+    cycles in window (start, stop)."""
     start, stop = window if window is not None else (0, cycles)
     settings = {
         "cycles": cycles, "tone_cycles": tone_cycles, "tone_bin": tone_bin, "tone_phase": tone_phase,
@@ -242,34 +241,109 @@ def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, to
         if len(replay) != cycles:
             raise ModelError(f"{len(replay)} replay bits for {cycles} cycles")
         lines.append("replay " + "".join("1" if bit else "0" for bit in replay))
+    return "\n".join(lines) + "\n"
 
+
+def read_output(text, count):
+    """Figures of each run from the harness's output: a line 'run = K' and then that run's 'name = value' lines."""
+    runs = [None] * count
+    current = None
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ModelError(f"model printed '{line[:60]}'")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"model printed '{line[:60]}'") from None
+        if name == "run":
+            if number != int(number) or not 0 <= number < count or runs[int(number)] is not None:
+                raise ModelError(f"model printed run {value} for {count} runs")
+            current = runs[int(number)] = {}
+        elif current is None:
+            raise ModelError(f"model printed '{line[:60]}' before any run")
+        else:
+            current[name] = number
+
+    for index, figures in enumerate(runs):
+        if figures is None:
+            raise ModelError(f"model printed nothing for run {index}")
+        for name in ("cycles", "x1_peak_v", "x2_peak_v"):
+            if name not in figures:
+                raise ModelError(f"model printed no {name} for run {index}")
+    return runs
+
+
+def run_model(runs, trace=False):
+    """Results of several runs, given as (run file text, cycles), in one model process; a trace takes one run."""
+    build()
     with tempfile.TemporaryDirectory(prefix="jessdm_model_") as folder:
         folder = Path(folder)
-        (folder / "run.txt").write_text("\n".join(lines) + "\n")
-        command = [str(BINARY), str(folder / "run.txt"), str(folder / "bits.txt")]
+        command = [str(BINARY)]
         if trace:
-            command.append(str(folder / "trace.txt"))
+            command += ["--trace", str(folder / "trace.txt")]
+        for index, (text, _) in enumerate(runs):
+            (folder / f"run{index}.txt").write_text(text)
+            command += [str(folder / f"run{index}.txt"), str(folder / f"bits{index}.txt")]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise ModelError(f"model run failed ({result.returncode}): {result.stderr.strip()[-500:]}")
+        figures = read_output(result.stdout, len(runs))
 
-        figures = {}
-        for line in result.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                raise ModelError(f"model printed '{line[:60]}'")
-            figures[name] = float(value)
-        for name in ("cycles", "x1_peak_v", "x2_peak_v"):
-            if name not in figures:
-                raise ModelError(f"model printed no {name}")
+        results = []
+        for index, (_, cycles) in enumerate(runs):
+            words = (folder / f"bits{index}.txt").read_text().split()
+            if len(words) != cycles or figures[index]["cycles"] != cycles or set(words) - {"0", "1"}:
+                raise ModelError(f"model wrote {len(words)} bits for {cycles} cycles")
+            bits = np.array([word == "1" for word in words], dtype=int)
+            table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit")) if trace else None
+            results.append(Result(bits, figures[index]["x1_peak_v"], figures[index]["x2_peak_v"], table))
+    return results
 
-        words = (folder / "bits.txt").read_text().split()
-        if len(words) != cycles or set(words) - {"0", "1"}:
-            raise ModelError(f"model wrote {len(words)} bits for {cycles} cycles")
-        bits = np.array([word == "1" for word in words], dtype=int)
-        table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit")) if trace else None
 
-    return Result(bits, figures["x1_peak_v"], figures["x2_peak_v"], table)
+def simulate(params, cycles, *, trace=False, **settings):
+    """One run of the model, with the settings of run_file."""
+    return run_model([(run_file(params, cycles, **settings), cycles)], trace)[0]
+
+
+def lanes():
+    """Runs that one evaluation of the model steps side by side."""
+    build()
+    result = subprocess.run([str(BINARY), "--lanes"], capture_output=True, text=True)
+    try:
+        return int(result.stdout)
+    except ValueError:
+        raise ModelError(f"model printed '{result.stdout.strip()[:60]}' for its lanes") from None
+
+
+def batches(noise_seeds, workers=WORKERS, width=None):
+    """Run indices split into at most workers batches of whole lane groups.
+
+    noise_seeds holds the input seed of each run, or None for a run without input noise. The lanes of a group share
+    one noise source, so a group holds the runs of one seed, and runs without noise fill the last group of each seed.
+    """
+    width = width or lanes()
+    seeds = {}
+    quiet = []
+    for index, seed in enumerate(noise_seeds):
+        if seed is None:
+            quiet.append(index)
+        else:
+            seeds.setdefault(seed, []).append(index)
+
+    groups = []
+    for members in seeds.values():
+        for first in range(0, len(members), width):
+            group = members[first:first + width]
+            while len(group) < width and quiet:
+                group.append(quiet.pop(0))
+            groups.append(group)
+    groups += [quiet[first:first + width] for first in range(0, len(quiet), width)]
+
+    split = [[] for _ in range(min(workers, len(groups)))]
+    for group in groups:
+        min(split, key=len).extend(group)
+    return split
 
 
 def write_bits(path, bits, comment, tone_bin=None):
@@ -277,16 +351,21 @@ def write_bits(path, bits, comment, tone_bin=None):
     spectrum.write_bitstream(path, np.asarray(bits, dtype=int), tone_bin, comment)
 
 
-def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
-         bits_path=None, comment="", full_scale=FULL_SCALE):
-    """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
+def tone_run(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
+             full_scale=FULL_SCALE):
+    """Run file text and cycles of one coherent tone."""
     cycles = settle + counted
 
     # the tone keeps its phase at the first counted cycle, so a longer settling starts the loop on another phase
     # of the tone and leads it through another limit cycle, where a plain shift of the window would not
     phase = -2 * math.pi * tone_bin * ((settle - SETTLE_CYCLES) % counted) / counted
-    result = simulate(params, cycles, amplitude_v=full_scale * 10 ** (dbfs / 20), tone_bin=tone_bin,
-                      tone_cycles=counted, tone_phase=phase, seed=seed, window=(settle, cycles))
+    text = run_file(params, cycles, amplitude_v=full_scale * 10 ** (dbfs / 20), tone_bin=tone_bin,
+                    tone_cycles=counted, tone_phase=phase, seed=seed, window=(settle, cycles))
+    return text, cycles
+
+
+def tone_figures(result, tone_bin=TONE_BIN, settle=SETTLE_CYCLES, bits_path=None, comment=""):
+    """Spectrum figures and peak swings of a tone's result; the counted bits go to bits_path if given."""
     if bits_path is not None:
         write_bits(bits_path, result.bits[settle:], comment, tone_bin)
     samples = 2.0 * result.bits[settle:] - 1
@@ -295,11 +374,30 @@ def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_
     return figures
 
 
+def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
+         bits_path=None, comment="", full_scale=FULL_SCALE):
+    """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
+    result = run_model([tone_run(params, dbfs, tone_bin, counted, settle, seed, full_scale)])[0]
+    return tone_figures(result, tone_bin, settle, bits_path, comment)
+
+
 def tones(jobs):
-    """Figures of tone(**job) for every job, in order, with at most WORKERS model runs at a time."""
+    """Figures of tone(**job) for every job, in order, in at most WORKERS model processes at a time."""
     build()
+    names = ("tone_bin", "settle", "bits_path", "comment")
+    runs = [tone_run(**{name: value for name, value in job.items() if name not in names[2:]}) for job in jobs]
+    seeds = [None if job["params"].values["noise_in_vrms"] == 0 else job.get("seed", SEED) for job in jobs]
+
+    results = [None] * len(jobs)
+
+    def run_batch(batch):
+        for index, result in zip(batch, run_model([runs[index] for index in batch])):
+            results[index] = result
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: tone(**job), jobs))
+        list(pool.map(run_batch, batches(seeds)))
+    return [tone_figures(result, **{name: job[name] for name in names if name in job})
+            for result, job in zip(results, jobs)]
 
 
 def power_mean(values_db):
@@ -330,14 +428,24 @@ def spread(summary, name="sndr_db"):
     return high - low
 
 
-def search(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
-    """Seed means of every tone and amplitude, keyed by (tone_bin, dbfs)."""
+def search_jobs(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
+    """Points (tone_bin, dbfs) of a search and the tone jobs of every point and seed, point by point."""
     points = [(tone_bin, dbfs) for tone_bin in tone_bins for dbfs in amplitudes]
     jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "seed": seed, "full_scale": full_scale}
             for tone_bin, dbfs in points for seed in seeds]
-    runs = tones(jobs)
-    count = len(seeds)
+    return points, jobs
+
+
+def search_table(points, runs):
+    """Seed means of the runs of search_jobs, keyed by (tone_bin, dbfs)."""
+    count = len(runs) // len(points)
     return {point: mean(runs[index * count:(index + 1) * count]) for index, point in enumerate(points)}
+
+
+def search(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
+    """Seed means of every tone and amplitude, keyed by (tone_bin, dbfs)."""
+    points, jobs = search_jobs(params, tone_bins, amplitudes, seeds, full_scale)
+    return search_table(points, tones(jobs))
 
 
 def peaks(table):
@@ -356,19 +464,35 @@ def worst_peak(table):
     return tone_bin, best[tone_bin], table[(tone_bin, best[tone_bin])]["sndr_db"][0]
 
 
-def settled_mean(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
-    jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "counted": counted, "settle": settle,
+def settled_jobs(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
+    return [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "counted": counted, "settle": settle,
              "full_scale": full_scale} for settle in settles]
-    return mean(tones(jobs))
+
+
+def settled_mean(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
+    return mean(tones(settled_jobs(params, dbfs, tone_bin, counted, settles, full_scale)))
 
 
 def sndr_figures(params, full_scale=FULL_SCALE):
     """Peak search of the parameters as given and with both GBWs scaled, the curve effect and the ideal loop."""
-    tables = {
-        "sndr": search(params, full_scale=full_scale),
-        "sndr_gbw_low": search(gbw_scaled(params, GBW_LOW), full_scale=full_scale),
-        "sndr_gbw_high": search(gbw_scaled(params, GBW_HIGH), full_scale=full_scale),
+    variants = {
+        "sndr": params,
+        "sndr_gbw_low": gbw_scaled(params, GBW_LOW),
+        "sndr_gbw_high": gbw_scaled(params, GBW_HIGH),
     }
+
+    # every independent run goes in one batch, so that the lanes of the model stay full
+    jobs, spans = [], {}
+    for name, variant in variants.items():
+        points, variant_jobs = search_jobs(variant, full_scale=full_scale)
+        spans[name] = (points, len(jobs), len(jobs) + len(variant_jobs))
+        jobs += variant_jobs
+    ideal_first = len(jobs)
+    jobs += settled_jobs(ideal_params(), IDEAL_DBFS)
+    runs = tones(jobs)
+    tables = {name: search_table(points, runs[first:last]) for name, (points, first, last) in spans.items()}
+    ideal = mean(runs[ideal_first:])
+
     nominal = tables["sndr"]
     figures = peak_figures(nominal)
     worst_bin = figures["peak_bin"]
@@ -381,7 +505,6 @@ def sndr_figures(params, full_scale=FULL_SCALE):
     figures["sndr_nocurve_db"] = worst_peak(tables["sndr_nocurve"])[2]
     figures["curve_effect_db"] = abs(with_curves - figures["sndr_nocurve_db"])
 
-    ideal = settled_mean(ideal_params(), IDEAL_DBFS)
     figures["sndr_ideal_db"] = ideal["sndr_db"][0]
     figures["sndr_ideal_spread_db"] = spread(ideal)
     figures["ideal_error_db"] = abs(figures["sndr_ideal_db"] - IDEAL_REFERENCE_DB)

@@ -20,7 +20,7 @@ module comparator (
 
   assign decision = x2 + noise > 0.0;
 
-  always_ff @(posedge clk)
+  always_ff @(edge clk)
     if (sample) begin
       count <= count + 1;
       noise <= noise_rms * gaussian(seed, count + 1);

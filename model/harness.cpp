@@ -1,12 +1,14 @@
-#include "Vloop.h"
-#include "Vloop__Dpi.h"
+#include "Vlanes.h"
+#include "Vlanes__Dpi.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
+#include <memory>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -115,19 +117,32 @@ Run read_run(const std::string& path) {
     return run;
 }
 
-const Run* loaded = nullptr;
+// runs of the present group, by lane; spare lanes repeat the group's last run
+std::vector<const Run*> loaded;
 
-int simulate(Run& run, const std::string& bits_path, const std::string& trace_path) {
-    auto context = std::make_unique<VerilatedContext>();
-    loaded = &run;
-    Vloop top(context.get());
+struct Lane {
+    size_t index = 0;
+    const Run* run = nullptr;
+    long cycles = 0, peak_start = 0, peak_stop = 0;
+    double proportional = 0, integral = 0, servo_sum = 0;
+    double x1_peak = 0, x2_peak = 0;
+    long ones = 0;
+    std::ofstream bits, trace;
+};
 
-    auto& values = run.values;
-    const long cycles = static_cast<long>(values["cycles"]);
-    const long peak_start = static_cast<long>(values["peak_start"]);
-    const long peak_stop = static_cast<long>(values["peak_stop"]);
-    const double servo_cycles = values["servo_cycles"];
-    if (cycles < 1 || peak_start < 0 || peak_stop > cycles || peak_stop <= peak_start)
+struct Figures {
+    long cycles = 0, ones = 0;
+    double x1_peak = 0, x2_peak = 0;
+};
+
+void open_lane(Lane& lane, size_t index, const Run& run, const std::string& bits_path, const std::string& trace_path) {
+    const auto& values = run.values;
+    lane.index = index;
+    lane.run = &run;
+    lane.cycles = static_cast<long>(values.at("cycles"));
+    lane.peak_start = static_cast<long>(values.at("peak_start"));
+    lane.peak_stop = static_cast<long>(values.at("peak_stop"));
+    if (lane.cycles < 1 || lane.peak_start < 0 || lane.peak_stop > lane.cycles || lane.peak_stop <= lane.peak_start)
         throw std::runtime_error("peak window must lie inside the run");
 
     // Servo on the input: per cycle, x1 moves by -input * PERIOD / (r1 c1), so these
@@ -135,79 +150,158 @@ int simulate(Run& run, const std::string& bits_path, const std::string& trace_pa
     // is the x1 at which the second integrator's dac currents balance for the bit of
     // the cycle, because the mean of x1 is set there in the closed loop and a servo to
     // zero would shift the whole replay.
-    const double plant = PERIOD / (values["r1_ohm"] * values["c1_f"]);
-    const double proportional = servo_cycles > 0 ? 1.0 / (plant * servo_cycles) : 0.0;
-    const double integral = servo_cycles > 0 ? 1.0 / (4 * plant * servo_cycles * servo_cycles) : 0.0;
-    double servo_sum = 0.0;
+    const double servo_cycles = run.has_replay ? values.at("servo_cycles") : 0.0;
+    const double plant = PERIOD / (values.at("r1_ohm") * values.at("c1_f"));
+    lane.proportional = servo_cycles > 0 ? 1.0 / (plant * servo_cycles) : 0.0;
+    lane.integral = servo_cycles > 0 ? 1.0 / (4 * plant * servo_cycles * servo_cycles) : 0.0;
 
-    std::ofstream bits(bits_path);
-    if (!bits)
+    lane.bits.open(bits_path);
+    if (!lane.bits)
         throw std::runtime_error(bits_path + ": cannot write");
-    std::ofstream trace;
     if (!trace_path.empty()) {
-        trace.open(trace_path);
-        if (!trace)
+        lane.trace.open(trace_path);
+        if (!lane.trace)
             throw std::runtime_error(trace_path + ": cannot write");
-        trace << "time x1 x2 vs1 vs2 bit\n";
-        trace.precision(9);
+        lane.trace << "time x1 x2 vs1 vs2 bit\n";
+        lane.trace.precision(9);
+    }
+}
+
+// Runs with input noise go in groups of one input seed, with the noisy runs first, because
+// the lanes share the noise source of lane 0. Runs without input noise fill the rest.
+std::vector<std::vector<size_t>> groups(const std::vector<Run>& runs) {
+    std::vector<long> seeds;
+    std::map<long, std::vector<size_t>> noisy;
+    std::vector<size_t> quiet;
+    for (size_t index = 0; index < runs.size(); ++index) {
+        const auto& values = runs[index].values;
+        if (values.at("noise_in_vrms") == 0.0) {
+            quiet.push_back(index);
+            continue;
+        }
+        const long seed = static_cast<long>(values.at("input_seed"));
+        if (!noisy.count(seed))
+            seeds.push_back(seed);
+        noisy[seed].push_back(index);
     }
 
+    std::vector<std::vector<size_t>> result;
+    size_t next_quiet = 0;
+    for (long seed : seeds)
+        for (size_t first = 0; first < noisy[seed].size(); first += LANES) {
+            const auto& members = noisy[seed];
+            std::vector<size_t> group(members.begin() + first,
+                                      members.begin() + std::min(first + static_cast<size_t>(LANES), members.size()));
+            while (group.size() < static_cast<size_t>(LANES) && next_quiet < quiet.size())
+                group.push_back(quiet[next_quiet++]);
+            result.push_back(group);
+        }
+    for (; next_quiet < quiet.size(); next_quiet += LANES)
+        result.emplace_back(quiet.begin() + next_quiet, quiet.begin() + std::min(next_quiet + static_cast<size_t>(LANES), quiet.size()));
+    return result;
+}
+
+void simulate_group(const std::vector<Run>& runs, const std::vector<size_t>& group,
+                    const std::vector<std::string>& bits_paths, const std::string& trace_path,
+                    std::vector<Figures>& figures) {
+    const size_t count = group.size();
+    std::vector<Lane> lanes(count);
+    loaded.assign(LANES, &runs[group.back()]);
+    long cycles = 0;
+    for (size_t lane = 0; lane < count; ++lane) {
+        loaded[lane] = &runs[group[lane]];
+        open_lane(lanes[lane], group[lane], runs[group[lane]], bits_paths[group[lane]], trace_path);
+        cycles = std::max(cycles, lanes[lane].cycles);
+    }
+    const bool tracing = !trace_path.empty();
+
+    auto context = std::make_unique<VerilatedContext>();
+    Vlanes top(context.get());
     top.clk = 0;
-    top.offset_v = 0.0;
     top.replay_bit = 0;
+    for (int lane = 0; lane < LANES; ++lane)
+        top.offset_v[lane] = 0.0;
     top.eval();
 
-    double x1_peak = 0.0, x2_peak = 0.0;
-    long ones = 0;
+    // lanes past their own run go on with the group and are not read
+    std::vector<double> x1_sums(count);
+    std::vector<size_t> counted;
     for (long cycle = 0; cycle < cycles; ++cycle) {
-        if (run.has_replay)
-            top.replay_bit = cycle + 1 < cycles ? run.replay[cycle + 1] : 0;
-        bits << int(top.bit_now) << '\n';
-        ones += top.bit_now;
-
-        double x1_sum = 0.0;
-        bool counted = cycle >= peak_start && cycle < peak_stop;
-        for (int step = 0; step < STEPS; ++step) {
-            top.clk = 1;
-            top.eval();
-            top.clk = 0;
-            top.eval();
-
-            x1_sum += top.x1;
-            if (counted) {
-                x1_peak = std::max(x1_peak, std::fabs(top.x1));
-                x2_peak = std::max(x2_peak, std::fabs(top.x2));
-                if (trace.is_open())
-                    trace << (cycle + (step + 1.0) / STEPS) * PERIOD << ' ' << top.x1 << ' ' << top.x2 << ' '
-                          << top.vs1 << ' ' << top.vs2 << ' ' << int(top.bit_now) << '\n';
+        counted.clear();
+        for (size_t index = 0; index < count; ++index) {
+            Lane& lane = lanes[index];
+            if (cycle >= lane.cycles)
+                continue;
+            if (cycle >= lane.peak_start && cycle < lane.peak_stop)
+                counted.push_back(index);
+            if (lane.run->has_replay) {
+                const unsigned long next = cycle + 1 < lane.cycles ? lane.run->replay[cycle + 1] : 0;
+                top.replay_bit = (top.replay_bit & ~(1ul << index)) | next << index;
             }
+            const bool bit = top.bit_now >> index & 1;
+            lane.bits << int(bit) << '\n';
+            lane.ones += bit;
+            x1_sums[index] = 0.0;
         }
 
-        if (run.has_replay && servo_cycles > 0) {
-            bool one = run.replay[cycle];
-            double dac2 = one ? values["vdac2_one_v"] : values["vdac2_zero_v"];
-            double hrz = (one ? values["vh_one_v"] : values["vh_zero_v"]) * values["hrz_width_s"] / PERIOD;
-            double target = values["r2_ohm"] * (dac2 / values["rdac2_ohm"] + hrz / values["rh_ohm"]);
-            double error = x1_sum / STEPS - target;
-            servo_sum += error;
-            top.offset_v = proportional * error + integral * servo_sum;
+        for (int step = 0; step < STEPS; ++step) {
+            top.clk = !top.clk;
+            top.eval();
+
+            for (size_t index = 0; index < count; ++index)
+                x1_sums[index] += top.x1[index];
+            for (size_t index : counted) {
+                Lane& lane = lanes[index];
+                lane.x1_peak = std::max(lane.x1_peak, std::fabs(top.x1[index]));
+                lane.x2_peak = std::max(lane.x2_peak, std::fabs(top.x2[index]));
+            }
+            if (tracing && !counted.empty())
+                lanes[0].trace << (cycle + (step + 1.0) / STEPS) * PERIOD << ' ' << top.x1[0] << ' ' << top.x2[0] << ' '
+                               << top.vs1[0] << ' ' << top.vs2[0] << ' ' << (top.bit_now & 1) << '\n';
         }
-        if (!std::isfinite(top.x1) || !std::isfinite(top.x2))
-            throw std::runtime_error("state is no longer finite at cycle " + std::to_string(cycle));
+
+        for (size_t index = 0; index < count; ++index) {
+            Lane& lane = lanes[index];
+            if (cycle >= lane.cycles)
+                continue;
+            if (lane.proportional > 0) {
+                const auto& values = lane.run->values;
+                const bool one = lane.run->replay[cycle];
+                const double dac2 = values.at(one ? "vdac2_one_v" : "vdac2_zero_v");
+                const double hrz = values.at(one ? "vh_one_v" : "vh_zero_v") * values.at("hrz_width_s") / PERIOD;
+                const double target = values.at("r2_ohm") * (dac2 / values.at("rdac2_ohm") + hrz / values.at("rh_ohm"));
+                const double error = x1_sums[index] / STEPS - target;
+                lane.servo_sum += error;
+                top.offset_v[index] = lane.proportional * error + lane.integral * lane.servo_sum;
+            }
+            if (!std::isfinite(top.x1[index]) || !std::isfinite(top.x2[index]))
+                throw std::runtime_error("state is no longer finite at cycle " + std::to_string(cycle) + " of " +
+                                         bits_paths[lane.index]);
+        }
     }
-
-    bits.close();
-    if (!bits)
-        throw std::runtime_error(bits_path + ": write failed");
     top.final();
-    std::printf("cycles = %ld\nones = %ld\nx1_peak_v = %.6g\nx2_peak_v = %.6g\n", cycles, ones, x1_peak, x2_peak);
-    return 0;
+
+    for (Lane& lane : lanes) {
+        lane.bits.close();
+        if (!lane.bits)
+            throw std::runtime_error(bits_paths[lane.index] + ": write failed");
+        figures[lane.index] = {lane.cycles, lane.ones, lane.x1_peak, lane.x2_peak};
+    }
+}
+
+void simulate(const std::vector<Run>& runs, const std::vector<std::string>& bits_paths, const std::string& trace_path) {
+    std::vector<Figures> figures(runs.size());
+    for (const auto& group : groups(runs))
+        simulate_group(runs, group, bits_paths, trace_path, figures);
+    for (size_t index = 0; index < runs.size(); ++index)
+        std::printf("run = %zu\ncycles = %ld\nones = %ld\nx1_peak_v = %.6g\nx2_peak_v = %.6g\n", index,
+                    figures[index].cycles, figures[index].ones, figures[index].x1_peak, figures[index].x2_peak);
 }
 
 }  // namespace
 
-double setting(const char* name) {
-    const Run& run = *loaded;
+double setting(int lane, const char* name) {
+    const Run& run = *loaded.at(lane);
     std::string key(name);
     if (key == "replay")
         return run.has_replay;
@@ -223,23 +317,41 @@ double setting(const char* name) {
     return found->second;
 }
 
-int curve_length(int curve) {
-    return static_cast<int>(loaded->curves[curve - 1].vs.size());
+int curve_length(int lane, int curve) {
+    return static_cast<int>(loaded.at(lane)->curves[curve - 1].vs.size());
 }
 
-double curve_point(int curve, int index, int column) {
-    const Curve& points = loaded->curves[curve - 1];
+double curve_point(int lane, int curve, int index, int column) {
+    const Curve& points = loaded.at(lane)->curves[curve - 1];
     return column == 0 ? points.vs.at(index) : points.f.at(index);
 }
 
 int main(int argc, char** argv) {
-    if (argc != 3 && argc != 4) {
-        std::fprintf(stderr, "usage: %s RUN_FILE BITS_FILE [TRACE_FILE]\n", argv[0]);
+    std::vector<std::string> arguments(argv + 1, argv + argc);
+    if (arguments.size() == 1 && arguments[0] == "--lanes") {
+        std::printf("%d\n", LANES);
+        return 0;
+    }
+    std::string trace_path;
+    if (arguments.size() >= 2 && arguments[0] == "--trace") {
+        trace_path = arguments[1];
+        arguments.erase(arguments.begin(), arguments.begin() + 2);
+    }
+    if (arguments.empty() || arguments.size() % 2 != 0 || (!trace_path.empty() && arguments.size() != 2)) {
+        std::fprintf(stderr, "usage: %s [--trace TRACE_FILE] RUN_FILE BITS_FILE [RUN_FILE BITS_FILE ...]\n"
+                             "       %s --lanes\n"
+                             "a trace takes exactly one run\n", argv[0], argv[0]);
         return 2;
     }
     try {
-        Run run = read_run(argv[1]);
-        return simulate(run, argv[2], argc == 4 ? argv[3] : "");
+        std::vector<Run> runs;
+        std::vector<std::string> bits_paths;
+        for (size_t index = 0; index < arguments.size(); index += 2) {
+            runs.push_back(read_run(arguments[index]));
+            bits_paths.push_back(arguments[index + 1]);
+        }
+        simulate(runs, bits_paths, trace_path);
+        return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "error: %s\n", error.what());
         return 1;

@@ -1,38 +1,47 @@
-module input_noise (
-  input  logic            clk,
-  input  real             sigma,
-  input  longint unsigned seed,
-  output real             noise
+module input_noise #(
+  parameter int LANE = 0
+) (
+  input  logic clk,
+  output real  radius,
+  output real  trig
 );
 
   import model_math::*;
 
-  longint unsigned count;
-  real radius, angle, radius_now, angle_now;
+  import "DPI-C" function real setting(input int lane, input string name);
 
-  initial count = 0;
+  longint unsigned seed, count;
+  logic quiet;
+  real radius_held, sine_held, angle, sine;
 
-  // both box-muller outputs are used, on even and odd steps
+  initial begin
+    seed = longint'(setting(LANE, "input_seed"));
+    quiet = setting(LANE, "noise_in_vrms") == 0.0;
+    count = 0;
+  end
+
+  // unit draws of box-muller, the cosine on even steps and the sine of the same pair on odd steps
   always_comb begin
+    angle = 0.0;
+    sine = 0.0;
     if (count[0]) begin
-      radius_now = radius;
-      angle_now = angle;
-      noise = sigma * radius * $sin(angle);
-    end else if (sigma == 0.0) begin
-      radius_now = 0.0;
-      angle_now = 0.0;
-      noise = 0.0;
+      radius = radius_held;
+      trig = sine_held;
+    end else if (quiet) begin
+      radius = 0.0;
+      trig = 0.0;
     end else begin
-      radius_now = $sqrt(-2.0 * $ln(uniform(seed, count)));
-      angle_now = TWO_PI * uniform(seed, count + 1);
-      noise = sigma * radius_now * $cos(angle_now);
+      radius = $sqrt(-2.0 * $ln(uniform(seed, count)));
+      angle = TWO_PI * uniform(seed, count + 1);
+      sine = $sin(angle);
+      trig = $cos(angle);
     end
   end
 
-  always_ff @(posedge clk) begin
+  always_ff @(edge clk) begin
     count <= count + 1;
-    radius <= radius_now;
-    angle <= angle_now;
+    radius_held <= radius;
+    sine_held <= sine;
   end
 
 endmodule

@@ -1,4 +1,5 @@
 module integrator #(
+  parameter int LANE = 0,
   parameter int CURVE = 1,
   parameter int CURVE_POINTS = 1024
 ) (
@@ -20,25 +21,29 @@ module integrator #(
 
   import model_math::*;
 
-  import "DPI-C" function int curve_length(input int curve);
-  import "DPI-C" function real curve_point(input int curve, input int index, input int column);
+  import "DPI-C" function int curve_length(input int lane, input int curve);
+  import "DPI-C" function real curve_point(input int lane, input int curve, input int index, input int column);
 
   real curve_vs [CURVE_POINTS];
   real curve_f [CURVE_POINTS];
+  real curve_slope [CURVE_POINTS];
   int curve_count;
-  int segment, segment_now;
+  int unsigned last_segment, segment, segment_now;
   real vo, vo_next, vs_next;
   real f, slope;
-  real wu, a, b, leak, cap_voltage;
+  real wu, a, b, leak, rout_a, rout_load, total_conductance, cap_voltage;
   real p, m, d, e, k;
 
   // the harness holds the curve, which never changes during a run
   initial begin
-    curve_count = curve_length(CURVE);
+    curve_count = curve_length(LANE, CURVE);
     for (int point = 0; point < curve_count; point++) begin
-      curve_vs[point] = curve_point(CURVE, point, 0);
-      curve_f[point] = curve_point(CURVE, point, 1);
+      curve_vs[point] = curve_point(LANE, CURVE, point, 0);
+      curve_f[point] = curve_point(LANE, CURVE, point, 1);
     end
+    for (int point = 0; point < curve_count - 1; point++)
+      curve_slope[point] = (curve_f[point + 1] - curve_f[point]) / (curve_vs[point + 1] - curve_vs[point]);
+    last_segment = curve_count - 2;
     segment = 0;
     vs = 0.0;
     x = 0.0;
@@ -50,9 +55,9 @@ module integrator #(
     segment_now = segment;
     while (segment_now > 0 && vs < curve_vs[segment_now])
       segment_now = segment_now - 1;
-    while (segment_now < curve_count - 2 && vs >= curve_vs[segment_now + 1])
+    while (segment_now < last_segment && vs >= curve_vs[segment_now + 1])
       segment_now = segment_now + 1;
-    slope = (curve_f[segment_now + 1] - curve_f[segment_now]) / (curve_vs[segment_now + 1] - curve_vs[segment_now]);
+    slope = curve_slope[segment_now];
     f = curve_f[segment_now] + slope * (vs - curve_vs[segment_now]);
   end
 
@@ -68,7 +73,10 @@ module integrator #(
     a = c / step;
     b = csum / step;
     leak = 1.0 / (1.0 + step * wu / dc_gain);
-    d = 1.0 / (1.0 + rout * load_conductance + rout * a);
+    rout_a = rout * a;
+    rout_load = rout * load_conductance;
+    d = 1.0 / (1.0 + rout_load + rout_a);
+    total_conductance = path_conductance + a + b;
   end
 
   always_comb begin
@@ -79,15 +87,15 @@ module integrator #(
     m = step * wu * slope * leak;
 
     // x_next = e + k vs_next
-    e = (p + rout * load_conductance * load_voltage - rout * a * cap_voltage) * d;
-    k = (rout * a - m) * d;
+    e = (p + rout_load * load_voltage - rout_a * cap_voltage) * d;
+    k = (rout_a - m) * d;
 
-    vs_next = (source_current + a * cap_voltage + b * vs + a * e) / (path_conductance + a + b - a * k);
+    vs_next = (source_current + a * cap_voltage + b * vs + a * e) / (total_conductance - a * k);
     x_next = e + k * vs_next;
     vo_next = p - m * vs_next;
   end
 
-  always_ff @(posedge clk) begin
+  always_ff @(edge clk) begin
     vs <= vs_next;
     x <= x_next;
     vo <= vo_next;

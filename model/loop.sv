@@ -1,7 +1,10 @@
 module loop #(
-  parameter int STEPS = 128
+  parameter int STEPS = 128,
+  parameter int LANE = 0
 ) (
   input  logic clk,
+  input  real  noise_radius,
+  input  real  noise_trig,
   input  real  offset_v,
   input  logic replay_bit,
   output real  x1,
@@ -13,12 +16,15 @@ module loop #(
 
   import model_math::*;
 
-  import "DPI-C" function real setting(input string name);
+  import "DPI-C" function real setting(input int lane, input string name);
 
   localparam real PERIOD = 1.0 / 6.4e6;
   localparam real STEP = PERIOD / STEPS;
   localparam real BAND_LOW = 20.0;
   localparam real BAND_HIGH = 50e3;
+
+  // Every edge of clk, rising or falling, is one step, so the harness evaluates the
+  // model once a step.
 
   // x1 and x2 are read n minus p. The integrating capacitors cross over, so
   // against that reading each integrator inverts like its single-ended form,
@@ -29,11 +35,11 @@ module loop #(
   real vdac1_one_v, vdac1_zero_v, vdac2_one_v, vdac2_zero_v, vh_one_v, vh_zero_v;
   real td_s, hrz_start_s, hrz_width_s, dac_edge_s, dac_skew_s, comp_delay_s, comp_noise_v, noise_in_vrms;
   real dc_v, amplitude_v, tone_hz, tone_phase;
-  longint unsigned input_seed, comparator_seed;
+  longint unsigned comparator_seed;
   logic replay;
 
   real x1_next, x2_next;
-  real vin, dac1, dac2, hrz, noise;
+  real vin, dac1_current, dac2_current, hrz_current, noise;
   real edge_time, rise, sigma;
   real tone_cos, tone_sin, turn_cos, turn_sin;
   longint unsigned count;
@@ -43,46 +49,45 @@ module loop #(
   // parameters are fixed for the run, so nothing below sees a top-level input
   // and each clock edge evaluates the loop once
   initial begin
-    ota1_gbw_hz = setting("ota1_gbw_hz");
-    ota2_gbw_hz = setting("ota2_gbw_hz");
-    ota1_dc_gain = setting("ota1_dc_gain");
-    ota2_dc_gain = setting("ota2_dc_gain");
-    ota1_rout_ohm = setting("ota1_rout_ohm");
-    ota2_rout_ohm = setting("ota2_rout_ohm");
-    r1_ohm = setting("r1_ohm");
-    rdac1_ohm = setting("rdac1_ohm");
-    r2_ohm = setting("r2_ohm");
-    rdac2_ohm = setting("rdac2_ohm");
-    rh_ohm = setting("rh_ohm");
-    c1_f = setting("c1_f");
-    c2_f = setting("c2_f");
-    csum1_f = setting("csum1_f");
-    csum2_f = setting("csum2_f");
-    vdac1_one_v = setting("vdac1_one_v");
-    vdac1_zero_v = setting("vdac1_zero_v");
-    vdac2_one_v = setting("vdac2_one_v");
-    vdac2_zero_v = setting("vdac2_zero_v");
-    vh_one_v = setting("vh_one_v");
-    vh_zero_v = setting("vh_zero_v");
-    td_s = setting("td_s");
-    hrz_start_s = setting("hrz_start_s");
-    hrz_width_s = setting("hrz_width_s");
-    dac_edge_s = setting("dac_edge_s");
-    dac_skew_s = setting("dac_skew_s");
-    comp_delay_s = setting("comp_delay_s");
-    comp_noise_v = setting("comp_noise_v");
-    noise_in_vrms = setting("noise_in_vrms");
+    ota1_gbw_hz = setting(LANE, "ota1_gbw_hz");
+    ota2_gbw_hz = setting(LANE, "ota2_gbw_hz");
+    ota1_dc_gain = setting(LANE, "ota1_dc_gain");
+    ota2_dc_gain = setting(LANE, "ota2_dc_gain");
+    ota1_rout_ohm = setting(LANE, "ota1_rout_ohm");
+    ota2_rout_ohm = setting(LANE, "ota2_rout_ohm");
+    r1_ohm = setting(LANE, "r1_ohm");
+    rdac1_ohm = setting(LANE, "rdac1_ohm");
+    r2_ohm = setting(LANE, "r2_ohm");
+    rdac2_ohm = setting(LANE, "rdac2_ohm");
+    rh_ohm = setting(LANE, "rh_ohm");
+    c1_f = setting(LANE, "c1_f");
+    c2_f = setting(LANE, "c2_f");
+    csum1_f = setting(LANE, "csum1_f");
+    csum2_f = setting(LANE, "csum2_f");
+    vdac1_one_v = setting(LANE, "vdac1_one_v");
+    vdac1_zero_v = setting(LANE, "vdac1_zero_v");
+    vdac2_one_v = setting(LANE, "vdac2_one_v");
+    vdac2_zero_v = setting(LANE, "vdac2_zero_v");
+    vh_one_v = setting(LANE, "vh_one_v");
+    vh_zero_v = setting(LANE, "vh_zero_v");
+    td_s = setting(LANE, "td_s");
+    hrz_start_s = setting(LANE, "hrz_start_s");
+    hrz_width_s = setting(LANE, "hrz_width_s");
+    dac_edge_s = setting(LANE, "dac_edge_s");
+    dac_skew_s = setting(LANE, "dac_skew_s");
+    comp_delay_s = setting(LANE, "comp_delay_s");
+    comp_noise_v = setting(LANE, "comp_noise_v");
+    noise_in_vrms = setting(LANE, "noise_in_vrms");
 
-    dc_v = setting("dc_v");
-    amplitude_v = setting("amplitude_v");
-    tone_hz = setting("tone_hz");
-    tone_phase = setting("tone_phase");
-    input_seed = longint'(setting("input_seed"));
-    comparator_seed = longint'(setting("comparator_seed"));
-    replay = setting("replay") != 0.0;
+    dc_v = setting(LANE, "dc_v");
+    amplitude_v = setting(LANE, "amplitude_v");
+    tone_hz = setting(LANE, "tone_hz");
+    tone_phase = setting(LANE, "tone_phase");
+    comparator_seed = longint'(setting(LANE, "comparator_seed"));
+    replay = setting(LANE, "replay") != 0.0;
 
     // a replay starts on its own first bit, a closed loop on 0
-    bit_now = replay && setting("first_bit") != 0.0;
+    bit_now = replay && setting(LANE, "first_bit") != 0.0;
     bit_before = bit_now;
     index = 0;
     count = 0;
@@ -106,7 +111,7 @@ module loop #(
     .decision(decision)
   );
 
-  always_ff @(posedge clk) begin
+  always_ff @(edge clk) begin
     count <= count + 1;
     index <= sample ? 0 : index + 1;
     if (sample) begin
@@ -116,48 +121,48 @@ module loop #(
   end
 
   // dacs
-  nrz_dac dac1_path (
-    .step(STEP), .index(index), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
-    .level_one(vdac1_one_v), .level_zero(vdac1_zero_v), .bit_now(bit_now), .bit_before(bit_before),
-    .level(dac1)
+  nrz_dac #(.STEPS(STEPS)) dac1_path (
+    .step(STEP), .index(index[$clog2(STEPS)-1:0]), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
+    .level_one(vdac1_one_v), .level_zero(vdac1_zero_v), .resistance(rdac1_ohm), .bit_now(bit_now),
+    .bit_before(bit_before), .current(dac1_current)
   );
 
-  nrz_dac dac2_path (
-    .step(STEP), .index(index), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
-    .level_one(vdac2_one_v), .level_zero(vdac2_zero_v), .bit_now(bit_now), .bit_before(bit_before),
-    .level(dac2)
+  nrz_dac #(.STEPS(STEPS)) dac2_path (
+    .step(STEP), .index(index[$clog2(STEPS)-1:0]), .edge_time(edge_time), .skew(dac_skew_s), .rise(rise),
+    .level_one(vdac2_one_v), .level_zero(vdac2_zero_v), .resistance(rdac2_ohm), .bit_now(bit_now),
+    .bit_before(bit_before), .current(dac2_current)
   );
 
-  hrz_dac hrz_path (
-    .step(STEP), .period(PERIOD), .index(index), .start(hrz_start_s), .width(hrz_width_s), .rise(rise),
-    .level_one(vh_one_v), .level_zero(vh_zero_v), .bit_now(bit_now), .bit_before(bit_before),
-    .level(hrz)
+  hrz_dac #(.STEPS(STEPS)) hrz_path (
+    .step(STEP), .period(PERIOD), .index(index[$clog2(STEPS)-1:0]), .start(hrz_start_s), .width(hrz_width_s), .rise(rise),
+    .level_one(vh_one_v), .level_zero(vh_zero_v), .resistance(rh_ohm), .bit_now(bit_now),
+    .bit_before(bit_before), .current(hrz_current)
   );
 
   // input at the middle of each step, the tone turned by one step an edge
-  always_ff @(posedge clk) begin
+  always_ff @(edge clk) begin
     tone_cos <= tone_cos * turn_cos - tone_sin * turn_sin;
     tone_sin <= tone_sin * turn_cos + tone_cos * turn_sin;
     vin <= dc_v + offset_v + amplitude_v * (tone_sin * turn_cos + tone_cos * turn_sin);
   end
 
-  input_noise input_noise (.clk(clk), .sigma(sigma), .seed(input_seed), .noise(noise));
+  assign noise = sigma * noise_radius * noise_trig;
 
   // integrators
   // in a replay the second summing node is held at 0
-  integrator #(.CURVE(1)) integrator1 (
+  integrator #(.LANE(LANE), .CURVE(1)) integrator1 (
     .clk(clk), .step(STEP),
     .gbw_hz(ota1_gbw_hz), .dc_gain(ota1_dc_gain), .rout(ota1_rout_ohm), .c(c1_f), .csum(csum1_f),
-    .source_current((vin + noise) / r1_ohm + dac1 / rdac1_ohm),
+    .source_current((vin + noise) / r1_ohm + dac1_current),
     .path_conductance(1.0 / r1_ohm + 1.0 / rdac1_ohm),
     .load_conductance(1.0 / r2_ohm), .load_voltage(replay ? 0.0 : -vs2),
     .vs(vs1), .x(x1), .x_next(x1_next)
   );
 
-  integrator #(.CURVE(2)) integrator2 (
+  integrator #(.LANE(LANE), .CURVE(2)) integrator2 (
     .clk(clk), .step(STEP),
     .gbw_hz(ota2_gbw_hz), .dc_gain(ota2_dc_gain), .rout(ota2_rout_ohm), .c(c2_f), .csum(csum2_f),
-    .source_current(-x1_next / r2_ohm + dac2 / rdac2_ohm + hrz / rh_ohm),
+    .source_current(-x1_next / r2_ohm + dac2_current + hrz_current),
     .path_conductance(1.0 / r2_ohm + 1.0 / rdac2_ohm + 1.0 / rh_ohm),
     .load_conductance(0.0), .load_voltage(0.0),
     .vs(vs2), .x(x2), .x_next(x2_next)
