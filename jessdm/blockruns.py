@@ -251,7 +251,8 @@ def transition_time(time, signals):
     return float(np.median(times))
 
 
-def write_params(path, params, comments=()):
+def write_params(path, params, comments=(), zero=()):
+    """The parameter file; every number must be positive but the signed ones and those named in zero."""
     missing = [name for name in PARAMETERS if name not in params]
     unknown = [name for name in params if name not in PARAMETERS]
     if missing or unknown:
@@ -270,13 +271,13 @@ def write_params(path, params, comments=()):
             raise RunError(f"{name}: {value!r} is not a number") from None
         if not math.isfinite(number):
             raise RunError(f"{name}: {number} is not finite")
-        if name not in SIGNED and number <= 0:
+        if name not in SIGNED and (number < 0 if name in zero else number <= 0):
             raise RunError(f"{name}: {number} is not positive")
         lines.append(f"{name} = {number:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def loop_parameters(run):
+def loop_parameters(run, out):
     params = {}
     for ota in ("ota1", "ota2"):
         deck, figures = run(f"{ota}_loop")
@@ -306,7 +307,7 @@ def step_parameters(run, out):
     return params
 
 
-def element_parameters(run):
+def element_parameters(run, out):
     deck, figures = run("loop_elements")
 
     # a bias block that fails to start leaves both ota outputs railed with x still at zero
@@ -356,7 +357,15 @@ def noise_parameters(run, out):
     return {"noise_in_vrms": 1e-6 * post.noise_figures(Path(out) / "integrator1_noise")["noise_uvrms"]}
 
 
-def block_runs(out, header, netlist, root=ROOT):
+def corner_comments():
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    return [f"block runs at corner {corner}: {os.environ.get('SIGNOFF_PROCESS', '?')}, "
+            f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
+            "x steps against the direction of its ramp by rout times the step of i"]
+
+
+def run_groups(out, header, netlist, groups, root=ROOT):
+    """Parameters and comments of the parameter groups, each called with run and out, in order."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
 
@@ -369,23 +378,41 @@ def block_runs(out, header, netlist, root=ROOT):
         return DECKS[name], figures
 
     # every deck's output is read right after its run, so a bad file belongs to the latest deck
-    params = {}
+    params, comments = {}, []
     try:
-        params.update(loop_parameters(run))
-        params.update(curve_parameters(run, out))
-        params.update(noise_parameters(run, out))
-        params.update(timing_parameters(run, out))
-        params.update(step_parameters(run, out))
-        elements, comments = element_parameters(run)
-        params.update(elements)
+        for group in groups:
+            found = group(run, out)
+            if isinstance(found, tuple):
+                found, notes = found
+                comments += notes
+            params.update(found)
     except measure.DataError as error:
         raise RunError(f"{latest[-1] if latest else 'no deck'}: {error}") from None
+    return params, comments
 
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    comments = [f"block runs at corner {corner}: {os.environ.get('SIGNOFF_PROCESS', '?')}, "
-                f"{os.environ.get('SIGNOFF_VDD', '?')} V, {os.environ.get('SIGNOFF_TEMP', '?')} C",
-                "x steps against the direction of its ramp by rout times the step of i"] + comments
-    write_params(out / "params.txt", params, comments)
+
+def block_runs(out, header, netlist, root=ROOT):
+    groups = (loop_parameters, curve_parameters, noise_parameters, timing_parameters, step_parameters,
+              element_parameters)
+    params, comments = run_groups(out, header, netlist, groups, root)
+    write_params(Path(out) / "params.txt", params, corner_comments() + comments)
+    return params
+
+
+def integrator_runs(out, header, netlist, design, root=ROOT):
+    """Both OTAs and the loop elements from their decks, every other parameter from design (a dict).
+
+    These decks hold the integrators' own passives and OTAs. The timing decks, the noise and the
+    comparator are left to design, because their decks take most of the block runs' time.
+    """
+    groups = (loop_parameters, curve_parameters, step_parameters, element_parameters)
+    params, comments = run_groups(out, header, netlist, groups, root)
+    overlap = set(params) & set(design)
+    if overlap:
+        raise RunError(f"design values given for parameters of the block runs: {', '.join(sorted(overlap))}")
+    params.update(design)
+    comments.append("design values, no block run: " + ", ".join(sorted(design)))
+    write_params(Path(out) / "params.txt", params, corner_comments() + comments, zero=tuple(design))
     return params
 
 

@@ -1,6 +1,7 @@
 """Driver of the Verilator model of the loop (model/, built by make model)."""
 
 import argparse
+import fcntl
 import math
 import subprocess
 import sys
@@ -192,6 +193,14 @@ def ideal_params():
     return Parameters(values, {name: LINEAR for name in CURVES})
 
 
+def design_timing():
+    """The parameters that no integrator deck reads, at their design values: the loop delay of the derived
+    coefficients, the HRZ half period after it, ideal DAC edges and comparator, and no noise."""
+    td = coefficients.DESIGN["td_ns"] * 1e-9
+    return {"td_s": td, "hrz_start_s": td + PERIOD / 2, "hrz_width_s": PERIOD / 2, "dac_edge_s": 0.0,
+            "dac_skew_s": 0.0, "comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0}
+
+
 def gbw_scaled(params, scale):
     values = dict(params.values)
     values["ota1_gbw_hz"] *= scale
@@ -208,16 +217,22 @@ def changed(params, **values):
 
 
 def build():
-    """Builds the model when it is missing or older than its sources."""
+    """Builds the model when it is missing or older than its sources or the Makefile."""
     sources = list(SOURCES.glob("*.sv")) + list(SOURCES.glob("*.cpp"))
     if not sources:
         raise ModelError(f"{SOURCES}: no model sources")
-    if BINARY.exists() and BINARY.stat().st_mtime >= max(source.stat().st_mtime for source in sources):
-        return
-    try:
-        result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ModelError("make is not installed") from None
+    newest = max(source.stat().st_mtime for source in sources + [ROOT / "Makefile"])
+
+    # model benches of one signoff run start side by side, and two builds in one folder spoil each other
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    with open(BINARY.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if BINARY.exists() and BINARY.stat().st_mtime >= newest:
+            return
+        try:
+            result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
+        except FileNotFoundError:
+            raise ModelError("make is not installed") from None
     if result.returncode != 0 or not BINARY.exists():
         log = (result.stdout + result.stderr).strip().splitlines()
         raise ModelError("make model failed:\n" + "\n".join(log[-20:]))
@@ -528,15 +543,21 @@ def write_sweep(path, tables, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def settled_figures(summary, runs):
+    """Mean, minimum and maximum of a settled mean's SNDR, HD2, HD3 and in-band noise, as named figures."""
+    figures = {"runs": runs}
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        if name in summary:
+            stem, unit = name.rsplit("_", 1)
+            figures[name], figures[f"{stem}_min_{unit}"], figures[f"{stem}_max_{unit}"] = summary[name]
+    return figures
+
+
 def compare(params, full_scale=FULL_SCALE):
     """The transistor spectrum's tone on the noiseless model, over settling lengths: mean, minimum and maximum."""
     quiet = changed(params, noise_in_vrms=0.0, comp_noise_v=0.0)
     summary = settled_mean(quiet, COMPARE_DBFS, COMPARE_BIN, COMPARE_CYCLES, COMPARE_SETTLES, full_scale)
-    figures = {"runs": len(COMPARE_SETTLES)}
-    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
-        stem, unit = name.rsplit("_", 1)
-        figures[name], figures[f"{stem}_min_{unit}"], figures[f"{stem}_max_{unit}"] = summary[name]
-    return figures
+    return settled_figures(summary, len(COMPARE_SETTLES))
 
 
 def override(params, settings, scales):

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import blockruns, coefficients, measure, model, post
 
 SWING_VIN_FS = 0.5
+TONE_DBFS = -6.0
 
 
 def environment():
@@ -55,6 +56,18 @@ def sndr(folder, header, netlist):
     figures, tables = model.sndr_figures(params, scale)
     figures["model_cpu_s"] = cpu_seconds() - start
     model.write_sweep(folder / "sweep.txt", tables, "python3 -m jessdm.modelbench sndr")
+    return figures
+
+
+def tone(folder, header, netlist):
+    """One noiseless tone at TONE_DBFS over the integrators' block runs, timing at design values, over settlings."""
+    scale = full_scale()
+    blockruns.integrator_runs(folder / "blocks", header, netlist, model.design_timing())
+    params = model.read_params(folder / "blocks" / "params.txt")
+    start = cpu_seconds()
+    summary = model.settled_mean(params, TONE_DBFS, full_scale=scale)
+    figures = model.settled_figures(summary, len(model.SETTLES))
+    figures["model_cpu_s"] = cpu_seconds() - start
     return figures
 
 
@@ -113,7 +126,7 @@ def replay_again(folder, rout_zero=False, design_rc=False, vin_fs=SWING_VIN_FS):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jessdm.modelbench",
                                      description="model benches: block runs at the corner, then the behavioural model")
-    parser.add_argument("bench", choices=("sndr", "swing", "replay"))
+    parser.add_argument("bench", choices=("sndr", "tone", "swing", "replay"))
     parser.add_argument("--dir", help="replay: a finished model_swing run folder")
     parser.add_argument("--rout-zero", action="store_true", help="replay: OTA1 output resistance set to zero")
     parser.add_argument("--design-rc", action="store_true", help="replay: design R1, Rdac1, C1 and R2")
@@ -126,7 +139,7 @@ def main(argv=None):
             figures = replay_again(Path(args.dir), args.rout_zero, args.design_rc)
         else:
             header, netlist, folder = environment()
-            figures = sndr(folder, header, netlist) if args.bench == "sndr" else swing(folder, header, netlist)
+            figures = {"sndr": sndr, "tone": tone, "swing": swing}[args.bench](folder, header, netlist)
     except (blockruns.RunError, model.ModelError, measure.DataError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
