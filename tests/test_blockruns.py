@@ -274,3 +274,56 @@ def test_charge_delays_need_a_changing_current():
     time, clk, d, current = synthetic_dac(4e-9, 4e-9)
     with pytest.raises(measure.DataError, match="does not change"):
         measure.charge_delays(time, clk, d, np.full_like(time, 1e-6), blockruns.PERIOD)
+
+
+def test_params_take_zero_only_where_named(tmp_path):
+    params = full_params(tmp_path)
+    params["comp_noise_v"] = 0.0
+    with pytest.raises(blockruns.RunError, match="comp_noise_v"):
+        blockruns.write_params(tmp_path / "params.txt", params)
+    blockruns.write_params(tmp_path / "params.txt", params, zero=("comp_noise_v",))
+    assert "comp_noise_v = 0" in (tmp_path / "params.txt").read_text().splitlines()
+    params["comp_noise_v"] = -1e-3
+    with pytest.raises(blockruns.RunError, match="comp_noise_v"):
+        blockruns.write_params(tmp_path / "params.txt", params, zero=("comp_noise_v",))
+
+
+def fake_groups(monkeypatch, tmp_path, design):
+    params = full_params(tmp_path)
+    ran = []
+
+    def group(names):
+        def parameters(run, out):
+            ran.append(names[0])
+            return {name: params[name] for name in names}
+        return parameters
+
+    run_names = [name for name in blockruns.PARAMETERS if name not in design]
+    monkeypatch.setattr(blockruns, "loop_parameters", group(run_names[:4]))
+    monkeypatch.setattr(blockruns, "curve_parameters", group(run_names[4:8]))
+    monkeypatch.setattr(blockruns, "step_parameters", group(run_names[8:10]))
+    monkeypatch.setattr(blockruns, "element_parameters", lambda run, out: (group(run_names[10:])(run, out), ["note"]))
+    for name in ("noise_parameters", "timing_parameters"):
+        monkeypatch.setattr(blockruns, name, lambda run, out: pytest.fail("a deck outside the integrators ran"))
+    return ran
+
+
+def test_integrator_runs_take_the_rest_from_design(monkeypatch, tmp_path):
+    design = {"td_s": 4e-9, "hrz_start_s": 82.125e-9, "hrz_width_s": 78.125e-9, "dac_edge_s": 0.0, "dac_skew_s": 0.0,
+              "comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0}
+    ran = fake_groups(monkeypatch, tmp_path, design)
+    params = blockruns.integrator_runs(tmp_path, "header", "netlist", design)
+    assert len(ran) == 4
+    assert {name: params[name] for name in design} == design
+    lines = (tmp_path / "params.txt").read_text().splitlines()
+    assert "# note" in lines
+    assert "# design values, no block run: " + ", ".join(sorted(design)) in lines
+    assert "td_s = 4e-09" in lines and "noise_in_vrms = 0" in lines
+
+
+def test_integrator_runs_refuse_design_values_for_measured_parameters(monkeypatch, tmp_path):
+    design = {"td_s": 4e-9, "hrz_start_s": 82.125e-9, "hrz_width_s": 78.125e-9, "dac_edge_s": 0.0, "dac_skew_s": 0.0,
+              "comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0}
+    fake_groups(monkeypatch, tmp_path, design)
+    with pytest.raises(blockruns.RunError, match="rh_ohm"):
+        blockruns.integrator_runs(tmp_path, "header", "netlist", {**design, "rh_ohm": 328.3e3})

@@ -260,3 +260,65 @@ def test_mean_leaves_out_a_harmonic_above_the_band():
     summary = model.mean(runs)
     assert "hd3_dbc" not in summary
     assert summary["hd2_dbc"][0] == pytest.approx(-80.0)
+
+
+# several runs in one process
+
+def test_output_of_several_runs_is_read_by_run():
+    text = "run = 1\ncycles = 10\nx1_peak_v = 0.2\nx2_peak_v = 0.1\nrun = 0\ncycles = 20\nx1_peak_v = 0.3\nx2_peak_v = 0.4\n"
+    runs = model.read_output(text, 2)
+    assert runs[0] == {"cycles": 20.0, "x1_peak_v": 0.3, "x2_peak_v": 0.4}
+    assert runs[1]["x2_peak_v"] == 0.1
+
+
+@pytest.mark.parametrize("text, message", [
+    ("run = 0\ncycles = 10\nx1_peak_v = 0.2\nx2_peak_v = 0.1\n", "nothing for run 1"),
+    ("run = 0\ncycles = 10\nx1_peak_v = 0.2\nrun = 1\ncycles = 10\nx1_peak_v = 0.2\nx2_peak_v = 0.1\n", "no x2_peak_v"),
+    ("run = 0\nrun = 0\n", "run 0 for 2 runs"),
+    ("run = 2\n", "run 2 for 2 runs"),
+    ("run = 0.5\n", "run 0.5"),
+    ("cycles = 10\nrun = 0\n", "before any run"),
+    ("run = 0\ncycles: 10\n", "printed 'cycles: 10'"),
+    ("run = 0\ncycles = ten\n", "printed 'cycles = ten'"),
+    ("", "nothing for run 0"),
+])
+def test_garbled_output_of_several_runs_fails(text, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.read_output(text, 2)
+
+
+def test_batches_keep_a_seed_to_its_groups():
+    seeds = [1, 1, None, 2, 1, None, 2]
+    split = model.batches(seeds, workers=2, width=2)
+    assert split == [[0, 1, 3, 6], [4, 2, 5]]
+    assert sorted(sum(split, [])) == list(range(len(seeds)))
+    assert model.batches([None] * 3, workers=4, width=2) == [[0, 1], [2]]
+
+
+def test_runs_side_by_side_match_runs_alone():
+    params = model.read_params(PARAMS)
+    quiet = model.changed(params, noise_in_vrms=0.0)
+    jobs = [{"params": params, "dbfs": -6, "tone_bin": 3, "counted": 1024, "settle": 64, "seed": seed}
+            for seed in (1, 2, 1, 3, 2)]
+    jobs.append({"params": quiet, "dbfs": -3, "tone_bin": 5, "counted": 1024, "settle": 70})
+    together = model.tones(jobs)
+    for job, figures in zip(jobs, together):
+        alone = model.tone(**job)
+        assert figures["sndr_db"] == alone["sndr_db"] and figures["x1_peak_v"] == alone["x1_peak_v"]
+    assert together[0]["sndr_db"] == together[2]["sndr_db"] != together[1]["sndr_db"]
+    assert model.lanes() >= 1
+
+
+def test_design_timing_follows_the_derived_loop_delay():
+    values = model.design_timing()
+    assert values["td_s"] == pytest.approx(4e-9)
+    assert values["hrz_start_s"] == pytest.approx(4e-9 + PERIOD / 2)
+    assert values["hrz_width_s"] == pytest.approx(PERIOD / 2)
+    assert values["comp_noise_v"] == values["noise_in_vrms"] == values["dac_skew_s"] == 0.0
+
+
+def test_settled_figures_name_mean_and_range():
+    summary = {"sndr_db": (67.0, 66.0, 68.5), "hd2_dbc": (-90.0, -95.0, -85.0), "signal_dbfs": (-6.0, -6.0, -6.0)}
+    figures = model.settled_figures(summary, 4)
+    assert figures == {"runs": 4, "sndr_db": 67.0, "sndr_min_db": 66.0, "sndr_max_db": 68.5,
+                       "hd2_dbc": -90.0, "hd2_min_dbc": -95.0, "hd2_max_dbc": -85.0}
