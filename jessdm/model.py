@@ -289,6 +289,14 @@ def read_output(text, count):
     return runs
 
 
+def read_bits(path, cycles):
+    """The harness's bit file: exactly cycles lines of 0 or 1."""
+    raw = np.frombuffer(Path(path).read_bytes(), dtype=np.uint8)
+    if len(raw) != 2 * cycles or np.any(raw[1::2] != ord("\n")) or np.any((raw[::2] | 1) != ord("1")):
+        raise ModelError(f"model wrote {len(raw) // 2} bits or a line other than 0 or 1 for {cycles} cycles")
+    return (raw[::2] == ord("1")).astype(int)
+
+
 def run_model(runs, trace=False):
     """Results of several runs, given as (run file text, cycles), in one model process; a trace takes one run."""
     build()
@@ -307,10 +315,9 @@ def run_model(runs, trace=False):
 
         results = []
         for index, (_, cycles) in enumerate(runs):
-            words = (folder / f"bits{index}.txt").read_text().split()
-            if len(words) != cycles or figures[index]["cycles"] != cycles or set(words) - {"0", "1"}:
-                raise ModelError(f"model wrote {len(words)} bits for {cycles} cycles")
-            bits = np.array([word == "1" for word in words], dtype=int)
+            bits = read_bits(folder / f"bits{index}.txt", cycles)
+            if figures[index]["cycles"] != cycles:
+                raise ModelError(f"model printed {figures[index]['cycles']:g} cycles for {cycles}")
             table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit")) if trace else None
             results.append(Result(bits, figures[index]["x1_peak_v"], figures[index]["x2_peak_v"], table))
     return results

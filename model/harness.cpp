@@ -3,6 +3,7 @@
 #include "verilated.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -125,7 +126,6 @@ struct Lane {
     const Run* run = nullptr;
     long cycles = 0, peak_start = 0, peak_stop = 0;
     double proportional = 0, integral = 0, servo_sum = 0;
-    double x1_peak = 0, x2_peak = 0;
     long ones = 0;
     std::ofstream bits, trace;
 };
@@ -223,17 +223,17 @@ void simulate_group(const std::vector<Run>& runs, const std::vector<size_t>& gro
         top.offset_v[lane] = 0.0;
     top.eval();
 
-    // lanes past their own run go on with the group and are not read
-    std::vector<double> x1_sums(count);
-    std::vector<size_t> counted;
+    // Lanes past their own run go on with the group and are not read. Every step reads all
+    // lanes with a weight of 0 or 1 for the counted ones, so that the compiler vectorises it.
+    std::array<double, LANES> x1_sums{}, x1_peaks{}, x2_peaks{}, weights{};
     for (long cycle = 0; cycle < cycles; ++cycle) {
-        counted.clear();
+        weights.fill(0.0);
         for (size_t index = 0; index < count; ++index) {
             Lane& lane = lanes[index];
             if (cycle >= lane.cycles)
                 continue;
             if (cycle >= lane.peak_start && cycle < lane.peak_stop)
-                counted.push_back(index);
+                weights[index] = 1.0;
             if (lane.run->has_replay) {
                 const unsigned long next = cycle + 1 < lane.cycles ? lane.run->replay[cycle + 1] : 0;
                 top.replay_bit = (top.replay_bit & ~(1ul << index)) | next << index;
@@ -248,14 +248,12 @@ void simulate_group(const std::vector<Run>& runs, const std::vector<size_t>& gro
             top.clk = !top.clk;
             top.eval();
 
-            for (size_t index = 0; index < count; ++index)
-                x1_sums[index] += top.x1[index];
-            for (size_t index : counted) {
-                Lane& lane = lanes[index];
-                lane.x1_peak = std::max(lane.x1_peak, std::fabs(top.x1[index]));
-                lane.x2_peak = std::max(lane.x2_peak, std::fabs(top.x2[index]));
+            for (int lane = 0; lane < LANES; ++lane) {
+                x1_sums[lane] += top.x1[lane];
+                x1_peaks[lane] = std::max(x1_peaks[lane], weights[lane] * std::fabs(top.x1[lane]));
+                x2_peaks[lane] = std::max(x2_peaks[lane], weights[lane] * std::fabs(top.x2[lane]));
             }
-            if (tracing && !counted.empty())
+            if (tracing && weights[0] != 0.0)
                 lanes[0].trace << (cycle + (step + 1.0) / STEPS) * PERIOD << ' ' << top.x1[0] << ' ' << top.x2[0] << ' '
                                << top.vs1[0] << ' ' << top.vs2[0] << ' ' << (top.bit_now & 1) << '\n';
         }
@@ -285,8 +283,9 @@ void simulate_group(const std::vector<Run>& runs, const std::vector<size_t>& gro
         lane.bits.close();
         if (!lane.bits)
             throw std::runtime_error(bits_paths[lane.index] + ": write failed");
-        figures[lane.index] = {lane.cycles, lane.ones, lane.x1_peak, lane.x2_peak};
     }
+    for (size_t index = 0; index < count; ++index)
+        figures[lanes[index].index] = {lanes[index].cycles, lanes[index].ones, x1_peaks[index], x2_peaks[index]};
 }
 
 void simulate(const std::vector<Run>& runs, const std::vector<std::string>& bits_paths, const std::string& trace_path) {

@@ -322,3 +322,13 @@ def test_settled_figures_name_mean_and_range():
     figures = model.settled_figures(summary, 4)
     assert figures == {"runs": 4, "sndr_db": 67.0, "sndr_min_db": 66.0, "sndr_max_db": 68.5,
                        "hd2_dbc": -90.0, "hd2_min_dbc": -95.0, "hd2_max_dbc": -85.0}
+
+
+def test_bit_file_is_read_exactly(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("0\n1\n1\n")
+    assert list(model.read_bits(path, 3)) == [0, 1, 1]
+    for text in ("0\n1\n", "0\n1\n1\n0\n", "0\n2\n1\n", "0\n1 1\n", "0\n1\n1"):
+        path.write_text(text)
+        with pytest.raises(model.ModelError, match="for 3 cycles"):
+            model.read_bits(path, 3)

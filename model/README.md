@@ -5,13 +5,14 @@ The model is real-number SystemVerilog with one module per block of the loop, bu
 | Module | File | Contents |
 |---|---|---|
 | integrator | integrator.sv | OTA with DC gain, GBW, per-side output resistance and input curve, inside the RC integrator with its summing-node capacitance. Used for both stages |
-| comparator | comparator.sv | Sign of x2 plus seeded Gaussian input noise, one decision a clk edge |
-| nrz_dac | nrz_dac.sv | Thevenin level of DAC1 or DAC2 for the retimed bit, with linear edges |
-| hrz_dac | hrz_dac.sv | HRZ level in its active half, 0 V otherwise |
-| input_noise | input_noise.sv | Seeded white Gaussian noise added to vin |
-| loop | loop.sv | Top level: input tone, retiming flip-flop and the joins between the blocks |
+| comparator | comparator.sv | Sign of x2 plus seeded Gaussian input noise, one decision a clock period |
+| nrz_dac | nrz_dac.sv | Current of the Thevenin level of DAC1 or DAC2 through its path resistance, for the retimed bit, with linear edges |
+| hrz_dac | hrz_dac.sv | Current of the HRZ level through Rh in its active half, 0 otherwise |
+| input_noise | input_noise.sv | Seeded unit Gaussian draws, which each loop scales to its input noise |
+| loop | loop.sv | One run of the modulator: input tone, retiming flip-flop and the joins between the blocks |
+| lanes | lanes.sv | Top level: several loops side by side, one run a lane, with one noise source |
 | model_math | model_math.sv | Edge areas and the random number generator |
-| harness | harness.cpp | Reads a run file, steps the clock, writes the bits and prints the peak swings |
+| harness | harness.cpp | Reads run files, groups them into lanes, steps the model, writes the bits and prints the peak swings |
 
 ## Operation
 
@@ -22,6 +23,10 @@ Each integrator is stepped by backward Euler on its node equations, with the inp
 x1 and x2 are read n minus p. Because the integrating capacitors cross over, each integrator inverts against that reading (dx/dt is about -i/C), and the R2 path and the comparator see -x1 and -x2. A current step i into a summing node steps x by rout i, less the share rout (1/R1 + 1/Rdac1) i that the summing node takes back through its own resistors.
 
 The curve files are interpolated linearly with the end slopes held outside. The straight line of slope 1 replaces them for the runs without curves.
+
+## Run time
+
+Each evaluation of a Verilator model has a fixed cost in the runtime, so the model steps on both edges of its clk input, one evaluation a step, and several runs share each evaluation as lanes of one model (`MODEL_LANES` in the Makefile, 6). The harness takes any number of run files and groups them. The lanes share one noise source, so every run with input noise in a group has the same input seed, and runs without input noise fill the groups. The DAC edges keep their place in every period, so each DAC's current into the summing node is tabulated once for every step and bit pair, and the slopes of the input curves once for every segment. Every table entry is computed by the same operations as the step it replaces, and no compiler flag may reorder or contract floating-point arithmetic, so a run gives the same bits in any lane and group as alone, and the same as the model before these changes.
 
 ## Commands
 
@@ -35,7 +40,7 @@ The curve files are interpolated linearly with the end slopes held outside. The 
 
 A tone has the same phase at the first counted cycle whatever the settling length. A run with a longer settling therefore starts the loop on an earlier phase of the tone and leads it through another limit cycle. Without noise the loop repeats exactly, and a longer settling with the tone fixed to the start of the run would only shift the window over the same periodic pattern.
 
-The peak search runs tones in bins 13, 41 and 75 of 2^15 counted cycles (2.5, 8.0 and 14.6 kHz), so that HD2 and HD3 of each fall in the band. Each tone is run at -40 and -20 dBFS and in 1 dB steps from -12 to -1 dBFS. Every point is the mean of seeds 1 to 3, with the noise and distortion of the seeds averaged as powers. The peak of each tone is its best point, and the peak SNDR is the lowest of the three peaks. The GBW variants use the same search. The curve effect compares the peak with and without the input curves on the 1 dB steps of the tone with the lowest peak only, because the curves act at large amplitude. Two model runs go at a time.
+The peak search runs tones in bins 13, 41 and 75 of 2^15 counted cycles (2.5, 8.0 and 14.6 kHz), so that HD2 and HD3 of each fall in the band. Each tone is run at -40 and -20 dBFS and in 1 dB steps from -12 to -1 dBFS. Every point is the mean of seeds 1 to 3, with the noise and distortion of the seeds averaged as powers. The peak of each tone is its best point, and the peak SNDR is the lowest of the three peaks. The GBW variants use the same search. The curve effect compares the peak with and without the input curves on the 1 dB steps of the tone with the lowest peak only, because the curves act at large amplitude. Two model processes go at a time.
 
 The ideal loop uses the coefficients of `jessdm.coefficients` at td = 0, ideal DAC levels and timing, rout and csum of zero, linear curves and no noise. Its SNDR is the mean over settling lengths of 256, 259, 262 and 265 cycles, and is compared with 68.7 dB.
 
