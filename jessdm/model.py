@@ -36,7 +36,7 @@ NOT_NEGATIVE = ("ota1_rout_ohm", "ota2_rout_ohm", "csum1_f", "csum2_f", "td_s", 
 
 CURVE_ROWS = 41
 CURVE_SPAN = 0.25
-CURVE_POINTS = 1024
+CURVE_POINTS = 1000
 LINEAR = np.array([[-1.0, -1.0], [1.0, 1.0]])
 
 SETTLE_CYCLES = 256

@@ -19,7 +19,7 @@
 namespace {
 
 constexpr int STEPS = 128;
-constexpr int CURVE_POINTS = 1024;
+constexpr int CURVE_POINTS = 1000;
 constexpr double PERIOD = 1.0 / 6.4e6;
 
 const std::vector<std::string> PARAMETERS = {

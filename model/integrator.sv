@@ -1,7 +1,7 @@
 module integrator #(
   parameter int LANE = 0,
   parameter int CURVE = 1,
-  parameter int CURVE_POINTS = 1024
+  parameter int CURVE_POINTS = 1000
 ) (
   input  logic clk,
   input  real  step,
@@ -24,6 +24,8 @@ module integrator #(
   import "DPI-C" function int curve_length(input int lane, input int curve);
   import "DPI-C" function real curve_point(input int lane, input int curve, input int index, input int column);
 
+  // The curve arrays hold 1000 points, not 1024. With a power of two, every lane's arrays sit a
+  // multiple of 4 kB apart, share the same cache sets and evict each other at every step.
   real curve_vs [CURVE_POINTS];
   real curve_f [CURVE_POINTS];
   real curve_slope [CURVE_POINTS];

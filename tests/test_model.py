@@ -332,3 +332,13 @@ def test_bit_file_is_read_exactly(tmp_path):
         path.write_text(text)
         with pytest.raises(model.ModelError, match="for 3 cycles"):
             model.read_bits(path, 3)
+
+
+def test_curve_longer_than_the_model_holds_fails(folder):
+    path = folder / "ota1_curve.txt"
+    rows = [f"{vs:.6f} {vs:.6f}" for vs in np.linspace(-0.3, 0.3, model.CURVE_POINTS + 1)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.ModelError, match=f"at most {model.CURVE_POINTS}"):
+        model.read_params(folder / "model_params.txt")
+    path.write_text("\n".join(rows[:-1]) + "\n")
+    assert len(model.read_params(folder / "model_params.txt").curves["ota1_curve"]) == model.CURVE_POINTS
