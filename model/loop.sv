@@ -42,7 +42,6 @@ module loop #(
   real vin, dac1_current, dac2_current, hrz_current, noise;
   real edge_time, rise, sigma;
   real tone_cos, tone_sin, turn_cos, turn_sin;
-  longint unsigned count;
   int index;
   logic decision, sample, bit_before;
 
@@ -90,7 +89,6 @@ module loop #(
     bit_now = replay && setting(LANE, "first_bit") != 0.0;
     bit_before = bit_now;
     index = 0;
-    count = 0;
     turn_cos = $cos(TWO_PI * tone_hz * STEP);
     turn_sin = $sin(TWO_PI * tone_hz * STEP);
     tone_cos = $cos(TWO_PI * tone_hz * 0.5 * STEP + tone_phase);
@@ -112,7 +110,6 @@ module loop #(
   );
 
   always_ff @(edge clk) begin
-    count <= count + 1;
     index <= sample ? 0 : index + 1;
     if (sample) begin
       bit_before <= bit_now;

@@ -16,7 +16,7 @@ The model is real-number SystemVerilog with one module per block of the loop, bu
 
 ## Operation
 
-The comparator decides at each clk rising edge on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. A change of the bit to 1 takes effect dac_skew_s later than a change to 0, with both edges centred on that time, because unequal DAC edges leave a charge error at each bit change that depends on the bit pattern (the source of most of the second harmonic). The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
+The comparator decides at each rising edge of the modulator clock on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. A change of the bit to 1 takes effect dac_skew_s later than a change to 0, with both edges centred on that time, because unequal DAC edges leave a charge error at each bit change that depends on the bit pattern (the source of most of the second harmonic). The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
 
 Each integrator is stepped by backward Euler on its node equations, with the input curve linearised at the present summing-node voltage. The product rout csum is close to one step and either term can be zero, which rules out an explicit method. The first stage sees the second summing node of the previous step through R2, so the two stages are solved one after the other.
 
@@ -54,11 +54,11 @@ These figures use tests/cases/model_params.txt, plausible typical values with a 
 
 | Run | SNDR | Peak x1 | Peak x2 |
 |---|---|---|---|
-| sndr, peak of the sweep (at -8 dBFS) | 67.3 dB | | |
-| sndr, GBW scaled by 0.6 and 1.4 | 66.7 and 68.8 dB | | |
-| sndr, without curves | 68.1 dB | | |
-| sndr, ideal loop at -6 dBFS | 69.0 dB | | |
-| tone, -6 dBFS, bin 5 of 4096 | 66.1 dB | 0.185 V | 0.112 V |
-| tone, same, HRZ levels set to 0 V | 60.2 dB | 0.242 V | 0.169 V |
+| sndr, peak of the sweep (at -7 dBFS) | 67.3 dB | | |
+| sndr, GBW scaled by 0.6 and 1.4 | 67.1 and 68.0 dB | | |
+| sndr, without curves | 67.4 dB | | |
+| sndr, ideal loop at -6 dBFS | 69.7 dB | | |
+| tone, -6 dBFS, bin 5 of 4096 | 66.4 dB | 0.183 V | 0.108 V |
+| tone, same, HRZ levels set to 0 V | 59.3 dB | 0.241 V | 0.168 V |
 
-One `sndr` call takes about 40 CPU seconds, and one run of 2^15 cycles about 1 s.
+One `sndr` call takes about 55 CPU seconds, about 0.13 s a run of 2^15 cycles in a full group of lanes. A run alone fills its group with copies of itself, so it costs as much as six runs.
