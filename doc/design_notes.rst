@@ -174,6 +174,22 @@ Replay without the output resistance
 Element deck without bias
    The first element deck of the block runs left OTA1's bias block unsupplied, so OTA1 sat far from its operating point and the summing-node capacitance came out wrong. The deck now prints the differential and common-mode output of each OTA at its operating point, and the block runs stop when either is off (10 mV and 50 mV).
 
+Peak search took 218 of model_sndr's 321 CPU seconds
+   ``signoff sim signoff/jessdm.toml model_sndr --corner tt`` took 321 CPU seconds with the model of the release, 95 s of them in the block decks (loop_delay 51 s, comparator_delay 25 s, the other nine 19 s) and 218 s in the peak search, 418 model runs of 33,024 cycles. A step cost about 1140 instructions. Verilator's fixed cost of two evaluations a step took about a third of the time, and the DAC edge shares, several divisions by constants and the input noise were worked out again at every step. Every change below keeps each operation of the equations and its order, and no compiler flag may reorder or contract floating-point arithmetic, so the bits stay those of the release. The machine was shared and one run moved by up to 30% between two consecutive timings, so builds were compared by the median ratio over 12 to 16 adjacent pairs of timings, or by instruction counts under callgrind. The attempts, each timed on one run of the test parameters (1 and 2) or of the release's tt parameters (3 to 7):
+
+   1. One evaluation a step (the model steps on both clk edges), the DAC edge shares tabulated for the period, the constant conductances computed once, sine and cosine of one noise pair taken together: 0.53 to 0.36 s a run.
+   2. Eight runs side by side as lanes of one model: 0.27 s a run. The evaluation cost fell to 3% of the time, but the larger function spilled registers.
+   3. One noise source for all lanes of a group, whose runs share their input seed, and each DAC's current tabulated with its division by the path resistance: 0.16 to 0.18 s a run, 70 to 81 CPU seconds a search.
+   4. m, k and the divisor of vs_next tabulated by curve segment: 365 instead of 371 instructions a lane and step, and no faster. Dropped.
+   5. The curve segment guessed from the place of vs on the curve's near-equal grid: 411 instructions a lane and step, and slower. Dropped, because the search from the previous segment moves in only 4 to 7% of the steps.
+   6. Lanes and code layout: six lanes with the model functions split at 1000 statements were best, 5% faster than one function. Twelve lanes were 10 to 16% slower, because their code no longer fits the instruction cache. Six lanes also divide the 126 runs of a search and the 12 of the no-curve search, so no lane idles.
+   7. Curve arrays of 1000 points in place of 1024: 14% faster. With a power of two every lane's arrays sat a multiple of 4 kB apart, so the lanes' curve lookups evicted each other from the same cache sets.
+
+   On the release's tt parameters the search then took 55.5 CPU seconds (214.1 s with the release's model), and all 707 figures of its tables (mean, least and largest SNDR, HD2, HD3, noise and signal of every point and variant) agreed exactly. In one session model_sndr at tt took 155 CPU seconds (53.8 s of search) against 331 s (226 s) for the release, 0.47 of it. At slow_cold and fast_hot it took 174 and 159 CPU seconds and read the release's figures (70.0 and 67.1 dB peak, 68.4 and 63.5 dB at 0.6 times GBW).
+
+Planted Rh fault reran the whole peak search
+   The planted fault rcdac2_rh_half_length was caught by sndr_peak, so the fault run repeated model_sndr, over 300 CPU seconds, at every corner. It is now aimed at ``model_tone``, which runs the decks of both OTAs and of the loop elements only (ota1_loop, ota2_loop, ota1_linear, ota2_linear, ota1_step, ota2_step and loop_elements, 14 CPU seconds at tt) and then one noiseless tone at -6 dBFS in bin 75 of 2^15 cycles, the mean of four settling lengths. The loop delay, the HRZ start and width, the DAC edges, the comparator and both noise sources take their design values (td = 4 ns, the HRZ half period after it, ideal edges, no noise). Rh is read by loop_elements and loads OTA2 in its loop, linear and step decks. OTA1's decks stay in, because the compensation holds only while each OTA's GBW follows its own integrator's RC product, which the corners' passives move by up to 20%. loop_delay and comparator_delay, 76 s together, see Rh only as a load of the HRZ switches. The bench reads 67.8 dB at tt, 68.7 dB at slow_cold and 66.7 dB at fast_hot (its four settlings spread by 2.9, 1.8 and 2.1 dB) in 20 to 27 CPU seconds, against 213 s for the release's modulator_dc run at tt and +0.5 FS on the same machine. With Rh at half length it reads -4.7, -4.5 and 17.7 dB, because the HRZ path then feeds back twice the charge that the compensation needs and the loop overloads.
+
 Decimator
 ---------
 
