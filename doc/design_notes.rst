@@ -185,7 +185,7 @@ Peak search took 218 of model_sndr's 321 CPU seconds
    6. Lanes and code layout: six lanes with the model functions split at 1000 statements were best, 5% faster than one function. Twelve lanes were 10 to 16% slower, because their code no longer fits the instruction cache. Six lanes also divide the 126 runs of a search and the 12 of the no-curve search, so no lane idles.
    7. Curve arrays of 1000 points in place of 1024: 14% faster. With a power of two every lane's arrays sat a multiple of 4 kB apart, so the lanes' curve lookups evicted each other from the same cache sets.
 
-   On the release's tt parameters the search then took 55.5 CPU seconds (214.1 s with the release's model), and all 707 figures of its tables (mean, least and largest SNDR, HD2, HD3, noise and signal of every point and variant) agreed exactly. In one session model_sndr at tt took 155 CPU seconds (53.8 s of search) against 331 s (226 s) for the release, 0.47 of it. At slow_cold and fast_hot it took 174 and 159 CPU seconds and read the release's figures (70.0 and 67.1 dB peak, 68.4 and 63.5 dB at 0.6 times GBW).
+   On the release's tt parameters the search then took 55.5 CPU seconds (214.1 s with the release's model), and all 707 figures of its tables (mean, least and largest SNDR, HD2, HD3, noise and signal of every point and variant) agreed exactly, as they did on the release's fast_hot parameters (61.2 against 223.0 CPU seconds). In one session model_sndr at tt took 155 CPU seconds (53.8 s of search) against 331 s (226 s) for the release, 0.47 of it. At slow_cold and fast_hot it took 174 and 159 CPU seconds and read the release's figures (70.0 and 67.1 dB peak, 68.4 and 63.5 dB at 0.6 times GBW).
 
 Planted Rh fault reran the whole peak search
    The planted fault rcdac2_rh_half_length was caught by sndr_peak, so the fault run repeated model_sndr, over 300 CPU seconds, at every corner. It is now aimed at ``model_tone``, which runs the decks of both OTAs and of the loop elements only (ota1_loop, ota2_loop, ota1_linear, ota2_linear, ota1_step, ota2_step and loop_elements, 14 CPU seconds at tt) and then one noiseless tone at -6 dBFS in bin 75 of 2^15 cycles, the mean of four settling lengths. The loop delay, the HRZ start and width, the DAC edges, the comparator and both noise sources take their design values (td = 4 ns, the HRZ half period after it, ideal edges, no noise). Rh is read by loop_elements and loads OTA2 in its loop, linear and step decks. OTA1's decks stay in, because the compensation holds only while each OTA's GBW follows its own integrator's RC product, which the corners' passives move by up to 20%. loop_delay and comparator_delay, 76 s together, see Rh only as a load of the HRZ switches. The bench reads 67.8 dB at tt, 68.7 dB at slow_cold and 66.7 dB at fast_hot (its four settlings spread by 2.9, 1.8 and 2.1 dB) in 20 to 27 CPU seconds, against 213 s for the release's modulator_dc run at tt and +0.5 FS on the same machine. With Rh at half length it reads -4.7, -4.5 and 17.7 dB, because the HRZ path then feeds back twice the charge that the compensation needs and the loop overloads.
