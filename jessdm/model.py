@@ -272,7 +272,7 @@ def read_output(text, count):
         except ValueError:
             raise ModelError(f"model printed '{line[:60]}'") from None
         if name == "run":
-            if number != int(number) or not 0 <= number < count or runs[int(number)] is not None:
+            if not 0 <= number < count or number != int(number) or runs[int(number)] is not None:
                 raise ModelError(f"model printed run {value} for {count} runs")
             current = runs[int(number)] = {}
         elif current is None:
@@ -318,7 +318,9 @@ def run_model(runs, trace=False):
             bits = read_bits(folder / f"bits{index}.txt", cycles)
             if figures[index]["cycles"] != cycles:
                 raise ModelError(f"model printed {figures[index]['cycles']:g} cycles for {cycles}")
-            table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit")) if trace else None
+            table = None
+            if trace:
+                table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit"))
             results.append(Result(bits, figures[index]["x1_peak_v"], figures[index]["x2_peak_v"], table))
     return results
 

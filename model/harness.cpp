@@ -196,8 +196,10 @@ std::vector<std::vector<size_t>> groups(const std::vector<Run>& runs) {
                 group.push_back(quiet[next_quiet++]);
             result.push_back(group);
         }
-    for (; next_quiet < quiet.size(); next_quiet += LANES)
-        result.emplace_back(quiet.begin() + next_quiet, quiet.begin() + std::min(next_quiet + static_cast<size_t>(LANES), quiet.size()));
+    for (; next_quiet < quiet.size(); next_quiet += LANES) {
+        const size_t last = std::min(next_quiet + static_cast<size_t>(LANES), quiet.size());
+        result.emplace_back(quiet.begin() + next_quiet, quiet.begin() + last);
+    }
     return result;
 }
 
@@ -224,7 +226,7 @@ void simulate_group(const std::vector<Run>& runs, const std::vector<size_t>& gro
     top.eval();
 
     // Lanes past their own run go on with the group and are not read. Every step reads all
-    // lanes with a weight of 0 or 1 for the counted ones, so that the compiler vectorises it.
+    // lanes, with a weight of 0 or 1 for the counted ones, to keep the loop free of branches.
     std::array<double, LANES> x1_sums{}, x1_peaks{}, x2_peaks{}, weights{};
     for (long cycle = 0; cycle < cycles; ++cycle) {
         weights.fill(0.0);

@@ -131,7 +131,8 @@ module loop #(
   );
 
   hrz_dac #(.STEPS(STEPS)) hrz_path (
-    .step(STEP), .period(PERIOD), .index(index[$clog2(STEPS)-1:0]), .start(hrz_start_s), .width(hrz_width_s), .rise(rise),
+    .step(STEP), .period(PERIOD), .index(index[$clog2(STEPS)-1:0]), .start(hrz_start_s), .width(hrz_width_s),
+    .rise(rise),
     .level_one(vh_one_v), .level_zero(vh_zero_v), .resistance(rh_ohm), .bit_now(bit_now),
     .bit_before(bit_before), .current(hrz_current)
   );

@@ -277,6 +277,8 @@ def test_output_of_several_runs_is_read_by_run():
     ("run = 0\nrun = 0\n", "run 0 for 2 runs"),
     ("run = 2\n", "run 2 for 2 runs"),
     ("run = 0.5\n", "run 0.5"),
+    ("run = nan\n", "run nan"),
+    ("run = inf\n", "run inf"),
     ("cycles = 10\nrun = 0\n", "before any run"),
     ("run = 0\ncycles: 10\n", "printed 'cycles: 10'"),
     ("run = 0\ncycles = ten\n", "printed 'cycles = ten'"),
