@@ -1,6 +1,7 @@
 """Driver of the Verilator model of the loop (model/, built by make model)."""
 
 import argparse
+import fcntl
 import math
 import subprocess
 import sys
@@ -35,7 +36,7 @@ NOT_NEGATIVE = ("ota1_rout_ohm", "ota2_rout_ohm", "csum1_f", "csum2_f", "td_s", 
 
 CURVE_ROWS = 41
 CURVE_SPAN = 0.25
-CURVE_POINTS = 1024
+CURVE_POINTS = 1000
 LINEAR = np.array([[-1.0, -1.0], [1.0, 1.0]])
 
 SETTLE_CYCLES = 256
@@ -192,6 +193,14 @@ def ideal_params():
     return Parameters(values, {name: LINEAR for name in CURVES})
 
 
+def design_timing():
+    """The parameters that no integrator deck reads, at their design values: the loop delay of the derived
+    coefficients, the HRZ half period after it, ideal DAC edges and comparator, and no noise."""
+    td = coefficients.DESIGN["td_ns"] * 1e-9
+    return {"td_s": td, "hrz_start_s": td + PERIOD / 2, "hrz_width_s": PERIOD / 2, "dac_edge_s": 0.0,
+            "dac_skew_s": 0.0, "comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0}
+
+
 def gbw_scaled(params, scale):
     values = dict(params.values)
     values["ota1_gbw_hz"] *= scale
@@ -208,26 +217,31 @@ def changed(params, **values):
 
 
 def build():
-    """Builds the model when it is missing or older than its sources."""
+    """Builds the model when it is missing or older than its sources or the Makefile."""
     sources = list(SOURCES.glob("*.sv")) + list(SOURCES.glob("*.cpp"))
     if not sources:
         raise ModelError(f"{SOURCES}: no model sources")
-    if BINARY.exists() and BINARY.stat().st_mtime >= max(source.stat().st_mtime for source in sources):
-        return
-    try:
-        result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ModelError("make is not installed") from None
+    newest = max(source.stat().st_mtime for source in sources + [ROOT / "Makefile"])
+
+    # model benches of one signoff run start side by side, and two builds in one folder spoil each other
+    BINARY.parent.mkdir(parents=True, exist_ok=True)
+    with open(BINARY.parent / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if BINARY.exists() and BINARY.stat().st_mtime >= newest:
+            return
+        try:
+            result = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True)
+        except FileNotFoundError:
+            raise ModelError("make is not installed") from None
     if result.returncode != 0 or not BINARY.exists():
         log = (result.stdout + result.stderr).strip().splitlines()
         raise ModelError("make model failed:\n" + "\n".join(log[-20:]))
 
 
-def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, tone_cycles=COUNTED_CYCLES,
-             tone_phase=0.0, seed=SEED, window=None, replay=None, servo_cycles=0, trace=False):
-    """One run of the model; the tone has tone_phase (rad) at time 0, and peaks and the trace cover the cycles in
-    window (start, stop)."""
-    build()
+def run_file(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, tone_cycles=COUNTED_CYCLES,
+             tone_phase=0.0, seed=SEED, window=None, replay=None, servo_cycles=0):
+    """Text of the harness's run file; the tone has tone_phase (rad) at time 0, and peaks and the trace cover the
+    cycles in window (start, stop)."""
     start, stop = window if window is not None else (0, cycles)
     settings = {
         "cycles": cycles, "tone_cycles": tone_cycles, "tone_bin": tone_bin, "tone_phase": tone_phase,
@@ -242,34 +256,118 @@ def simulate(params, cycles, *, amplitude_v=0.0, dc_v=0.0, tone_bin=TONE_BIN, to
         if len(replay) != cycles:
             raise ModelError(f"{len(replay)} replay bits for {cycles} cycles")
         lines.append("replay " + "".join("1" if bit else "0" for bit in replay))
+    return "\n".join(lines) + "\n"
 
+
+def read_output(text, count):
+    """Figures of each run from the harness's output: a line 'run = K' and then that run's 'name = value' lines."""
+    runs = [None] * count
+    current = None
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ModelError(f"model printed '{line[:60]}'")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ModelError(f"model printed '{line[:60]}'") from None
+        if name == "run":
+            if not 0 <= number < count or number != int(number) or runs[int(number)] is not None:
+                raise ModelError(f"model printed run {value} for {count} runs")
+            current = runs[int(number)] = {}
+        elif current is None:
+            raise ModelError(f"model printed '{line[:60]}' before any run")
+        else:
+            current[name] = number
+
+    for index, figures in enumerate(runs):
+        if figures is None:
+            raise ModelError(f"model printed nothing for run {index}")
+        for name in ("cycles", "x1_peak_v", "x2_peak_v"):
+            if name not in figures:
+                raise ModelError(f"model printed no {name} for run {index}")
+    return runs
+
+
+def read_bits(path, cycles):
+    """The harness's bit file: exactly cycles lines of 0 or 1."""
+    raw = np.frombuffer(Path(path).read_bytes(), dtype=np.uint8)
+    if len(raw) != 2 * cycles or np.any(raw[1::2] != ord("\n")) or np.any((raw[::2] | 1) != ord("1")):
+        raise ModelError(f"model wrote {len(raw) // 2} bits or a line other than 0 or 1 for {cycles} cycles")
+    return (raw[::2] == ord("1")).astype(int)
+
+
+def run_model(runs, trace=False):
+    """Results of several runs, given as (run file text, cycles), in one model process; a trace takes one run."""
+    build()
     with tempfile.TemporaryDirectory(prefix="jessdm_model_") as folder:
         folder = Path(folder)
-        (folder / "run.txt").write_text("\n".join(lines) + "\n")
-        command = [str(BINARY), str(folder / "run.txt"), str(folder / "bits.txt")]
+        command = [str(BINARY)]
         if trace:
-            command.append(str(folder / "trace.txt"))
+            command += ["--trace", str(folder / "trace.txt")]
+        for index, (text, _) in enumerate(runs):
+            (folder / f"run{index}.txt").write_text(text)
+            command += [str(folder / f"run{index}.txt"), str(folder / f"bits{index}.txt")]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise ModelError(f"model run failed ({result.returncode}): {result.stderr.strip()[-500:]}")
+        figures = read_output(result.stdout, len(runs))
 
-        figures = {}
-        for line in result.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            if not equals:
-                raise ModelError(f"model printed '{line[:60]}'")
-            figures[name] = float(value)
-        for name in ("cycles", "x1_peak_v", "x2_peak_v"):
-            if name not in figures:
-                raise ModelError(f"model printed no {name}")
+        results = []
+        for index, (_, cycles) in enumerate(runs):
+            bits = read_bits(folder / f"bits{index}.txt", cycles)
+            if figures[index]["cycles"] != cycles:
+                raise ModelError(f"model printed {figures[index]['cycles']:g} cycles for {cycles}")
+            table = None
+            if trace:
+                table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit"))
+            results.append(Result(bits, figures[index]["x1_peak_v"], figures[index]["x2_peak_v"], table))
+    return results
 
-        words = (folder / "bits.txt").read_text().split()
-        if len(words) != cycles or set(words) - {"0", "1"}:
-            raise ModelError(f"model wrote {len(words)} bits for {cycles} cycles")
-        bits = np.array([word == "1" for word in words], dtype=int)
-        table = measure.read_table(folder / "trace.txt", ("time", "x1", "x2", "vs1", "vs2", "bit")) if trace else None
 
-    return Result(bits, figures["x1_peak_v"], figures["x2_peak_v"], table)
+def simulate(params, cycles, *, trace=False, **settings):
+    """One run of the model, with the settings of run_file."""
+    return run_model([(run_file(params, cycles, **settings), cycles)], trace)[0]
+
+
+def lanes():
+    """Runs that one evaluation of the model steps side by side."""
+    build()
+    result = subprocess.run([str(BINARY), "--lanes"], capture_output=True, text=True)
+    try:
+        return int(result.stdout)
+    except ValueError:
+        raise ModelError(f"model printed '{result.stdout.strip()[:60]}' for its lanes") from None
+
+
+def batches(noise_seeds, workers=WORKERS, width=None):
+    """Run indices split into at most workers batches of whole lane groups.
+
+    noise_seeds holds the input seed of each run, or None for a run without input noise. The lanes of a group share
+    one noise source, so a group holds the runs of one seed, and runs without noise fill the last group of each seed.
+    """
+    width = width or lanes()
+    seeds = {}
+    quiet = []
+    for index, seed in enumerate(noise_seeds):
+        if seed is None:
+            quiet.append(index)
+        else:
+            seeds.setdefault(seed, []).append(index)
+
+    groups = []
+    for members in seeds.values():
+        for first in range(0, len(members), width):
+            group = members[first:first + width]
+            while len(group) < width and quiet:
+                group.append(quiet.pop(0))
+            groups.append(group)
+    groups += [quiet[first:first + width] for first in range(0, len(quiet), width)]
+
+    split = [[] for _ in range(min(workers, len(groups)))]
+    for group in groups:
+        min(split, key=len).extend(group)
+    return split
 
 
 def write_bits(path, bits, comment, tone_bin=None):
@@ -277,16 +375,21 @@ def write_bits(path, bits, comment, tone_bin=None):
     spectrum.write_bitstream(path, np.asarray(bits, dtype=int), tone_bin, comment)
 
 
-def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
-         bits_path=None, comment="", full_scale=FULL_SCALE):
-    """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
+def tone_run(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
+             full_scale=FULL_SCALE):
+    """Run file text and cycles of one coherent tone."""
     cycles = settle + counted
 
     # the tone keeps its phase at the first counted cycle, so a longer settling starts the loop on another phase
     # of the tone and leads it through another limit cycle, where a plain shift of the window would not
     phase = -2 * math.pi * tone_bin * ((settle - SETTLE_CYCLES) % counted) / counted
-    result = simulate(params, cycles, amplitude_v=full_scale * 10 ** (dbfs / 20), tone_bin=tone_bin,
-                      tone_cycles=counted, tone_phase=phase, seed=seed, window=(settle, cycles))
+    text = run_file(params, cycles, amplitude_v=full_scale * 10 ** (dbfs / 20), tone_bin=tone_bin,
+                    tone_cycles=counted, tone_phase=phase, seed=seed, window=(settle, cycles))
+    return text, cycles
+
+
+def tone_figures(result, tone_bin=TONE_BIN, settle=SETTLE_CYCLES, bits_path=None, comment=""):
+    """Spectrum figures and peak swings of a tone's result; the counted bits go to bits_path if given."""
     if bits_path is not None:
         write_bits(bits_path, result.bits[settle:], comment, tone_bin)
     samples = 2.0 * result.bits[settle:] - 1
@@ -295,11 +398,30 @@ def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_
     return figures
 
 
+def tone(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settle=SETTLE_CYCLES, seed=SEED,
+         bits_path=None, comment="", full_scale=FULL_SCALE):
+    """Spectrum figures and peak swings of one coherent tone; the counted bits go to bits_path if given."""
+    result = run_model([tone_run(params, dbfs, tone_bin, counted, settle, seed, full_scale)])[0]
+    return tone_figures(result, tone_bin, settle, bits_path, comment)
+
+
 def tones(jobs):
-    """Figures of tone(**job) for every job, in order, with at most WORKERS model runs at a time."""
+    """Figures of tone(**job) for every job, in order, in at most WORKERS model processes at a time."""
     build()
+    names = ("tone_bin", "settle", "bits_path", "comment")
+    runs = [tone_run(**{name: value for name, value in job.items() if name not in names[2:]}) for job in jobs]
+    seeds = [None if job["params"].values["noise_in_vrms"] == 0 else job.get("seed", SEED) for job in jobs]
+
+    results = [None] * len(jobs)
+
+    def run_batch(batch):
+        for index, result in zip(batch, run_model([runs[index] for index in batch])):
+            results[index] = result
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: tone(**job), jobs))
+        list(pool.map(run_batch, batches(seeds)))
+    return [tone_figures(result, **{name: job[name] for name in names if name in job})
+            for result, job in zip(results, jobs)]
 
 
 def power_mean(values_db):
@@ -330,14 +452,24 @@ def spread(summary, name="sndr_db"):
     return high - low
 
 
-def search(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
-    """Seed means of every tone and amplitude, keyed by (tone_bin, dbfs)."""
+def search_jobs(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
+    """Points (tone_bin, dbfs) of a search and the tone jobs of every point and seed, point by point."""
     points = [(tone_bin, dbfs) for tone_bin in tone_bins for dbfs in amplitudes]
     jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "seed": seed, "full_scale": full_scale}
             for tone_bin, dbfs in points for seed in seeds]
-    runs = tones(jobs)
-    count = len(seeds)
+    return points, jobs
+
+
+def search_table(points, runs):
+    """Seed means of the runs of search_jobs, keyed by (tone_bin, dbfs)."""
+    count = len(runs) // len(points)
     return {point: mean(runs[index * count:(index + 1) * count]) for index, point in enumerate(points)}
+
+
+def search(params, tone_bins=SEARCH_BINS, amplitudes=SWEEP_DBFS, seeds=SEARCH_SEEDS, full_scale=FULL_SCALE):
+    """Seed means of every tone and amplitude, keyed by (tone_bin, dbfs)."""
+    points, jobs = search_jobs(params, tone_bins, amplitudes, seeds, full_scale)
+    return search_table(points, tones(jobs))
 
 
 def peaks(table):
@@ -356,19 +488,35 @@ def worst_peak(table):
     return tone_bin, best[tone_bin], table[(tone_bin, best[tone_bin])]["sndr_db"][0]
 
 
-def settled_mean(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
-    jobs = [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "counted": counted, "settle": settle,
+def settled_jobs(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
+    return [{"params": params, "dbfs": dbfs, "tone_bin": tone_bin, "counted": counted, "settle": settle,
              "full_scale": full_scale} for settle in settles]
-    return mean(tones(jobs))
+
+
+def settled_mean(params, dbfs, tone_bin=TONE_BIN, counted=COUNTED_CYCLES, settles=SETTLES, full_scale=FULL_SCALE):
+    return mean(tones(settled_jobs(params, dbfs, tone_bin, counted, settles, full_scale)))
 
 
 def sndr_figures(params, full_scale=FULL_SCALE):
     """Peak search of the parameters as given and with both GBWs scaled, the curve effect and the ideal loop."""
-    tables = {
-        "sndr": search(params, full_scale=full_scale),
-        "sndr_gbw_low": search(gbw_scaled(params, GBW_LOW), full_scale=full_scale),
-        "sndr_gbw_high": search(gbw_scaled(params, GBW_HIGH), full_scale=full_scale),
+    variants = {
+        "sndr": params,
+        "sndr_gbw_low": gbw_scaled(params, GBW_LOW),
+        "sndr_gbw_high": gbw_scaled(params, GBW_HIGH),
     }
+
+    # every independent run goes in one batch, so that the lanes of the model stay full
+    jobs, spans = [], {}
+    for name, variant in variants.items():
+        points, variant_jobs = search_jobs(variant, full_scale=full_scale)
+        spans[name] = (points, len(jobs), len(jobs) + len(variant_jobs))
+        jobs += variant_jobs
+    ideal_first = len(jobs)
+    jobs += settled_jobs(ideal_params(), IDEAL_DBFS)
+    runs = tones(jobs)
+    tables = {name: search_table(points, runs[first:last]) for name, (points, first, last) in spans.items()}
+    ideal = mean(runs[ideal_first:])
+
     nominal = tables["sndr"]
     figures = peak_figures(nominal)
     worst_bin = figures["peak_bin"]
@@ -381,7 +529,6 @@ def sndr_figures(params, full_scale=FULL_SCALE):
     figures["sndr_nocurve_db"] = worst_peak(tables["sndr_nocurve"])[2]
     figures["curve_effect_db"] = abs(with_curves - figures["sndr_nocurve_db"])
 
-    ideal = settled_mean(ideal_params(), IDEAL_DBFS)
     figures["sndr_ideal_db"] = ideal["sndr_db"][0]
     figures["sndr_ideal_spread_db"] = spread(ideal)
     figures["ideal_error_db"] = abs(figures["sndr_ideal_db"] - IDEAL_REFERENCE_DB)
@@ -405,15 +552,21 @@ def write_sweep(path, tables, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def settled_figures(summary, runs):
+    """Mean, minimum and maximum of a settled mean's SNDR, HD2, HD3 and in-band noise, as named figures."""
+    figures = {"runs": runs}
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
+        if name in summary:
+            stem, unit = name.rsplit("_", 1)
+            figures[name], figures[f"{stem}_min_{unit}"], figures[f"{stem}_max_{unit}"] = summary[name]
+    return figures
+
+
 def compare(params, full_scale=FULL_SCALE):
     """The transistor spectrum's tone on the noiseless model, over settling lengths: mean, minimum and maximum."""
     quiet = changed(params, noise_in_vrms=0.0, comp_noise_v=0.0)
     summary = settled_mean(quiet, COMPARE_DBFS, COMPARE_BIN, COMPARE_CYCLES, COMPARE_SETTLES, full_scale)
-    figures = {"runs": len(COMPARE_SETTLES)}
-    for name in ("sndr_db", "hd2_dbc", "hd3_dbc", "noise_dbfs"):
-        stem, unit = name.rsplit("_", 1)
-        figures[name], figures[f"{stem}_min_{unit}"], figures[f"{stem}_max_{unit}"] = summary[name]
-    return figures
+    return settled_figures(summary, len(COMPARE_SETTLES))
 
 
 def override(params, settings, scales):

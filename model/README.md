@@ -5,23 +5,28 @@ The model is real-number SystemVerilog with one module per block of the loop, bu
 | Module | File | Contents |
 |---|---|---|
 | integrator | integrator.sv | OTA with DC gain, GBW, per-side output resistance and input curve, inside the RC integrator with its summing-node capacitance. Used for both stages |
-| comparator | comparator.sv | Sign of x2 plus seeded Gaussian input noise, one decision a clk edge |
-| nrz_dac | nrz_dac.sv | Thevenin level of DAC1 or DAC2 for the retimed bit, with linear edges |
-| hrz_dac | hrz_dac.sv | HRZ level in its active half, 0 V otherwise |
-| input_noise | input_noise.sv | Seeded white Gaussian noise added to vin |
-| loop | loop.sv | Top level: input tone, retiming flip-flop and the joins between the blocks |
+| comparator | comparator.sv | Sign of x2 plus seeded Gaussian input noise, one decision a clock period |
+| nrz_dac | nrz_dac.sv | Current of the Thevenin level of DAC1 or DAC2 through its path resistance, for the retimed bit, with linear edges |
+| hrz_dac | hrz_dac.sv | Current of the HRZ level through Rh in its active half, 0 otherwise |
+| input_noise | input_noise.sv | Seeded unit Gaussian draws, which each loop scales to its input noise |
+| loop | loop.sv | One run of the modulator: input tone, retiming flip-flop and the joins between the blocks |
+| lanes | lanes.sv | Top level: several loops side by side, one run a lane, with one noise source |
 | model_math | model_math.sv | Edge areas and the random number generator |
-| harness | harness.cpp | Reads a run file, steps the clock, writes the bits and prints the peak swings |
+| harness | harness.cpp | Reads run files, groups them into lanes, steps the model, writes the bits and prints the peak swings |
 
 ## Operation
 
-The comparator decides at each clk rising edge on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. A change of the bit to 1 takes effect dac_skew_s later than a change to 0, with both edges centred on that time, because unequal DAC edges leave a charge error at each bit change that depends on the bit pattern (the source of most of the second harmonic). The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
+The comparator decides at each rising edge of the modulator clock on x2 plus its noise, and the retimed bit drives both NRZ DACs from max(td_s, comp_delay_s) after that edge for one period. A change of the bit to 1 takes effect dac_skew_s later than a change to 0, with both edges centred on that time, because unequal DAC edges leave a charge error at each bit change that depends on the bit pattern (the source of most of the second harmonic). The HRZ path of that bit is active from hrz_start_s for hrz_width_s, so it reaches a few ns into the next period. Each DAC supplies its mean level over the step, so an edge between two grid points moves exactly its own charge.
 
 Each integrator is stepped by backward Euler on its node equations, with the input curve linearised at the present summing-node voltage. The product rout csum is close to one step and either term can be zero, which rules out an explicit method. The first stage sees the second summing node of the previous step through R2, so the two stages are solved one after the other.
 
 x1 and x2 are read n minus p. Because the integrating capacitors cross over, each integrator inverts against that reading (dx/dt is about -i/C), and the R2 path and the comparator see -x1 and -x2. A current step i into a summing node steps x by rout i, less the share rout (1/R1 + 1/Rdac1) i that the summing node takes back through its own resistors.
 
 The curve files are interpolated linearly with the end slopes held outside. The straight line of slope 1 replaces them for the runs without curves.
+
+## Run time
+
+Each evaluation of a Verilator model has a fixed cost in the runtime, so the model steps on both edges of its clk input, one evaluation a step, and several runs share each evaluation as lanes of one model (`MODEL_LANES` in the Makefile, 6). The harness takes any number of run files and groups them. The lanes share one noise source, so every run with input noise in a group has the same input seed, and runs without input noise fill the groups. The DAC edges keep their place in every period, so each DAC's current into the summing node is tabulated once for every step and bit pair, and the slopes of the input curves once for every segment. Every table entry is computed by the same operations as the step it replaces, and no compiler flag may reorder or contract floating-point arithmetic, so a run gives the same bits in any lane and group as alone, and the same as the model before these changes.
 
 ## Commands
 
@@ -35,7 +40,7 @@ The curve files are interpolated linearly with the end slopes held outside. The 
 
 A tone has the same phase at the first counted cycle whatever the settling length. A run with a longer settling therefore starts the loop on an earlier phase of the tone and leads it through another limit cycle. Without noise the loop repeats exactly, and a longer settling with the tone fixed to the start of the run would only shift the window over the same periodic pattern.
 
-The peak search runs tones in bins 13, 41 and 75 of 2^15 counted cycles (2.5, 8.0 and 14.6 kHz), so that HD2 and HD3 of each fall in the band. Each tone is run at -40 and -20 dBFS and in 1 dB steps from -12 to -1 dBFS. Every point is the mean of seeds 1 to 3, with the noise and distortion of the seeds averaged as powers. The peak of each tone is its best point, and the peak SNDR is the lowest of the three peaks. The GBW variants use the same search. The curve effect compares the peak with and without the input curves on the 1 dB steps of the tone with the lowest peak only, because the curves act at large amplitude. Two model runs go at a time.
+The peak search runs tones in bins 13, 41 and 75 of 2^15 counted cycles (2.5, 8.0 and 14.6 kHz), so that HD2 and HD3 of each fall in the band. Each tone is run at -40 and -20 dBFS and in 1 dB steps from -12 to -1 dBFS. Every point is the mean of seeds 1 to 3, with the noise and distortion of the seeds averaged as powers. The peak of each tone is its best point, and the peak SNDR is the lowest of the three peaks. The GBW variants use the same search. The curve effect compares the peak with and without the input curves on the 1 dB steps of the tone with the lowest peak only, because the curves act at large amplitude. Two model processes go at a time.
 
 The ideal loop uses the coefficients of `jessdm.coefficients` at td = 0, ideal DAC levels and timing, rout and csum of zero, linear curves and no noise. Its SNDR is the mean over settling lengths of 256, 259, 262 and 265 cycles, and is compared with 68.7 dB.
 
@@ -49,11 +54,11 @@ These figures use tests/cases/model_params.txt, plausible typical values with a 
 
 | Run | SNDR | Peak x1 | Peak x2 |
 |---|---|---|---|
-| sndr, peak of the sweep (at -8 dBFS) | 67.3 dB | | |
-| sndr, GBW scaled by 0.6 and 1.4 | 66.7 and 68.8 dB | | |
-| sndr, without curves | 68.1 dB | | |
-| sndr, ideal loop at -6 dBFS | 69.0 dB | | |
-| tone, -6 dBFS, bin 5 of 4096 | 66.1 dB | 0.185 V | 0.112 V |
-| tone, same, HRZ levels set to 0 V | 60.2 dB | 0.242 V | 0.169 V |
+| sndr, peak of the sweep (at -7 dBFS) | 67.3 dB | | |
+| sndr, GBW scaled by 0.6 and 1.4 | 67.1 and 68.0 dB | | |
+| sndr, without curves | 67.4 dB | | |
+| sndr, ideal loop at -6 dBFS | 69.7 dB | | |
+| tone, -6 dBFS, bin 5 of 4096 | 66.4 dB | 0.183 V | 0.108 V |
+| tone, same, HRZ levels set to 0 V | 59.3 dB | 0.241 V | 0.168 V |
 
-One `sndr` call takes about 40 CPU seconds, and one run of 2^15 cycles about 1 s.
+One `sndr` call takes about 55 CPU seconds, about 0.13 s a run of 2^15 cycles in a full group of lanes. A run alone fills its group with copies of itself, so it costs as much as six runs.
