@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1, a review of the plan for the drawn first integrator, the model and the decimator added S1 to S5, a review of the built design after the behavioural model added V1 to V8, and a review of the plan for the release and the drawn macro added W1 to W5. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
+The architecture plan was reviewed before design work by reading and arithmetic, and one reviewer also ran a single-pole loop model. No circuit was simulated for the review. A second reading of the plan added case C1, a review of the plan for the drawn first integrator, the model and the decimator added S1 to S5, a review of the built design after the behavioural model added V1 to V8, a review of the plan for the release and the drawn macro added W1 to W5, a review of the release added Y1 to Y3, and a review of the plan for run time, centring and the third-order mode added X1 to X5. Each finding below names the check in this project that covers it. Rows are those of ``signoff/jessdm.toml``; tests are under ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +153,43 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - Low, the matching claim cannot hold
      - An even number of equal units a side, with the schematic split to match.
      - The stage that draws integrator2: the centroid of every matched group read from the GDS.
+   * - Y1
+     - A clean clone of the release took 48.3 minutes on one machine of the project's kind against 24.5 minutes on another, about 235 CPU minutes. modulator_dc at tt and +0.5 FS took 551 CPU s there beside 580 s for the design before the release, so the machine and not the design doubled the recorded 278 s. A machine with 2 cores would be near CI's limit before the drawing stages add their runs.
+     - Blocks every landing on a slow or 2-core machine
+     - Run time is counted in yardsticks, the CPU time of the release's modulator_dc deck at tt and +0.5 FS run beside the present deck on the same machine. Every whole-loop run prints its time points, Newton iterations and OSDI devices beside its CPU time. The DAC logic has fewer transistors and the model's search runs faster. The planted fault that moves a model figure is aimed at a one-tone model bench.
+     - RUNTIME_COVER
+   * - Y2
+     - The coefficients are derived for the design R and C, while the bcs passives put the first integrator's RC product at 0.825 of design at fast_hot and the wcs ones at 1.2 at slow_cold. The transistor spectrum at fast_hot read 63.5 dB at -6 dBFS and the model's peak search 67.1 dB.
+     - Risks the 62 dB margin at fast_hot, holds the stretch row at 67.1 dB
+     - CENTRING_FIX
+     - CENTRING_COVER
+   * - Y3
+     - The pending list gave 278 s as the best CPU figure and the README 262 to 301 s, both from the faster machine, while the same deck takes 482 to 551 s on the slower one.
+     - Minor
+     - Every CPU figure names the run it comes from, and budgets are judged side by side in yardsticks.
+     - The README, the datasheet, ``doc/design_notes.rst`` and ``signoff/pending``.
+   * - X1
+     - In the third-order mode, resetting x2 and x3 alone after an overload leaves x1 at OTA1's output limit, about twice its normal peak. Returning from 1.2 FS to +0.65 FS, the review's loop model tripped 80 to 105 times in 950 cycles with density errors up to 0.125.
+     - Blocks recovery in the third-order mode
+     - A trip resets x2 and x3 and holds the bit at the trip's sign for 16 periods, which gave no second trip and a density error of 0.0007 at every corner.
+     - The third-order stages: a model bench at every corner recovering to +0.55, +0.65 and -0.65 FS and from starts with x1 at each limit, and a transistor recovery row at tt.
+   * - X2
+     - At about 50 us per PSP device a time point, the analog leaves alone cost about 5 ms of the 12 ms of a time point, so removing every device of the DAC logic still leaves over half of the whole-loop run.
+     - Blocked the run-time budget of this stage
+     - The budget is counted in yardsticks, each run prints its time points, iterations and devices, and fewer time points and iterations in the clock-edge windows are a means beside fewer devices.
+     - RUNTIME_COST
+   * - X3
+     - jessdm3 holds about 300 to 320 PSP devices against 192 and its stages add about 14 whole-loop transients, so CI would reach about 260 CPU minutes on the slower machine, about 130 minutes on 2 cores.
+     - Blocks CI on a 2-core machine after the third-order stages
+     - The run-time budget covers every stage (13, 16 and 24 yardsticks after the release, the macro and the third-order layout), and jessdm3's transistor loop runs once for its density, power and swing rows in one command bench.
+     - ``.ci/run`` prints each configuration's CPU time; the third-order stages measure their first-cut run before they add rows.
+   * - X4
+     - In the third-order mode 77 dB of quantisation SNR with 82.9 dB of thermal SNR combine to 76.0 dB, and OTA2 with R32 and Rdac32 add about 15 uVrms at the input, which brings the total to 75.8 dB before the losses that cost jessdm 2.4 to 3.8 dB.
+     - Risks the third-order peak row
+     - The second integrator's noise enters the budget and the model, the project's row is 74 dB, and optimised NTF zeros are adopted if the budget needs them.
+     - The third-order stages: a budget table with the spread of each step, and the model's search with and without the second integrator's noise.
+   * - X5
+     - Scaling x3 to fill 0.4 V puts OTA2's peak v_sum3 at 71 mV at nominal GBW and 98 mV at 0.6 times, and x2 at 51 and 72 mV, against a 50 mV budget.
+     - Risks the v_sum rows, the SNDR and false detector trips in the third-order mode
+     - x2 and x3 are scaled from the summing-node voltage (scales of at most about 0.29 and 0.077, C33 near 2 pF), and the detector's trip point is budgeted with its comparators' offset through the dividers.
+     - The third-order stages: rows for peak v_sum2 and v_sum3 at +/-0.65 FS at every corner, and the detector's trip point over 30 mismatch samples.

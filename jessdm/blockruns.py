@@ -344,9 +344,12 @@ def timing_parameters(run, out):
         "hrz_start_s": hrz_start(table["time"], table["clk"], table["hp"], table["hn"]),
         "dac_edge_s": transition_time(table["time"], (table["d"], table["db"])),
     }
+    return params
 
+
+def comparator_parameters(run, out):
     deck, figures = run("comparator_delay")
-    params["comp_delay_s"] = 1e-9 * figure(figures, deck, "decision_ns")
+    params = {"comp_delay_s": 1e-9 * figure(figures, deck, "decision_ns")}
     deck, figures = run("comparator_noise")
     params["comp_noise_v"] = figure(figures, deck, "comp_noise_v")
     return params
@@ -392,10 +395,22 @@ def run_groups(out, header, netlist, groups, root=ROOT):
 
 
 def block_runs(out, header, netlist, root=ROOT):
-    groups = (loop_parameters, curve_parameters, noise_parameters, timing_parameters, step_parameters,
-              element_parameters)
+    groups = (loop_parameters, curve_parameters, noise_parameters, timing_parameters, comparator_parameters,
+              step_parameters, element_parameters)
     params, comments = run_groups(out, header, netlist, groups, root)
     write_params(Path(out) / "params.txt", params, corner_comments() + comments)
+    return params
+
+
+def partial_runs(out, header, netlist, groups, design, root=ROOT):
+    """The parameters of the given groups from their decks, every other parameter from design (a dict)."""
+    params, comments = run_groups(out, header, netlist, groups, root)
+    overlap = set(params) & set(design)
+    if overlap:
+        raise RunError(f"design values given for parameters of the block runs: {', '.join(sorted(overlap))}")
+    params.update(design)
+    comments.append("design values, no block run: " + ", ".join(sorted(design)))
+    write_params(Path(out) / "params.txt", params, corner_comments() + comments, zero=tuple(design))
     return params
 
 
@@ -406,14 +421,14 @@ def integrator_runs(out, header, netlist, design, root=ROOT):
     comparator are left to design, because their decks take most of the block runs' time.
     """
     groups = (loop_parameters, curve_parameters, step_parameters, element_parameters)
-    params, comments = run_groups(out, header, netlist, groups, root)
-    overlap = set(params) & set(design)
-    if overlap:
-        raise RunError(f"design values given for parameters of the block runs: {', '.join(sorted(overlap))}")
-    params.update(design)
-    comments.append("design values, no block run: " + ", ".join(sorted(design)))
-    write_params(Path(out) / "params.txt", params, corner_comments() + comments, zero=tuple(design))
-    return params
+    return partial_runs(out, header, netlist, groups, design, root)
+
+
+def replay_runs(out, header, netlist, design, root=ROOT):
+    """Every deck that an open-loop replay of the first integrator reads; the comparator and the noise,
+    which a replay of a noiseless transistor run never uses, from design (a dict)."""
+    groups = (loop_parameters, curve_parameters, timing_parameters, step_parameters, element_parameters)
+    return partial_runs(out, header, netlist, groups, design, root)
 
 
 def main(argv=None):

@@ -100,7 +100,9 @@ def replay_figures(params, bits, td, transistor, vin_fs, scale):
 
 def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
     scale = full_scale()
-    params = parameters(folder, header, netlist)
+    unused = {name: model.design_timing()[name] for name in ("comp_delay_s", "comp_noise_v", "noise_in_vrms")}
+    blockruns.replay_runs(folder / "blocks", header, netlist, unused)
+    params = model.read_params(folder / "blocks" / "params.txt")
     bits, td, transistor, statistics = transistor_swing(folder, header, netlist, vin_fs)
     figures = replay_figures(params, bits, td, transistor, vin_fs, scale)
     figures.update({f"swing_{name}": value for name, value in statistics.items()})

@@ -303,7 +303,7 @@ def fake_groups(monkeypatch, tmp_path, design):
     monkeypatch.setattr(blockruns, "curve_parameters", group(run_names[4:8]))
     monkeypatch.setattr(blockruns, "step_parameters", group(run_names[8:10]))
     monkeypatch.setattr(blockruns, "element_parameters", lambda run, out: (group(run_names[10:])(run, out), ["note"]))
-    for name in ("noise_parameters", "timing_parameters"):
+    for name in ("noise_parameters", "timing_parameters", "comparator_parameters"):
         monkeypatch.setattr(blockruns, name, lambda run, out: pytest.fail("a deck outside the integrators ran"))
     return ran
 
@@ -327,3 +327,30 @@ def test_integrator_runs_refuse_design_values_for_measured_parameters(monkeypatc
     fake_groups(monkeypatch, tmp_path, design)
     with pytest.raises(blockruns.RunError, match="rh_ohm"):
         blockruns.integrator_runs(tmp_path, "header", "netlist", {**design, "rh_ohm": 328.3e3})
+
+
+def test_replay_runs_leave_out_the_comparator_and_the_noise(monkeypatch, tmp_path):
+    params = full_params(tmp_path)
+    unused = {"comp_delay_s": 0.0, "comp_noise_v": 0.0, "noise_in_vrms": 0.0}
+    timing = ("td_s", "hrz_start_s", "hrz_width_s", "dac_edge_s", "dac_skew_s")
+    ran = []
+
+    def group(label, names):
+        def parameters(run, out):
+            ran.append(label)
+            return {name: params[name] for name in names}
+        return parameters
+
+    measured = [name for name in blockruns.PARAMETERS if name not in unused and name not in timing]
+    monkeypatch.setattr(blockruns, "loop_parameters", group("loop", measured[:4]))
+    monkeypatch.setattr(blockruns, "curve_parameters", group("curve", measured[4:8]))
+    monkeypatch.setattr(blockruns, "step_parameters", group("step", measured[8:10]))
+    monkeypatch.setattr(blockruns, "element_parameters", group("elements", measured[10:]))
+    monkeypatch.setattr(blockruns, "timing_parameters", group("timing", timing))
+    for name in ("noise_parameters", "comparator_parameters"):
+        monkeypatch.setattr(blockruns, name, lambda run, out: pytest.fail("a deck that the replay never reads ran"))
+
+    written = blockruns.replay_runs(tmp_path, "header", "netlist", unused)
+    assert sorted(ran) == ["curve", "elements", "loop", "step", "timing"]
+    assert {name: written[name] for name in timing} == {name: params[name] for name in timing}
+    assert "comp_noise_v = 0" in (tmp_path / "params.txt").read_text().splitlines()
