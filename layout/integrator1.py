@@ -433,8 +433,8 @@ def draw_ota1(layout):
 
 UNIT_LENGTH = "48.955u"
 UNIT_LENGTH_UM = 48.955
-CAP_SIDE = "64.5u"
 CAP_SIDE_UM = 64.5
+CAP_SIDE = "%gu" % CAP_SIDE_UM
 
 LAYERS = {
     "gatpoly": GATPOLY,
@@ -753,29 +753,30 @@ def draw_rcdac1(layout):
                           size, pitch, margin)
 
     px, py = pitch_x, pitch_y
+    side = CAP_SIDE_UM
 
     # top plates: vgp on TopMetal1, vgn crossing it on TopMetal2
-    array_rect("topmetal1", px + 50, py + 20, 2 * px + 14.5, py + 44, both=False)
+    array_rect("topmetal1", px + side - 14.5, py + 20, 2 * px + 14.5, py + 44, both=False)
     for layer in ("topmetal1", "metal5"):
-        array_rect(layer, 40, 76.5, 48, py + 3)
-        array_rect(layer, 40, 76.5, px + 20, 80.5)
-        array_rect(layer, px + 12, 61.5, px + 20, 80.5)
-    array_rect("topmetal2", 20, 56, 28, 72.5)
-    array_rect("topmetal2", 20, 68.5, px + 50, 72.5)
-    array_rect("topmetal2", px + 42, 68.5, px + 50, py + 8)
-    array_vias("topvia2", 20, 56, 28, 62.5, 0.9, 2.0, 0.6)
+        array_rect(layer, 40, side + 12, 48, py + 3)
+        array_rect(layer, 40, side + 12, px + 20, side + 16)
+        array_rect(layer, px + 12, side - 3, px + 20, side + 16)
+    array_rect("topmetal2", 20, side - 8.5, 28, side + 8)
+    array_rect("topmetal2", 20, side + 4, px + 50, side + 8)
+    array_rect("topmetal2", px + 42, side + 4, px + 50, py + 8)
+    array_vias("topvia2", 20, side - 8.5, 28, side - 2, 0.9, 2.0, 0.6)
     array_vias("topvia2", px + 42, py + 1.5, px + 50, py + 8, 0.9, 2.0, 0.6)
 
     # bottom plates: voutn on Metal5, voutp crossing it on Metal4
-    array_rect("metal5", px + 50, py + 20, 2 * px + 14.5, py + 44, both=False)
-    array_rect("metal5", px + 60, 20, 2 * px + 4.5, 44, both=False)
-    array_rect("metal5", 20, 64, 28, 68.5)
-    array_rect("metal5", px + 42, 80.0, px + 50, py)
-    array_rect("metal4", 20, 65, 28, 72.5)
-    array_rect("metal4", 20, 68.5, px + 50, 72.5)
-    array_rect("metal4", px + 42, 68.5, px + 50, 82.5)
-    array_vias("via4", 20, 65.2, 28, 68.3, 0.19, 0.5, 0.1)
-    array_vias("via4", px + 42, 80.2, px + 50, 82.3, 0.19, 0.5, 0.1)
+    array_rect("metal5", px + side - 14.5, py + 20, 2 * px + 14.5, py + 44, both=False)
+    array_rect("metal5", px + side - 4.5, 20, 2 * px + 4.5, 44, both=False)
+    array_rect("metal5", 20, side - 0.5, 28, side + 4)
+    array_rect("metal5", px + 42, side + 15.5, px + 50, py)
+    array_rect("metal4", 20, side + 0.5, 28, side + 8)
+    array_rect("metal4", 20, side + 4, px + 50, side + 8)
+    array_rect("metal4", px + 42, side + 4, px + 50, side + 18)
+    array_vias("via4", 20, side + 0.7, 28, side + 3.8, 0.19, 0.5, 0.1)
+    array_vias("via4", px + 42, side + 15.7, px + 50, side + 17.8, 0.19, 0.5, 0.1)
 
     # summing-node drops from the array to the row wires
     vgp_drop = cap_x + 2 * px - gap_column / 2
@@ -788,7 +789,7 @@ def draw_rcdac1(layout):
     # outputs from the corner units to the east edge
     for net, row in (("voutp", 0), ("voutn", 1)):
         y = cap_y + row * py + 32
-        drawing.rect("metal5", cap_x + 3 * px + 60, y - 4, east, y + 4)
+        drawing.rect("metal5", cap_x + 3 * px + side - 4.5, y - 4, east, y + 4)
         drawing.stack("Metal3", "Metal5", east - 1.0, y)
         drawing.port(net, "metal3", east - 2.0, y - 1.0, east, y + 1.0)
 
