@@ -8,7 +8,7 @@ equation 3.26.  Times are in units of Ts and poles in units of fs.
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 FS = 6.4e6
 K1 = 0.25
@@ -118,10 +118,26 @@ def elements(coefficients, c1, c2, scale1, scale2, fs=FS):
 DESIGN = dict(c=0.5, td_ns=4.0, scale1=0.25, scale2=0.1, c1=25e-12, c2=6.25e-12)
 
 
+# C1 is drawn 1.25 times its derived value. The passives move every RC product from 0.825 (bcs, fast_hot)
+# to 1.2 times (wcs, slow_cold) of design, and this factor gave the highest worst-corner peak SNDR in the
+# model's search over that spread.
+CENTRING = dict(c1=1.25)
+
+
 def design(td_ns=DESIGN["td_ns"]):
     """Coefficients and per-side elements of the design set at the loop delay td_ns."""
     k = derive(DESIGN["c"], td_ns * 1e-9 * FS, DESIGN["scale1"], DESIGN["scale2"])
     return k, elements(k, DESIGN["c1"], DESIGN["c2"], DESIGN["scale1"], DESIGN["scale2"])
+
+
+def drawn(derived, centring=CENTRING):
+    """The elements as drawn: the derived set with each centred element scaled by its factor."""
+    for name, factor in centring.items():
+        if name not in Elements.__dataclass_fields__:
+            raise ValueError(f"no element {name}")
+        if factor <= 0:
+            raise ValueError(f"{name}: factor {factor} must be positive")
+    return replace(derived, **{name: getattr(derived, name) * factor for name, factor in centring.items()})
 
 
 def main(argv=None):
@@ -143,6 +159,13 @@ def main(argv=None):
     print(f"tau_D1st + td = {k.tau1:.4f} Ts  tau_D2nd + td = {k.tau2:.4f} Ts  ({k.iterations} iterations)")
     print(f"R1 = Rdac1 = {e.r1 / 1e3:.1f} kOhm  C1 = {e.c1 * 1e12:.2f} pF")
     print(f"R2 = {e.r2 / 1e3:.1f} kOhm  Rdac2 = {e.rdac2 / 1e3:.1f} kOhm  Rh = {e.rh / 1e3:.1f} kOhm  C2 = {e.c2 * 1e12:.2f} pF")
+
+    # drawn values
+    d = drawn(e)
+    for name, factor in CENTRING.items():
+        value = getattr(d, name)
+        text = f"{value * 1e12:.2f} pF" if name.startswith("c") else f"{value / 1e3:.1f} kOhm"
+        print(f"drawn, centred on the passives' spread: {name.upper()} = {text} ({factor:g} times derived)")
     return 0
 
 

@@ -433,7 +433,7 @@ def draw_ota1(layout):
 
 UNIT_LENGTH = "48.955u"
 UNIT_LENGTH_UM = 48.955
-CAP_SIDE_UM = 64.5
+CAP_SIDE_UM = 72.12
 CAP_SIDE = "%gu" % CAP_SIDE_UM
 
 LAYERS = {

@@ -22,15 +22,16 @@ xrdacn_2 rdacn_1 rdacn_2 vss rppd w=0.5u l=48.955u
 xrdacn_3 rdacn_2 rdacn_3 vss rppd w=0.5u l=48.955u
 xrdacn_4 rdacn_3 vgn vss rppd w=0.5u l=48.955u
 
-* c1 = 25 pF as four 6.25 pF units, top plate on the summing node
-xc1p1 vgp voutn cap_cmim w=64.5u l=64.5u
-xc1p2 vgp voutn cap_cmim w=64.5u l=64.5u
-xc1p3 vgp voutn cap_cmim w=64.5u l=64.5u
-xc1p4 vgp voutn cap_cmim w=64.5u l=64.5u
-xc1n1 vgn voutp cap_cmim w=64.5u l=64.5u
-xc1n2 vgn voutp cap_cmim w=64.5u l=64.5u
-xc1n3 vgn voutp cap_cmim w=64.5u l=64.5u
-xc1n4 vgn voutp cap_cmim w=64.5u l=64.5u
+* c1 = 31.25 pF, 1.25 times the derived 25 pF to centre the loop on the passives' spread
+* four 7.81 pF units, top plate on the summing node
+xc1p1 vgp voutn cap_cmim w=72.12u l=72.12u
+xc1p2 vgp voutn cap_cmim w=72.12u l=72.12u
+xc1p3 vgp voutn cap_cmim w=72.12u l=72.12u
+xc1p4 vgp voutn cap_cmim w=72.12u l=72.12u
+xc1n1 vgn voutp cap_cmim w=72.12u l=72.12u
+xc1n2 vgn voutp cap_cmim w=72.12u l=72.12u
+xc1n3 vgn voutp cap_cmim w=72.12u l=72.12u
+xc1n4 vgn voutp cap_cmim w=72.12u l=72.12u
 
 * nrz switches, d = 1 pulls dac1p to vrefn and dac1n to vrefp
 * about 285 ohm (nmos) and 295 ohm (pmos) at slow_cold, below 0.5% of rdac1

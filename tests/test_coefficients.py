@@ -56,6 +56,29 @@ def test_design_elements():
     assert e.rh == pytest.approx(328.3e3, rel=1e-3)
 
 
+def test_drawn_set_scales_c1_alone():
+    _, derived = coefficients.design()
+    drawn = coefficients.drawn(derived)
+    assert drawn.c1 == pytest.approx(coefficients.CENTRING["c1"] * derived.c1, rel=1e-12)
+    assert drawn.c1 == pytest.approx(31.25e-12, rel=1e-3)
+    for name in ("r1", "rdac1", "r2", "rdac2", "rh", "c2"):
+        assert getattr(drawn, name) == getattr(derived, name)
+
+
+def test_drawn_set_scales_in_both_directions():
+    _, derived = coefficients.design()
+    assert coefficients.drawn(derived, dict(r2=0.9, c2=1.2)).r2 == pytest.approx(0.9 * derived.r2)
+    assert coefficients.drawn(derived, dict(r2=0.9, c2=1.2)).c2 == pytest.approx(1.2 * derived.c2)
+    assert coefficients.drawn(derived, {}) == derived
+
+
+@pytest.mark.parametrize("centring", [dict(c3=1.1), dict(c1=0), dict(c1=-1.25)])
+def test_drawn_rejects_bad_centring(centring):
+    _, derived = coefficients.design()
+    with pytest.raises(ValueError):
+        coefficients.drawn(derived, centring)
+
+
 @pytest.mark.parametrize("arguments", [dict(c=0), dict(c=0.5, td=-0.1), dict(c=0.5, td=0.6), dict(c=0.5, scale1=0)])
 def test_rejects_bad_input(arguments):
     with pytest.raises(ValueError):
@@ -67,6 +90,8 @@ def test_command_prints_elements(capsys):
     out = capsys.readouterr().out
     assert "Rdac2 = 279.8 kOhm" in out
     assert "Rh = 328.3 kOhm" in out
+    assert "R1 = Rdac1 = 100.0 kOhm  C1 = 25.00 pF" in out
+    assert "C1 = 31.25 pF (1.25 times derived)" in out
 
 
 def test_design_set_gives_the_design_elements():

@@ -63,6 +63,35 @@ def test_dac_resistors_follow_the_derivation():
     assert resistor("xrhp", rcdac2) / resistor("xrdacp", rcdac2) == pytest.approx(k.k2 / k.kh, rel=0.005)
 
 
+# the kit's typical area and perimeter terms
+def cmim_value(parameters, area=1.5e-15, perimeter=40e-18):
+    values = dict(re.findall(r"\b(w|l)\s*=\s*([0-9.]+)u", parameters))
+    width, length = float(values["w"]), float(values["l"])
+    return area * width * length + perimeter * 2 * (width + length)
+
+
+def capacitor(top, bottom, text):
+    units = re.findall(rf"^x\S+\s+{top}\s+{bottom}\s+cap_cmim\s+(.*)$", text, re.MULTILINE)
+    assert units, f"no cap_cmim from {top} to {bottom}"
+    return sum(cmim_value(parameters) for parameters in units)
+
+
+def test_c1_is_the_drawn_value():
+    _, derived = coefficients.design()
+    drawn = coefficients.drawn(derived)
+    rcdac1 = (SPICE / "rcdac1.sp").read_text()
+    for top, bottom in (("vgp", "voutn"), ("vgn", "voutp")):
+        assert capacitor(top, bottom, rcdac1) == pytest.approx(drawn.c1, rel=0.002)
+        assert capacitor(top, bottom, rcdac1) != pytest.approx(derived.c1, rel=0.05)
+
+
+def test_c2_is_the_derived_value():
+    _, derived = coefficients.design()
+    rcdac2 = (SPICE / "rcdac2.sp").read_text()
+    for top, bottom in (("vgp", "voutn"), ("vgn", "voutp")):
+        assert capacitor(top, bottom, rcdac2) == pytest.approx(coefficients.drawn(derived).c2, rel=0.002)
+
+
 def total_width(text, drain, gate):
     pattern = rf"^x\S+\s+{drain}\s+{gate}\s+vss\s+vss\s+sg13_lv_nmos\s+w=([0-9.]+)u\s+l=2u"
     widths = [float(width) for width in re.findall(pattern, text, re.MULTILINE)]
