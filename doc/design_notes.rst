@@ -109,6 +109,59 @@ Floating resistor dummies gave a false operating point
 OTA1 CM loop lost 7 degrees once drawn
    The first OTA1 layout read a CM phase margin of 54.8 degrees at tt against 62.0 on the schematic (ota1_loop, extracted). Removing the extracted capacitors one net at a time traced it to about 270 fF on source_p and source_n, where the drain buses ran over the gate straps. Shorter drain buses and gate connections moved away from the drain side brought it to 65.7 degrees.
 
+C1 array wiring fixed to 64.5 um units
+   The wiring of the C1 array (the plate bridges, the TopMetal2 and Metal4 crossings, the output stubs) was drawn at offsets that held only for units of 64.5 um, so the centred C1 (note Loop centred on the passives' spread) could not be drawn by changing the unit side alone. Every offset in the gaps and near the far edge of a unit is now taken from the unit side, and at 64.5 um the script writes the same ota1, rcdac1 and integrator1 as before (an XOR of the three GDS files is empty on every layer). C1 is now four units of 72.12 um a side, 7.81 pF each from the kit's typical 1.5 fF/um2 and 40 aF/um. rcdac1 grows from 286.6 x 219.6 um to 317.1 x 234.8 um (74,463 um2) and integrator1 from 612.1 x 265.3 um to 642.6 x 280.6 um (180,279 um2), of which C1 covers 41,611 um2 instead of 33,282 um2. ``signoff run signoff/integrator1.toml`` passed DRC and LVS on all three cells, the planted crossed outputs failed LVS as they must, and the noise row read 29.8 to 35.9 uVrms (fast_hot, extracted).
+
+   The rows that C1 can move were read again with ``signoff sim signoff/jessdm.toml BENCH --corner C`` (OTA1 and rcdac1 extracted, the rest schematic). The release's figures of ota1_loop, integrator1_noise and modulator_dc come from the same commands on a copy of the release's sources on the same machine, where they agree with the release's records, and the other two from those records. Each cell lists slow_cold, tt and fast_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Release
+        - C1 at 1.25 times
+      * - OTA1 GBW (ota1_loop)
+        - 2.60, 3.18, 3.84 MHz
+        - 2.60, 3.18, 3.84 MHz
+      * - OTA1 phase margin (ota1_loop)
+        - 89.4, 87.4, 84.0 deg
+        - 88.8, 86.8, 83.3 deg
+      * - OTA1 CM phase margin (ota1_loop)
+        - 62.5, 64.7, 68.1 deg
+        - 62.0, 64.4, 67.9 deg
+      * - Input-referred noise (integrator1_noise)
+        - 29.5, 32.4, 35.7 uVrms
+        - 29.8, 32.7, 35.9 uVrms
+      * - Noise gain at 10 kHz (integrator1_noise)
+        - 2.007, 2.004, 2.002
+        - 2.012, 2.008, 2.004
+      * - Offset sigma, 30 samples (integrator1_offset, tt only)
+        - 0.92 mV
+        - 0.92 mV
+      * - Peak x1, +0.75 FS (modulator_dc)
+        - 0.163, 0.201, 0.260 V
+        - 0.152, 0.170, 0.203 V
+      * - Peak x2, +0.75 FS (modulator_dc)
+        - 0.080, 0.151, 0.325 V
+        - 0.071, 0.095, 0.169 V
+      * - Peak v_sum1, +0.75 FS (modulator_dc)
+        - 40.3, 40.4, 44.0 mV
+        - 40.5, 40.5, 44.1 mV
+      * - Peak v_sum2, +0.75 FS (modulator_dc)
+        - 32.0, 35.8, 41.1 mV
+        - 31.8, 33.3, 35.7 mV
+      * - OTA1 sink margin, +0.75 FS (modulator_dc)
+        - 2.80, 3.53, 4.51
+        - 2.81, 3.59, 4.65
+      * - OTA2 sink margin, +0.75 FS (modulator_dc)
+        - 1.65, 1.69, 1.80
+        - 1.65, 1.74, 1.88
+      * - Model peak x1 against the transistors, +0.5 FS (model_swing)
+        - 6.7, 5.3, 3.9%
+        - 5.1, 5.8, 4.3%
+
+   OTA1's phase margins fall by 0.3 to 0.7 degrees under the larger C1 and its bottom plates, and GBW is unchanged to four digits. The input noise rises by 0.2 to 0.3 uVrms, all of it above 2 kHz, because OTA1's noise reaches the input through 1 + R1/Rdac1 + s R1 C1, whose last term grows with C1. Peak x1 falls by about the 20% that 1/1.25 predicts at fast_hot and by less at the other corners. The x1 and x2 peaks are single runs of a loop with limit cycles, which can move a peak by up to 20% between runs that differ only in their time steps, so only the fall of x2 at fast_hot (48%) and tt (37%) stands clear of that scatter. The peak v_sum1 is set by the DAC-edge step through OTA1's output resistance, which C1 does not change, and moves by less than 0.2 mV. At -0.5 and +0.5 FS (``--at vin_fs=-0.5,0.5``, all three corners) the density error reads at most 0.0052, the peak v_sum1 39.7 mV, x1 0.179 V and x2 0.109 V, the sink margins at least 3.26 (OTA1) and 1.68 (OTA2), and the power 166.5 uW at tt.
+
 Extracted OTA1 tripled the modulator's CPU time
    Magic extracts every finger as a transistor of its own, so the extracted OTA1 held 287 transistor instances, which merge into 23, and the first full run with the drawn leaves timed out on every modulator_dc run at 10 minutes. A tenth of the tt run took 61 CPU seconds against 22 on the schematic. ``make extract`` now merges parallel fingers with the same gate, bulk, length and diffusion nets into one kit device with the summed widths and junction areas, and keeps every extracted capacitor. A whole run at tt and +0.5 FS then took 278 CPU seconds, still over the 240 s budget, which stays open.
 
@@ -166,7 +219,193 @@ Peak SNDR under 68 dB at fast_hot
    3. OTA1 DC gain, 176 at fast_hot: 400 (``--set ota1_dc_gain=400``) 66.9 dB, 1000 66.7 dB, inside the spread, so OTA1 was not changed.
    4. Loop delay and HRZ start of tt (``--set td_s=4.017e-9 --set hrz_start_s=8.2e-8``): 66.8 dB.
 
-   What moves the peak is the first integrator's RC product, which the bcs passives at fast_hot set 17.5% under its design value (20% over at slow_cold, where the peak is highest). The design R1, Rdac1, C1 and R2 in the fast_hot parameters (``--set r1_ohm=100e3 --set rdac1_ohm=100e3 --set c1_f=25e-12 --set r2_ohm=60108``) read 69.8 dB. C1 10% over its design value at every corner (``--scale c1_f=1.1``) reads 68.1 dB at fast_hot, 68.8 dB at tt and 69.6 dB at slow_cold, the fast_hot gain again inside the spread. That is a change of the loop coefficients away from the derived set, in the drawn first integrator, and it is left to the stage that redraws integrator1, with the x1 swing rows and the transistor spectrum to be read again. The row stays in ``signoff/pending`` with 67.1 dB.
+   What moves the peak is the first integrator's RC product, which the bcs passives at fast_hot set 17.5% under its design value (20% over at slow_cold, where the peak is highest). The design R1, Rdac1, C1 and R2 in the fast_hot parameters (``--set r1_ohm=100e3 --set rdac1_ohm=100e3 --set c1_f=25e-12 --set r2_ohm=60108``) read 69.8 dB. C1 10% over its design value at every corner (``--scale c1_f=1.1``) reads 68.1 dB at fast_hot, 68.8 dB at tt and 69.6 dB at slow_cold, the fast_hot gain again inside the spread. That is a change of the loop coefficients away from the derived set, and the next note makes it in the drawn first integrator.
+
+Loop centred on the passives' spread
+   The compensated coefficients are derived for the design R and C, but the bcs passives set every RC product at 0.825 of its design value at fast_hot and the wcs passives at 1.2 times at slow_cold, while the bias holds GBW times RC near its design value. The element values were therefore chosen for the highest worst-corner peak over the three corners. Each candidate is one ``python3 -m jessdm.model search --params PARAMS --scale c1_f=F`` (with a further ``--scale`` for the other elements named) on the block-run parameters of the release's ``model_sndr`` at each corner, so that the same physical change scales the element at every corner. A cell gives the peak in dB and, in brackets, the spread of the three seeds at that tone's peak.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C1 factor
+        - tt
+        - slow_cold
+        - fast_hot
+        - Worst
+      * - 1.00 (derived)
+        - 68.00 (1.40)
+        - 70.03 (2.25)
+        - 67.13 (1.52)
+        - 67.13
+      * - 1.05
+        - 68.35 (1.29)
+        - 69.56 (1.08)
+        - 67.15 (0.77)
+        - 67.15
+      * - 1.10
+        - 68.76 (1.90)
+        - 69.61 (1.49)
+        - 68.08 (0.86)
+        - 68.08
+      * - 1.15
+        - 69.86 (1.16)
+        - 70.27 (0.98)
+        - 68.06 (1.34)
+        - 68.06
+      * - 1.20
+        - 69.88 (0.86)
+        - 70.18 (2.22)
+        - 68.88 (1.58)
+        - 68.88
+      * - 1.25
+        - 69.63 (1.73)
+        - 70.46 (1.13)
+        - 68.99 (2.31)
+        - 68.99
+      * - 1.30
+        - 70.69 (1.83)
+        - 69.04 (1.78)
+        - 69.42 (1.06)
+        - 69.04
+      * - 1.35
+        - 70.23 (0.92)
+        - 68.49 (1.55)
+        - 70.36 (0.73)
+        - 68.49
+      * - 1.40
+        - 69.89 (0.83)
+        - 68.11 (0.75)
+        - 69.97 (2.33)
+        - 68.11
+      * - 1.50
+        - 68.04 (1.67)
+        - 67.55 (1.19)
+        - 69.95 (1.21)
+        - 67.55
+
+   fast_hot is the worst corner up to 1.25 times and slow_cold from 1.3 times on. From 1.2 to 1.3 times the worst corner reads 68.88 to 69.04 dB, within the spread of each other, and 1.75 to 1.91 dB above the derived value. That gain is larger than the spreads of the derived value and of 1.2 and 1.3 times, but not larger than the 2.31 dB of 1.25 times at fast_hot. The candidates from 1.0 to 1.4 times were therefore searched again with seeds 1 to 9, by a script that passes ``seeds=range(1, 10)`` to ``jessdm.model.search``. The spread of nine seeds is wider, but their standard deviation at the worst point is 0.26 to 0.89 dB, so a nine-seed mean holds to about 0.3 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - C1 factor
+        - tt
+        - slow_cold
+        - fast_hot
+        - Worst
+      * - 1.00 (derived)
+        - 68.03 (2.86)
+        - 69.85 (2.27)
+        - 67.23 (1.87)
+        - 67.23
+      * - 1.10
+        - 69.27 (2.74)
+        - 70.01 (2.29)
+        - 67.93 (1.88)
+        - 67.93
+      * - 1.20
+        - 69.77 (2.24)
+        - 69.96 (2.22)
+        - 68.72 (3.36)
+        - 68.72
+      * - 1.25
+        - 69.92 (2.37)
+        - 69.46 (2.82)
+        - 68.91 (2.54)
+        - 68.91
+      * - 1.30
+        - 70.06 (2.44)
+        - 69.57 (2.05)
+        - 69.33 (2.48)
+        - 69.33
+      * - 1.35
+        - 69.85 (2.21)
+        - 68.35 (1.89)
+        - 70.24 (1.65)
+        - 68.35
+      * - 1.40
+        - 69.58 (2.15)
+        - 68.34 (1.71)
+        - 69.98 (2.33)
+        - 68.34
+
+   With nine seeds the worst corner rises from 67.23 dB at the derived value to 68.72, 68.91 and 69.33 dB at 1.2, 1.25 and 1.3 times, and falls to 68.35 dB at 1.35 times, where slow_cold reads 1.2 dB below 1.3 times. 1.3 times reads highest, but by less than the spread. C1 is drawn at 1.25 times (31.25 pF), in the middle of that plateau, one step further than 1.3 times from the loss at slow_cold and with less area.
+
+   The second integrator's elements were scaled one at a time with C1 at 1.25 times:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Element
+        - tt
+        - slow_cold
+        - fast_hot
+        - Worst
+      * - C2 at 0.9
+        - 70.16 (1.38)
+        - 69.55 (1.60)
+        - 68.93 (1.33)
+        - 68.93
+      * - C2 at 1.1
+        - 70.35 (2.04)
+        - 69.84 (2.80)
+        - 68.86 (1.35)
+        - 68.86
+      * - R2 at 0.9
+        - 69.44 (1.02)
+        - 70.34 (0.87)
+        - 68.22 (1.34)
+        - 68.22
+      * - R2 at 1.1
+        - 69.76 (0.93)
+        - 68.20 (1.81)
+        - 69.84 (1.56)
+        - 68.20
+      * - Rdac2 at 0.9
+        - 69.27 (1.01)
+        - 68.14 (1.40)
+        - 70.25 (0.98)
+        - 68.14
+      * - Rdac2 at 1.1
+        - 69.14 (1.99)
+        - 70.24 (1.73)
+        - 68.10 (2.34)
+        - 68.10
+      * - Rh at 0.9
+        - 70.33 (1.63)
+        - 69.28 (0.95)
+        - 68.79 (1.94)
+        - 68.79
+      * - Rh at 1.1
+        - 69.79 (1.13)
+        - 68.73 (0.88)
+        - 69.72 (2.25)
+        - 68.73
+
+   R2 and Rdac2 trade fast_hot against slow_cold by 1.5 to 2 dB for 10%, and C2 and Rh move the worst corner by less than the spread. None raises the worst corner above C1 alone, so rcdac2 keeps its derived values. ``python3 -m jessdm.coefficients`` prints the derived set and below it the drawn C1 with its factor (``CENTRING`` in ``jessdm/coefficients.py``), and ``tests/test_netlists.py`` holds the C1 units of ``spice/rcdac1.sp`` to the drawn value.
+
+   With C1 redrawn (note C1 array wiring fixed to 64.5 um units), ``signoff sim signoff/jessdm.toml model_sndr --corner C`` ran new block runs at each corner (extracted OTA1 and rcdac1, the rest schematic). The release's figures are those of its ``model_sndr``. Each cell lists tt, slow_cold and fast_hot, with the seed spread of the peak in brackets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Release
+        - C1 at 1.25 times
+      * - Peak SNDR
+        - 68.00 (1.40), 70.03 (2.25), 67.13 (1.52) dB
+        - 70.29 (0.98), 69.52 (1.87), 69.04 (1.52) dB
+      * - Peak SNDR, both GBWs at 0.6 times
+        - 68.0, 68.4, 63.5 dB
+        - 69.2, 70.4, 67.9 dB
+      * - Peak SNDR, both GBWs at 1.4 times
+        - 68.6, 70.2, 67.9 dB
+        - 69.6, 68.3, 69.4 dB
+      * - Effect of the OTA input curves
+        - 0.23, 0.03, 0.67 dB
+        - 0.16, 0.21, 0.53 dB
+
+   The block runs read C1 at 1.2497 times the release's at every corner, and no other parameter moved by more than 1.2% (OTA1's output resistance 0.4 to 0.9% lower, the summing-node capacitance 0.9% higher, the input noise 0.5 to 1.1% higher). The worst corner is now fast_hot at 69.04 dB, 1.9 dB above the release and above the seed spread of either run, and the stretch row of 68 dB at the worst corner is met. slow_cold reads 0.5 dB lower than the release, inside its spread. Both GBW stretch rows now read at least 67.9 dB, against 63.5 dB at fast_hot and 0.6 times before.
 
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.
