@@ -118,9 +118,8 @@ def elements(coefficients, c1, c2, scale1, scale2, fs=FS):
 DESIGN = dict(c=0.5, td_ns=4.0, scale1=0.25, scale2=0.1, c1=25e-12, c2=6.25e-12)
 
 
-# C1 is drawn 1.25 times its derived value. The passives move every RC product from 0.825 (bcs, fast_hot)
-# to 1.2 times (wcs, slow_cold) of design, and this factor gave the highest worst-corner peak SNDR in the
-# model's search over that spread.
+# the passives move every RC product from 0.825 (bcs, fast_hot) to 1.2 times (wcs, slow_cold) of design,
+# and C1 at 1.25 times its derived value gave the best worst-corner peak SNDR of the model's search over that spread
 CENTRING = dict(c1=1.25)
 
 

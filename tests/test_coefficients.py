@@ -65,7 +65,7 @@ def test_drawn_set_scales_c1_alone():
         assert getattr(drawn, name) == getattr(derived, name)
 
 
-def test_drawn_set_scales_in_both_directions():
+def test_drawn_set_scales_any_element():
     _, derived = coefficients.design()
     assert coefficients.drawn(derived, dict(r2=0.9, c2=1.2)).r2 == pytest.approx(0.9 * derived.r2)
     assert coefficients.drawn(derived, dict(r2=0.9, c2=1.2)).c2 == pytest.approx(1.2 * derived.c2)
