@@ -110,8 +110,9 @@ def swing(folder, header, netlist, vin_fs=SWING_VIN_FS):
 
 
 def design_elements(params):
-    """The parameters with the first integrator's R and C at their design values instead of the corner's."""
-    _, e = coefficients.design()
+    """The parameters with the first integrator's R and C at their drawn design values instead of the corner's."""
+    _, derived = coefficients.design()
+    e = coefficients.drawn(derived)
     return model.changed(params, r1_ohm=e.r1, rdac1_ohm=e.rdac1, c1_f=e.c1, r2_ohm=e.r2)
 
 

@@ -49,7 +49,8 @@ def test_design_elements_replace_the_first_integrator_only():
     corner = model.changed(params, r1_ohm=111e3, c1_f=27e-12, rdac2_ohm=300e3)
     design = modelbench.design_elements(corner).values
     assert abs(design["r1_ohm"] - 100e3) < 1e3
-    assert abs(design["c1_f"] - 25e-12) < 1e-15
+    # C1 is drawn 1.25 times its derived 25 pF
+    assert abs(design["c1_f"] - 31.25e-12) < 1e-15
     assert design["rdac2_ohm"] == 300e3
 
 
