@@ -3,13 +3,13 @@
 .subckt dac_logic clk q qb d db hp hpb hn hnb hz hzb dout vdd vss
 
 .subckt inv a y vdd vss
-* latch nodes and one nmos hrz switch
+* one nmos hrz switch and its wire
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends inv
 
 .subckt drive a y vdd vss
-* clock lines, the zero switches and the dout wire, 10 to 20 fF
+* clock lines, slave inputs, the zero switches and the dout wire, 10 to 20 fF
 xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends drive
@@ -40,7 +40,7 @@ xp a onb y vdd sg13_lv_pmos w=0.3u l=0.5u
 .ends hold
 
 .subckt nand3 a b c y vdd vss
-* drives a 4 um pmos switch and its wire directly
+* drives a 4 um pmos switch and its wire directly, a is nearest the output
 xn1 y a m1 vss sg13_lv_nmos w=1u l=0.13u
 xn2 m1 b m2 vss sg13_lv_nmos w=1u l=0.13u
 xn3 m2 c vss vss sg13_lv_nmos w=1u l=0.13u
@@ -49,9 +49,19 @@ xpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xpc y c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends nand3
 
+.subckt nor3 a b c y vdd vss
+* drives a 4 um nmos switch and its wire directly, a is nearest the supply
+xn1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1 m1 a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 m2 b m1 vdd sg13_lv_pmos w=2u l=0.13u
+xp3 y c m2 vdd sg13_lv_pmos w=2u l=0.13u
+.ends nor3
+
 * clock delay
-* 66 kohm and 48 fF straight off the clock port, about 3 ns at tt
-xr clk r vss rppd w=0.5u l=128u
+* 72 kohm and 48 fF straight off the clock port, about 4 ns from clk to d at tt
+xr clk r vss rppd w=0.5u l=140u
 xc r vss cap_cmim w=5.5u l=5.5u
 xreceive r c1 vdd vss receive
 xck c1 ck vdd vss drive
@@ -62,38 +72,36 @@ xckb ck ckb vdd vss drive
 * so no node regenerates while it is written
 xpm q m ckb ck vdd vss pass
 xpmb qb mb ckb ck vdd vss pass
-xim m nm vdd vss inv
-ximb mb nmb vdd vss inv
+xim m nm vdd vss drive
+ximb mb nmb vdd vss drive
 xhm nmb m ck ckb vdd vss hold
 xhmb nm mb ck ckb vdd vss hold
 
-* slave latch, transparent while ck is high, built as the master
+* slave latch, transparent while ck is high, held through the nrz drivers
 xps nm s ck ckb vdd vss pass
 xpsb nmb sb ck ckb vdd vss pass
-xis s ns vdd vss drive
-xisb sb nsb vdd vss drive
-xhs nsb s ckb ck vdd vss hold
-xhsb ns sb ckb ck vdd vss hold
+xhs db s ckb ck vdd vss hold
+xhsb d sb ckb ck vdd vss hold
 
 * nrz drivers
-* d and db come from sb and s through identical stages into equal loads,
+* d and db come from s and sb through identical stages into equal loads,
 * so a bit change to 1 and one to 0 move the dac charge at the same time at any load
-xd nsb d vdd vss strong
-xdb ns db vdd vss strong
+xd s d vdd vss strong
+xdb sb db vdd vss strong
 
-* output bit, with a matching gate on ns
-xdout nsb dout vdd vss drive
-xdummy ns dummy vdd vss drive
+* output bit, with a matching gate on d
+xdout db dout vdd vss drive
+xdummy d dummy vdd vss drive
 
 * hrz gating
-* drive is enabled by c1 and ckb, which bracket ck, and zero follows ck through
-* hzb and hz, so every switch of one state opens a stage before a switch of the other closes
-xhpb ns c1 ckb hpb vdd vss nand3
-xhnb nsb c1 ckb hnb vdd vss nand3
+* each state waits for the last switch of the other to open: hpb and hnb close after hzb has risen,
+* and hz after hp and hn have fallen, so hz never overlaps hp or hn
+xhpb hzb ckb d hpb vdd vss nand3
+xhnb hzb ckb db hnb vdd vss nand3
 xhp hpb hp vdd vss inv
 xhn hnb hn vdd vss inv
-xhzb ck hzb vdd vss drive
-xhz hzb hz vdd vss drive
+xhz ckb hp hn hz vdd vss nor3
+xhzb hz hzb vdd vss drive
 
 * wire estimate
 cr r vss 2f
@@ -104,7 +112,5 @@ cm m vss 2f
 cmb mb vss 2f
 cs s vss 2f
 csb sb vss 2f
-cns ns vss 3f
-cnsb nsb vss 3f
 
 .ends dac_logic
