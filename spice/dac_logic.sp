@@ -21,10 +21,9 @@ xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends strong
 
 .subckt receive a y vdd vss
-* slightly long channel to limit crowbar current on the rc ramp, and a wide pmos
-* that centres the threshold, so the rise and fall delays match and the hrz pulse keeps Ts/2
+* slightly long channel to limit crowbar current on the rc ramp
 xn y a vss vss sg13_lv_nmos w=0.3u l=0.2u
-xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.2u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.2u
 .ends receive
 
 .subckt pass a y on onb vdd vss
@@ -60,12 +59,15 @@ xp3 y c m2 vdd sg13_lv_pmos w=2u l=0.13u
 .ends nor3
 
 * clock delay
-* 72 kohm and 48 fF straight off the clock port, about 4 ns from clk to d at tt
-xr clk r vss rppd w=0.5u l=140u
-xc r vss cap_cmim w=5.5u l=5.5u
-xreceive r c1 vdd vss receive
-xck c1 ck vdd vss drive
-xckb ck ckb vdd vss drive
+* two rc stages that see opposite edges, so the rise and fall delays match and the hrz pulse keeps Ts/2
+xr1 clk r1 vss rppd w=0.5u l=102u
+xc1 r1 vss cap_cmim w=4u l=4u
+xreceive1 r1 c1 vdd vss receive
+xr2 c1 r2 vss rppd w=0.5u l=102u
+xc2 r2 vss cap_cmim w=4u l=4u
+xreceive2 r2 c2 vdd vss receive
+xckb c2 ckb vdd vss drive
+xck ckb ck vdd vss drive
 
 * master latch, transparent while ck is low
 * each node is held through its own buffer and a clocked gate, never by a cross-coupled pair,
@@ -104,8 +106,10 @@ xhz ckb hp hn hz vdd vss nor3
 xhzb hz hzb vdd vss drive
 
 * wire estimate
-cr r vss 2f
-cc1 c1 vss 3f
+cr1 r1 vss 2f
+cc1 c1 vss 2f
+cr2 r2 vss 2f
+cc2 c2 vss 2f
 cck ck vss 5f
 cckb ckb vss 5f
 cm m vss 2f
