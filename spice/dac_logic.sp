@@ -60,6 +60,7 @@ xp3 y c m2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * clock delay
 * two rc stages that see opposite edges, so the rise and fall delays match and the hrz pulse keeps Ts/2
+* 52 kohm and 25 fF, about 1.5 ns a stage at tt, the first straight off the clock port
 xr1 clk r1 vss rppd w=0.5u l=102u
 xc1 r1 vss cap_cmim w=4u l=4u
 xreceive1 r1 c1 vdd vss receive
@@ -97,7 +98,8 @@ xdummy d dummy vdd vss drive
 
 * hrz gating
 * each state waits for the last switch of the other to open: hpb and hnb close after hzb has risen,
-* and hz after hp and hn have fallen, so hz never overlaps hp or hn
+* and hz after hp and hn have fallen, so hz never overlaps hp or hn. ckb falls a stage before ck
+* rises, so hp and hn are off before d and db move.
 xhpb hzb ckb d hpb vdd vss nand3
 xhnb hzb ckb db hnb vdd vss nand3
 xhp hpb hp vdd vss inv
