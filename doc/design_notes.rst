@@ -75,7 +75,7 @@ DAC1 edges of a change to 1 and to 0 apart by 0.12 ns
 DAC logic was half of the whole loop's transistors
    Every PSP transistor is evaluated at every Newton iteration of a whole-loop transient, and dac_logic held 92 of the 192 in modulator_dc. It now holds 60, with its ports, the clock delay, the edge-triggered retiming flip-flop, the complementary d and db stages and the break-before-make HRZ gating kept:
 
-   - The first RC stage hangs off clk, so no inverter precedes it. Both stages are 52 kOhm of rppd and 25 fF of cap_cmim into a receiver of L = 0.2 um, and see opposite edges as before.
+   - The clock delay keeps two RC stages (35 kOhm of rppd and 25 fF of cap_cmim each) that see opposite edges, the first straight off clk, and adds a short third RC between the second receiver and the clock drivers (note Two RC stages stopped modulator_dc at slow_cold).
    - The flip-flop is built from transmission gates. Each latch node has a hold gate that is off while the node is written, and is held through its own buffer in the master and through the d and db drivers in the slave, so the drivers are one stage after the slave and no node regenerates while it is written.
    - hpb, hnb and hz come from two NAND3 gates and one NOR3, cross-coupled through the switch gates themselves (note HRZ gating ordered by delay alone overlapped).
    - dout is driven from db, with a matching gate on d.
@@ -110,30 +110,41 @@ DAC logic was half of the whole loop's transistors
         - 283,711
         - 56,855 and 21,059
         - 178.1
-      * - Present, two RC stages
+      * - Two RC stages
         - 60
         - 291,625
         - 58,014 and 22,374
         - 201.3
+      * - Present, a third RC before the clock drivers
+        - 60
+        - 285,396
+        - 57,644 and 22,085
+        - 206.5
 
-   Over the three clock phases the present design took 291,625 to 292,844 iterations and 174.7 to 201.3 s (mean 184.6 s), against 293,151 to 294,904 and 218.1 to 230.4 s (mean 226.2 s) before, so the gain is the transistor count alone: 160 PSP devices instead of 192, about 18% of the run's device evaluations. The figures of the bench stay within the spread of those runs or move for a known reason. Density reads 0.75 in all three against 0.7448 to 0.75, peak x1 0.1779 to 0.1809 V against 0.1778 to 0.1818 V, peak x2 0.1002 to 0.1046 V against 0.0989 to 0.1048 V, peak v_sum2 34.64 to 35.08 mV against 34.64 to 35.13 mV and td 3.997 to 3.999 ns against 3.981 to 4.038 ns. Peak v_sum1, which the DAC1 edge sets, reads 35.07 mV in all three against 35.35 to 35.37 mV. The power reads 165.96 to 166.02 uW against 166.39 to 166.44 uW, because the logic draws less, and the HRZ charge error 4.12 to 4.27% against 4.38 to 4.48%, because the drive state now waits for both zero switches to open and the HRZ pulse is 0.19 ns shorter at tt.
+   With the clock's first edge at 10 and 10.6 ns the present design took 285,396 and 284,064 iterations and 206.5 and 182.7 s, against 293,151 to 294,904 iterations and 218.1 to 230.4 s over three runs before. The gain is mostly the transistor count: 160 PSP devices instead of 192 and 3% fewer iterations, about 19% fewer device evaluations. The figures of the bench stay within the spread of the runs before or move for a known reason. Density reads 0.75 against 0.7448 to 0.75, peak x1 0.1778 to 0.1820 V against 0.1778 to 0.1818 V, peak x2 0.0984 to 0.1043 V against 0.0989 to 0.1048 V, peak v_sum1 35.30 to 35.31 mV against 35.35 to 35.37 mV, peak v_sum2 34.63 to 35.17 mV against 34.64 to 35.13 mV and td 4.022 ns against 3.981 to 4.038 ns. The power reads 166.20 to 166.26 uW against 166.39 to 166.44 uW, because the logic draws less, and the HRZ charge error 4.23 to 4.40% against 4.38 to 4.48%, with the HRZ pulse slightly shorter (below). The run with the first edge at 10.3 ns stopped at a clock rise (note modulator_dc stopped at a clock rise).
 
-   loop_delay reads td at 3.99, 5.66 and 3.16 ns, the HRZ width at 77.82 to 78.03 ns and the DAC1 skew at -0.10, +2.03 and -0.11 ps at tt, slow_cold and fast_hot, and the logic and comparator draw 1.87 uA at tt against 2.20 uA before. At the crossings (``signoff sim runs/crossings.toml loop_delay``) td reads 5.66 ns at slow_cold, 4.02 ns at fast_hot_low, 4.48 ns at slow_cold_bcs and 4.13 ns at fast_hot_wcs, with the HRZ width at 77.82 to 78.03 ns and the skew within 2.1 ps. ``make skew-load`` reads td at 4.30, 6.13 and 3.40 ns and the skew at -0.29, +2.17 and -0.27 ps with no logic error, which leaves 0.87 ns to the 7 ns row at slow_cold. The comparator decision (comparator_delay) reads 0.67, 1.61 and 0.44 ns, as before, and 0.44 to 1.61 ns at the crossings.
+   loop_delay reads td at 4.01, 5.90 and 3.05 ns, the HRZ width at 78.01 to 78.11 ns and the DAC1 skew at +1.76, +3.79 and +1.48 ps at tt, slow_cold and fast_hot, and the logic and comparator draw 2.05 uA at tt against 2.20 uA before. At the crossings (``signoff sim runs/crossings.toml loop_delay``) td reads 5.90 ns at slow_cold, 4.01 ns at fast_hot_low, 4.67 ns at slow_cold_bcs and 3.94 ns at fast_hot_wcs, with the HRZ width at 77.98 to 78.14 ns and the skew within 3.8 ps. ``make skew-load`` reads td at 4.31, 6.37 and 3.29 ns and the skew at +1.48, +4.04 and +1.41 ps with no logic error, which leaves 0.63 ns to the 7 ns row at slow_cold for the macro's real wires, against 0.78 ns before. The comparator decision (comparator_delay) reads 0.67, 1.61 and 0.44 ns, as before, and 0.44 to 1.61 ns at the crossings.
 
 One RC stage stopped whole-loop runs
    A single RC stage of 72 kOhm and 48 fF into one receiver gave the same td with two transistors fewer and about 3% fewer iterations, but modulator_dc at tt and +0.5 FS, with the clock's first edge moved from 10 ns to 10.3 and 10.6 ns, stopped with "timestep too small" at 15.0 us, 2.8 ns after a clock rise where the receiver switches on its slow ramp, and at 33.6 us on a clock rise. The design before completed both. Stress runs with reltol = 1e-3 on comparator, dac_logic and both DAC leaves alone (226 cycles, the first edge at 40 to 41 ns) stopped after 0.28 to 30.6 us with one stage, 4.8 to 19.7 us with two stages and 12.7 us with the design before. A two-section RC ladder into one receiver, which steepens the ramp at the threshold by half, stopped after 3.2 us. The delay is again two stages that see opposite edges.
+
+Two RC stages stopped modulator_dc at slow_cold
+   With two RC stages of 52 kOhm and 25 fF and the second receiver driving ckb directly, modulator_dc at slow_cold and +0.5 FS stopped with "timestep too small" at 31.27 us, 5.0 ns after a clock rise. A copy that wrote out the logic nodes showed the second receiver's output rising from 0.22 to 0.58 V within one step of 359 ps, on the slow ramp of its RC node, and the stop on the next step, with ckb, ck, the flip-flop and the HRZ gating all due to switch within it. A third RC of 21 kOhm and 25 fF now holds ckb about 0.4 ns behind the receiver, so the step has been cut by the receiver's own edge before the logic after it switches, and the first two stages are shortened to 35 kOhm to keep td. The same deck then completed (density 0.7552). Stress runs of the logic-only bench at reltol = 1e-3 ran 14.7 us, 29.8 us, 32.3 us and all 226 cycles at four first-edge times, against 4.8 to 19.7 us without the third RC.
+
+modulator_dc stopped at a clock rise at tt and -0.75 FS
+   With the present dac_logic, modulator_dc at tt and -0.75 FS (``signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=-0.75``) stopped with "timestep too small" at 30.635 us, exactly at the start of a clock rise, and so did the tt +0.5 FS run with the first edge moved to 10.3 ns (19.54 us). This is the trigger at the clock source of the note Whole-modulator sine runs stopped, not an edge of the logic. A copy of the -0.75 FS deck with the breakpoint source of modulator_sine added completed (density 0.1198, error 0.0052), and one with ``.options itl4=100`` instead stopped at the same instant. The other nine decks of the bench's rows (tt at -0.5, 0 and +0.75 FS, slow_cold and fast_hot at -0.5, +0.5 and +0.75 FS) and tt at +0.5 FS completed, with density errors of at most 0.0052. modulator_dc has no breakpoint source, so the -0.75 FS row fails until the bench carries one. Open.
 
 Slave latch node dipped while the master changed
    The first cut wrote both latches through a pair of input transistors on a shared clocked foot, with cross-coupled keepers. While ck was low, a new decision turned on the slave input of the high node, which shared its charge with the foot node left near 0 V, and s dipped by about 0.3 V before the keeper restored it (tt, the logic-only bench). The slave now passes nm and nmb through transmission gates that are off while ck is low.
 
 HRZ gating ordered by delay alone overlapped
-   The second cut enabled the drive states by c1 and ckb, one stage either side of ck, and drove hz and hzb from ck, so that delay alone would order the switches. A check of every switch gate against a threshold 0.3 V from its off rail (loop_delay with hp, hpb, hn, hnb, hz and hzb written out) found hzb closing while hp was still on at every edge, and a path from vrefp to vrefn through hpb, hp and the zero switches for 45 to 70 ps an edge at slow_cold and fast_hot. The gating is now cross-coupled through the switch gates: hpb and hnb close only after hzb has risen, and hz only after hp and hn have fallen. The same check then finds no overlap at tt, slow_cold and fast_hot, with at least 10 ps (fast_hot), 20 ps (tt) and 52 ps (slow_cold) from the last switch of one state opening to the first of the other closing, counted 0.3 V from each rail although every switch source sits at a reference or near vcm.
+   The second cut enabled the drive states by c1 and ckb, one stage either side of ck, and drove hz and hzb from ck, so that delay alone would order the switches. A check of every switch gate against a threshold 0.3 V from its off rail (loop_delay with hp, hpb, hn, hnb, hz and hzb written out) found hzb closing while hp was still on at every edge, and a path from vrefp to vrefn through hpb, hp and the zero switches for 45 to 70 ps an edge at slow_cold and fast_hot. The gating is now cross-coupled through the switch gates: hpb and hnb close only after hzb has risen, and hz only after hp and hn have fallen. The same check then finds no overlap at tt, slow_cold and fast_hot, with at least 8 ps (fast_hot), 20 ps (tt) and 52 ps (slow_cold) from the last switch of one state opening to the first of the other closing, counted 0.3 V from each rail although every switch source sits at a reference or near vcm.
 
 A stage fewer in the drivers saved no time points
    Holding the slave through the d and db drivers removed one inverter from each side, but the logic-only bench at reltol = 1e-4 took 50,815 accepted time points against 51,137. Most of the time points after a DAC edge are spent while the rppd series units of rcdac1 and the resistors of rcdac2 settle, after the logic has switched, and most of the rest in the comparator's regeneration after the clock edge.
 
 Looser solver tolerances still stop the whole loop
-   Copies of the modulator_dc run at tt and +0.5 FS with ``.options reltol=1e-3`` (the bench's 1 TOhm shunt kept) stopped with "timestep too small" at 2.6 us with the present dac_logic, 3.7 ns after a clock fall where the second receiver switches, and at 5.3 to 5.8 us with the design before, 3.3 to 3.8 ns after a clock rise (three initial steps). With method = trap as well they stopped at 13.0 us (present) and 22.0 us (before), 3.2 to 3.7 ns after a clock rise. With chgtol = 1e-13 added, the design before stopped after 2.1 to 22.7 us at three initial steps, and the present one completed in 48 CPU seconds with 12,892 time points, but read peak x1 at 0.383 V, x2 at 0.621 V and td at 3.13 ns against 0.18 V, 0.10 V and 4.0 ns, so that setting is too coarse to judge the loop. On the logic-only bench with reltol = 1e-3, a pulse source with the DAC clock's delay in place of the RC stages completed all 226 cycles at three initial steps, while a source with a 2 ns ramp stopped, and so did every receiver tried (longer channels, 20 fF more load, a Schmitt trigger, two more inverters, the RC ladder). Two further runs stopped in the comparator's regeneration, 0.7 ns after a clock rise. The stops fall where an edge made inside the circuit, with no breakpoint, starts within a long time step, and no change of the logic tried here removed them. The deck keeps its tolerances.
+   Copies of the modulator_dc run at tt and +0.5 FS with ``.options reltol=1e-3`` (the bench's 1 TOhm shunt kept) stopped with "timestep too small" at 6.9 us with the present dac_logic and at 5.3 to 5.8 us with the design before (three initial steps), 3.3 to 3.8 ns after a clock rise, where the second receiver switches. With method = trap as well they stopped at 1.4 us (present) and 22.0 us (before), 3.2 to 3.3 ns after a clock rise, and with chgtol = 1e-13 added at 25.2 us (present, 2.7 ns after a clock rise) and after 2.1 to 22.7 us (before). The two-stage design without the third RC completed the last setting in 48 CPU seconds with 12,892 time points, but read peak x1 at 0.383 V, x2 at 0.621 V and td at 3.13 ns against 0.18 V, 0.10 V and 4.0 ns, so that setting is too coarse to judge the loop even where it runs through. On the logic-only bench with reltol = 1e-3, a pulse source with the DAC clock's delay in place of the RC stages completed all 226 cycles at three initial steps, while a source with a 2 ns ramp stopped, and every receiver tried stopped in at least one of its runs (longer channels, 20 fF more load, a Schmitt trigger, two more inverters, an RC ladder, a feedback capacitor across each receiver, the third RC). Two further runs stopped in the comparator's regeneration, 0.7 ns after a clock rise. The stops fall where an edge made inside the circuit, with no breakpoint, starts within a long time step, and no change of the logic tried here removed them. The deck keeps its tolerances.
 
 Whole modulator
 ---------------

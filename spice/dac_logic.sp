@@ -60,14 +60,18 @@ xp3 y c m2 vdd sg13_lv_pmos w=2u l=0.13u
 
 * clock delay
 * two rc stages that see opposite edges, so the rise and fall delays match and the hrz pulse keeps Ts/2
-* 52 kohm and 25 fF, about 1.5 ns a stage at tt, the first straight off the clock port
-xr1 clk r1 vss rppd w=0.5u l=102u
+* 35 kohm and 25 fF a stage, the first straight off the clock port
+xr1 clk r1 vss rppd w=0.5u l=68u
 xc1 r1 vss cap_cmim w=4u l=4u
 xreceive1 r1 c1 vdd vss receive
-xr2 c1 r2 vss rppd w=0.5u l=102u
+xr2 c1 r2 vss rppd w=0.5u l=68u
 xc2 r2 vss cap_cmim w=4u l=4u
 xreceive2 r2 c2 vdd vss receive
-xckb c2 ckb vdd vss drive
+* a short third rc holds ckb about 0.4 ns behind the second receiver. That receiver switches inside a
+* long time step of the whole-loop transient, and the logic after it must switch only once the step is cut.
+xr3 c2 r3 vss rppd w=0.5u l=40u
+xc3 r3 vss cap_cmim w=4u l=4u
+xckb r3 ckb vdd vss drive
 xck ckb ck vdd vss drive
 
 * master latch, transparent while ck is low
