@@ -160,7 +160,7 @@ C1 array wiring fixed to 64.5 um units
         - 6.7, 5.3, 3.9%
         - 5.1, 5.8, 4.3%
 
-   OTA1's phase margins fall by 0.3 to 0.7 degrees under the larger C1 and its bottom plates, and GBW is unchanged to four digits. The input noise rises by 0.2 to 0.3 uVrms, all of it above 2 kHz, because OTA1's noise reaches the input through 1 + R1/Rdac1 + s R1 C1, whose last term grows with C1. Peak x1 falls by about the 20% that 1/1.25 predicts at fast_hot and by less at the other corners. The x1 and x2 peaks are single runs of a loop with limit cycles, which can move a peak by up to 20% between runs that differ only in their time steps, so only the fall of x2 at fast_hot (48%) and tt (37%) stands clear of that scatter. The peak v_sum1 is set by the DAC-edge step through OTA1's output resistance, which C1 does not change, and moves by less than 0.2 mV. At -0.5 and +0.5 FS (``--at vin_fs=-0.5,0.5``, all three corners) the density error reads at most 0.0052, the peak v_sum1 39.7 mV, x1 0.179 V and x2 0.109 V, the sink margins at least 3.26 (OTA1) and 1.68 (OTA2), and the power 166.5 uW at tt.
+   OTA1's phase margins fall by 0.3 to 0.7 degrees under the larger C1 and its bottom plates, and GBW is unchanged to four digits. The input noise rises by 0.2 to 0.3 uVrms, all of it above 2 kHz, because OTA1's noise reaches the input through 1 + R1/Rdac1 + s R1 C1, whose last term grows with C1. Peak x1 falls by about the 20% that 1/1.25 predicts at fast_hot and by less at the other corners. The x1 and x2 peaks are single runs of a loop with limit cycles, which can move a peak by up to 20% between runs that differ only in their time steps, so only the fall of x2 at fast_hot (48%) and tt (37%) stands clear of that scatter. The peak v_sum1 is set by the DAC-edge step through OTA1's output resistance, which C1 does not change, and moves by less than 0.2 mV. At -0.5 and +0.5 FS (``--at vin_fs=-0.5,0.5``, all three corners) the density error reads at most 0.0052, the peak v_sum1 39.7 mV, x1 0.179 V and x2 0.109 V, the sink margins at least 3.26 (OTA1) and 1.68 (OTA2), and the power 166.5 uW at tt. loop_delay and ota1_linear, whose decks also hold rcdac1, read the DAC1 edge skew at 0.63, 1.21 and 0.39 ps (tt, slow_cold, fast_hot) against 0.63, 1.31 and 0.46 ps, the loop delay at 3.13 to 5.78 ns and the 5% compression input at 118.1 mV at slow_cold, as before.
 
 Extracted OTA1 tripled the modulator's CPU time
    Magic extracts every finger as a transistor of its own, so the extracted OTA1 held 287 transistor instances, which merge into 23, and the first full run with the drawn leaves timed out on every modulator_dc run at 10 minutes. A tenth of the tt run took 61 CPU seconds against 22 on the schematic. ``make extract`` now merges parallel fingers with the same gate, bulk, length and diffusion nets into one kit device with the summed widths and junction areas, and keeps every extracted capacitor. A whole run at tt and +0.5 FS then took 278 CPU seconds, still over the 240 s budget, which stays open.
@@ -406,6 +406,56 @@ Loop centred on the passives' spread
         - 0.16, 0.21, 0.53 dB
 
    The block runs read C1 at 1.2497 times the release's at every corner, and no other parameter moved by more than 1.2% (OTA1's output resistance 0.4 to 0.9% lower, the summing-node capacitance 0.9% higher, the input noise 0.5 to 1.1% higher). The worst corner is now fast_hot at 69.04 dB, 1.9 dB above the release and above the seed spread of either run, and the stretch row of 68 dB at the worst corner is met. slow_cold reads 0.5 dB lower than the release, inside its spread. Both GBW stretch rows now read at least 67.9 dB, against 63.5 dB at fast_hot and 0.6 times before.
+
+   The transistor spectra at tt and fast_hot were read again (``make spectrum-tt spectrum-fast_hot``, -6 dBFS, 4353 of 4353 cycles each, OTA1 and rcdac1 extracted, the rest schematic), beside the model's eight settling lengths on the new block runs (``python3 -m jessdm.model compare``, lowest and highest run in brackets). The release's runs are those of the datasheet.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - SNDR
+        - In-band noise
+        - HD2
+        - HD3
+        - Peak x1, x2
+      * - tt, release
+        - 68.0 dB
+        - -74.0 dBFS
+        - -96.3 dBc
+        - -92.0 dBc
+        - 0.186, 0.110 V
+      * - tt, C1 at 1.25 times
+        - 68.6 dB
+        - -74.8 dBFS
+        - -93.4 dBc
+        - -85.4 dBc
+        - 0.156, 0.086 V
+      * - tt, model, C1 at 1.25 times
+        - 68.5 dB [65.2, 71.1]
+        - -74.7 dBFS [-77.4, -71.3]
+        - -92.1 dBc [-96.3, -89.1]
+        - -83.7 dBc [-89.8, -81.6]
+        - 
+      * - fast_hot, release
+        - 63.5 dB
+        - -69.7 dBFS
+        - -92.6 dBc
+        - -77.5 dBc
+        - 0.253, 0.220 V
+      * - fast_hot, C1 at 1.25 times
+        - 67.4 dB
+        - -73.5 dBFS
+        - -92.1 dBc
+        - -83.6 dBc
+        - 0.180, 0.116 V
+      * - fast_hot, model, C1 at 1.25 times
+        - 67.8 dB [65.5, 71.2]
+        - -74.0 dBFS [-77.4, -71.6]
+        - -89.9 dBc [-95.5, -86.9]
+        - -85.7 dBc [-91.0, -84.2]
+        - 
+
+   At fast_hot the transistor run now lies near the model's mean instead of at the low edge of its spread, and its in-band noise is 1.2 dB above tt instead of 4.3 dB. One noiseless run of this tone moves over the model's whole range (65.5 to 71.2 dB at fast_hot), so the 3.9 dB over the release's run is no finding on its own, and the model's mean at this tone moved only from 67.6 to 67.8 dB. The gain of the peak search lies at larger inputs, where the fast_hot peak moved from -9 to -4 dBFS. Note that both new runs carry the 1 TOhm shunt that the release's tt and fast_hot runs did not (section Long transient runs), which changes the bits as any change of the time steps does.
 
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.
