@@ -25,6 +25,11 @@ rinn inn_source vinn 50
 vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 
+* the clock source can lose its end-of-rise breakpoint to rounding, and a run then
+* steps over most of a clock rise; this source on its own load sets that breakpoint again
+vbreak break 0 pulse(0 1 10.5n 0.5n 0.5n {period/2-0.5n} {period})
+rbreak break 0 1meg
+
 xdut vinp vinn vrefp vrefn vcm clk dout vdd 0 jessdm
 
 * 1 TOhm from every node to ground, 1 pA at 1 V: without it the run at slow_cold and

@@ -32,11 +32,11 @@ xn a on y vss sg13_lv_nmos w=0.3u l=0.13u
 xp a onb y vdd sg13_lv_pmos w=0.3u l=0.13u
 .ends pass
 
-.subckt hold a y on onb vdd vss
+.subckt holdgate a y on onb vdd vss
 * long transmission gate, so the held level gives way to pass within the clock skew
 xn a on y vss sg13_lv_nmos w=0.3u l=0.5u
 xp a onb y vdd sg13_lv_pmos w=0.3u l=0.5u
-.ends hold
+.ends holdgate
 
 .subckt nand3 a b c y vdd vss
 * drives a 4 um pmos switch and its wire directly, a is nearest the output
@@ -81,14 +81,14 @@ xpm q m ckb ck vdd vss pass
 xpmb qb mb ckb ck vdd vss pass
 xim m nm vdd vss drive
 ximb mb nmb vdd vss drive
-xhm nmb m ck ckb vdd vss hold
-xhmb nm mb ck ckb vdd vss hold
+xhm nmb m ck ckb vdd vss holdgate
+xhmb nm mb ck ckb vdd vss holdgate
 
 * slave latch, transparent while ck is high, held through the nrz drivers
 xps nm s ck ckb vdd vss pass
 xpsb nmb sb ck ckb vdd vss pass
-xhs db s ckb ck vdd vss hold
-xhsb d sb ckb ck vdd vss hold
+xhs db s ckb ck vdd vss holdgate
+xhsb d sb ckb ck vdd vss holdgate
 
 * nrz drivers
 * d and db come from s and sb through identical stages into equal loads,
