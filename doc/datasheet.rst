@@ -3,7 +3,7 @@ jessdm datasheet
 
 jessdm is a second-order continuous-time delta-sigma modulator with a single-bit quantizer for the sensor ADC of a microcontroller on IHP SG13G2, built from sg13_lv devices. It samples at 6.4 MHz with an oversampling ratio of 64, so the signal band is 50 kHz, and a sinc3 decimator by 64 turns its bit stream into 20-bit words at 100 kHz. Both active-RC integrators use two-stage Miller OTAs with a gain-bandwidth product of only 3.2 MHz, half the sampling rate. The loop error that such slow OTAs cause is cancelled by a half-return-to-zero (HRZ) DAC path into the second integrator, with coefficients derived for the design GBW and a loop delay of 4 ns. A constant-gm bias ties every OTA's transconductance to an rppd resistor, so GBW follows the same resistors and cap_cmim capacitors that set the integrator time constants.
 
-Unless a row says otherwise, figures are from one run of ``signoff run --release signoff/jessdm.toml`` on the sources of this release, which ended ``SIGNOFF PASS`` (46 of 46 rows, 3 of 3 planted faults caught, the stretch row printed as missed at fast_hot). In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Unless a row says otherwise, figures are from one run of ``signoff run signoff/jessdm.toml`` on the present sources, which ended ``SIGNOFF PASS`` (47 of 47 rows, the three stretch rows met, 3 of 3 planted faults caught). The release's figures, from its run of ``signoff run --release signoff/jessdm.toml``, stand beside them in the section Against the release. In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Operating conditions
 --------------------
@@ -43,15 +43,15 @@ Results
      - Source
    * - Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected
      - at least 62 dB
-     - 68.0 dB
      - 70.0 dB
-     - 67.1 dB
+     - 69.3 dB
+     - 69.0 dB
      - model
    * - Input-referred noise, 20 Hz to 50 kHz
      - at most 40 uVrms
-     - 32.4 uVrms
-     - 29.5 uVrms
-     - 35.7 uVrms
+     - 32.7 uVrms
+     - 29.8 uVrms
+     - 35.9 uVrms
      - extracted, .noise estimate
    * - OTA1 loaded GBW
      - 2.24 to 4.16 MHz
@@ -61,9 +61,9 @@ Results
      - extracted
    * - OTA1 phase margin
      - at least 60 deg
-     - 87.4 deg
-     - 89.4 deg
-     - 84.0 deg
+     - 86.8 deg
+     - 88.8 deg
+     - 83.3 deg
      - extracted
    * - OTA2 loaded GBW
      - 2.24 to 4.16 MHz
@@ -80,7 +80,7 @@ Results
    * - Density error at +/-0.5 FS, 192 cycles after 32
      - at most 0.02
      - 0.0052
-     - 0.0052
+     - 0
      - 0
      - transistors, extracted first integrator
    * - First-integrator offset sigma, 30 mismatch samples
@@ -91,36 +91,98 @@ Results
      - schematic mismatch on the merged extracted OTA1
    * - Power, every supply and reference
      - at most 240 uW
-     - 166.4 uW
+     - 166.3 uW
      -
      -
      - transistors, extracted first integrator
    * - Model peak x1 against the transistors' (+0.5 FS)
      - at most 15%
-     - 5.3%
-     - 6.7%
+     - 6.1%
+     - 5.4%
      - 3.9%
      - model against extracted
    * - Peak SNDR at the worst corner (stretch)
      - at least 68 dB
-     - 68.0 dB
      - 70.0 dB
-     - 67.1 dB
-     - model, not met at fast_hot
+     - 69.3 dB
+     - 69.0 dB
+     - model
    * - Peak SNDR, both GBWs at 0.6 times (stretch)
      - at least 62 dB
+     - 69.3 dB
+     - 70.0 dB
      - 68.0 dB
-     - 68.4 dB
-     - 63.5 dB
      - model
    * - Peak SNDR, both GBWs at 1.4 times (stretch)
      - at least 62 dB
-     - 68.6 dB
-     - 70.2 dB
-     - 67.9 dB
+     - 69.2 dB
+     - 68.0 dB
+     - 69.9 dB
      - model
 
-The peak SNDR is the lowest, over three tones (bins 13, 41 and 75 of 2^15 cycles, 2.5, 8.0 and 14.6 kHz, whose HD2 and HD3 fall in the band), of each tone's best point on a 1 dB grid from -12 to -1 dBFS with -40 and -20 dBFS below, each point the mean of three noise seeds. The seeds of one point spread by up to 1.4 dB at tt, 2.2 dB at slow_cold and 1.5 dB at fast_hot. The stretch row of 68 dB at the worst corner is not met at fast_hot (67.1 dB). Its attempts and the analysis, which finds the loss in the first integrator's RC product at the bcs passives, are in the design notes (section Behavioural model).
+The peak SNDR is the lowest, over three tones (bins 13, 41 and 75 of 2^15 cycles, 2.5, 8.0 and 14.6 kHz, whose HD2 and HD3 fall in the band), of each tone's best point on a 1 dB grid from -12 to -1 dBFS with -40 and -20 dBFS below, each point the mean of three noise seeds. The seeds of one point spread by up to 1.0 dB at tt, 1.5 dB at slow_cold and 1.6 dB at fast_hot. The stretch row of 68 dB at the worst corner is met since C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread (design notes, section Behavioural model).
+
+The short model bench ``model_tone``, which runs only the integrators' decks and one noiseless tone at -6 dBFS with the loop timing at its design values, reads 69.5, 69.0 and 68.6 dB at tt, slow_cold and fast_hot (row ``model_tone``, at least 62 dB). It is the bench that the planted fault with Rh at half its length must fail.
+
+Against the release
+-------------------
+
+Since the release the DAC logic holds 60 transistors instead of 92 (design notes, section Comparator and DAC logic), and C1 is drawn at 31.25 pF a side, 1.25 times its derived value, so that the loop's worst corner over the passives' spread is as good as the search could make it (design notes, section Behavioural model). The release's figures are from its run of ``signoff run --release signoff/jessdm.toml`` and the present ones from the run named at the top of this datasheet, unless the row names another run. Each cell lists slow_cold, tt and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Release
+     - Present
+   * - Peak SNDR (model_sndr, model)
+     - 70.0, 68.0, 67.1 dB
+     - 69.3, 70.0, 69.0 dB
+   * - Peak SNDR with both GBWs at 0.6 times (model)
+     - 68.4, 68.0, 63.5 dB
+     - 70.0, 69.3, 68.0 dB
+   * - Peak SNDR with both GBWs at 1.4 times (model)
+     - 70.2, 68.6, 67.9 dB
+     - 68.0, 69.2, 69.9 dB
+   * - Input-referred noise (integrator1_noise, extracted)
+     - 29.5, 32.4, 35.7 uVrms
+     - 29.8, 32.7, 35.9 uVrms
+   * - OTA1 phase margin (ota1_loop, extracted)
+     - 89.4, 87.4, 84.0 deg
+     - 88.8, 86.8, 83.3 deg
+   * - Peak x1, +0.75 FS (modulator_dc)
+     - 0.163, 0.201, 0.260 V
+     - 0.150, 0.170, 0.203 V
+   * - Peak x2, +0.75 FS (modulator_dc)
+     - 0.080, 0.151, 0.325 V
+     - 0.066, 0.094, 0.168 V
+   * - Peak v_sum1, +0.75 FS (modulator_dc)
+     - 40.3, 40.4, 44.0 mV
+     - 40.6, 40.4, 44.1 mV
+   * - Loop delay td (loop_delay, schematic)
+     - 5.78, 4.02, 3.13 ns
+     - 5.90, 4.01, 3.05 ns
+   * - DAC1 edge skew (loop_delay, schematic)
+     - +1.31, +0.63, +0.46 ps
+     - +3.77, +1.76, +1.48 ps
+   * - Model peak x1 against the transistors (model_swing)
+     - 6.7, 5.3, 3.9%
+     - 5.4, 6.1, 3.9%
+   * - Transistor SNDR at -6 dBFS (make spectrum, one run a corner)
+     - 69.0, 68.0, 63.5 dB
+     - not rerun, 64.1, 67.8 dB (section Model against the transistors)
+   * - integrator1 area (make layout)
+     - 162,400 um2
+     - 180,279 um2
+   * - Whole-loop transient at tt, +0.5 FS (make runtime)
+     - 1 yardstick
+     - 0.842 yardstick
+   * - CPU of ``signoff run signoff/jessdm.toml`` on one machine, six jobs at a time
+     - 6166 s
+     - 3695 s
+
+The CPU figures of the last two rows were taken on one machine: ``make runtime`` ran the release's deck (232.2 s) and the present one (195.5 s) side by side, and the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra. The budget of half a yardstick for the whole-loop transient is not met and stands in ``signoff/pending`` with its attempts in the design notes (section Whole modulator).
 
 Ports
 -----
@@ -206,9 +268,9 @@ The budget is built from the behavioural model (``model/``), whose parameters co
 
 .. include:: sndr_budget.rst
 
-The ideal loop reads 69.7 dB with a spread of 2.0 dB over its four settling lengths, 1.0 dB above a single-pole loop model with the same coefficients (68.7 dB). Most changes between steps lie inside the spreads. Only the OTA step at tt and at slow_cold (-1.5 and -1.6 dB, against spreads of 0.3 to 0.9 dB in the two steps) lies outside both, and the corner elements at fast_hot (-1.6 dB) lie outside that step's own spread of 1.0 dB but inside the ideal loop's 2.0 dB. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge. The DAC edge skew, once the largest loss (up to 2.4 dB at slow_cold), is now 0.5 to 1.3 ps (row ``dac1_skew``) and its step lies inside the spread at every corner. The corner elements cost most at fast_hot because the bcs passives set the first integrator's RC product 17.5% under its design value there (design notes, section Behavioural model). The large-signal input curves, the comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.5 to 35.7 uVrms) each change the SNDR by less than the spread, because the thermal noise alone would allow 86 dB at -6 dBFS.
+The ideal loop reads 69.7 dB with a spread of 2.0 dB over its four settling lengths, 1.0 dB above a single-pole loop model with the same coefficients (68.7 dB). Every change between steps now lies inside the spreads of the two steps it joins. The largest is the corner elements at slow_cold (-1.5 dB, against spreads of 2.0 and 0.9 dB), where the wcs passives and the drawn C1 set the first integrator's RC product at 1.5 times its derived value. The corner elements no longer cost anything at fast_hot (+0.3 dB), where the bcs passives bring the drawn C1 back to 1.03 times the derived RC product; at the release they cost 1.6 dB there. The OTA step holds their GBW, DC gain (176 to 407) and the output resistance that sets the step at each DAC edge. The DAC edge skew is 1.5 to 3.8 ps (row ``dac1_skew``) and its step lies inside the spread at every corner. The large-signal input curves, the comparator noise (0.30 to 0.56 mV rms, an estimate from .noise at the latch's evaluation operating point) and the input-referred thermal noise (29.8 to 35.9 uVrms) each change the SNDR by less than the spread, because the thermal noise alone would allow 86 dB at -6 dBFS.
 
-The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR of the same search reads 63.5 dB at 0.6 times and 67.9 dB at 1.4 times at fast_hot, 68.4 and 70.2 dB at slow_cold, and 68.0 and 68.6 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
+The compensation holds while GBW stays near its design value. With both GBWs scaled in the model, the peak SNDR of the same search reads 68.0 dB at 0.6 times and 69.9 dB at 1.4 times at fast_hot, 70.0 and 68.0 dB at slow_cold, and 69.3 and 69.2 dB at tt (``model_sndr``). The HRZ path is essential: the transistor loop at tt with the HRZ path tied off read 60.8 dB (``make spectrum-nohrz``, schematic of an earlier state of the design).
 
 .. image:: figures/sndr_amplitude.png
 
@@ -427,8 +489,8 @@ Behavioural model parameters
      - 0.56 mV rms
    * - noise_in_vrms
      - integrator1_noise
-     - 32.4 uVrms
-     - 29.5 uVrms
-     - 35.7 uVrms
+     - 32.7 uVrms
+     - 29.8 uVrms
+     - 35.9 uVrms
 
 The bit-0 levels equal the bit-1 levels with the opposite sign to the printed precision, because both switch sides mirror each other. The input curves (``ota1_linear``, ``ota2_linear``) are written beside ``params.txt`` as ota1_curve.txt and ota2_curve.txt.

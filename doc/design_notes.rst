@@ -132,7 +132,7 @@ Two RC stages stopped modulator_dc at slow_cold
    With two RC stages of 52 kOhm and 25 fF and the second receiver driving ckb directly, modulator_dc at slow_cold and +0.5 FS stopped with "timestep too small" at 31.27 us, 5.0 ns after a clock rise. A copy that wrote out the logic nodes showed the second receiver's output rising from 0.22 to 0.58 V within one step of 359 ps, on the slow ramp of its RC node, and the stop on the next step, with ckb, ck, the flip-flop and the HRZ gating all due to switch within it. A third RC of 21 kOhm and 25 fF now holds ckb about 0.4 ns behind the receiver, so the step has been cut by the receiver's own edge before the logic after it switches, and the first two stages are shortened to 35 kOhm to keep td. The same deck then completed (density 0.7552). Stress runs of the logic-only bench at reltol = 1e-3 ran 14.7 us, 29.8 us, 32.3 us and all 226 cycles at four first-edge times, against 4.8 to 19.7 us without the third RC.
 
 modulator_dc stopped at a clock rise at tt and -0.75 FS
-   With the present dac_logic, modulator_dc at tt and -0.75 FS (``signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=-0.75``) stopped with "timestep too small" at 30.635 us, exactly at the start of a clock rise, and so did the tt +0.5 FS run with the first edge moved to 10.3 ns (19.54 us). This is the trigger at the clock source of the note Whole-modulator sine runs stopped, not an edge of the logic. A copy of the -0.75 FS deck with the breakpoint source of modulator_sine added completed (density 0.1198, error 0.0052), and one with ``.options itl4=100`` instead stopped at the same instant. The other nine decks of the bench's rows (tt at -0.5, 0 and +0.75 FS, slow_cold and fast_hot at -0.5, +0.5 and +0.75 FS) and tt at +0.5 FS completed, with density errors of at most 0.0052. modulator_dc has no breakpoint source, so the -0.75 FS row fails until the bench carries one. Open.
+   With the present dac_logic, modulator_dc at tt and -0.75 FS (``signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=-0.75``) stopped with "timestep too small" at 30.635 us, exactly at the start of a clock rise, and so did the tt +0.5 FS run with the first edge moved to 10.3 ns (19.54 us). This is the trigger at the clock source of the note Whole-modulator sine runs stopped, not an edge of the logic. A copy of the -0.75 FS deck with the breakpoint source of modulator_sine added completed (density 0.1198, error 0.0052), and one with ``.options itl4=100`` instead stopped at the same instant. modulator_dc now carries that breakpoint source, and every one of its eleven runs in ``signoff run signoff/jessdm.toml`` completed. At tt and +0.5 FS it costs 1.3% of the iterations (289,650 against 285,814 without it) and moves no figure of the bench beyond the spread of the loop (peak v_sum1 36.41 against 36.28 mV, x1 0.1484 V in both, density 0.75 in both).
 
 Slave latch node dipped while the master changed
    The first cut wrote both latches through a pair of input transistors on a shared clocked foot, with cross-coupled keepers. While ck was low, a new decision turned on the slave input of the high node, which shared its charge with the foot node left near 0 V, and s dipped by about 0.3 V before the keeper restored it (tt, the logic-only bench). The slave now passes nm and nmb through transmission gates that are off while ck is low.
@@ -155,7 +155,16 @@ Start-up transient inside the counted cycles
 Relaxed solver tolerances stalled the modulator run
    The modulator_dc transient takes 255 to 284 CPU seconds at tt with the default tolerances, over the 240 s budget. reltol = 3e-4 saved 35% but stalled with "timestep too small" at +0.75 FS, and trtol = 20 saved 37% but stalled at every input once OTA1 had its final sizes, each time at a DAC edge (the message names node vdd; an on-chip decap of 2.7 pF did not change it). trtol = 10 passed a 3 us check at 0 FS. The deck keeps the default tolerances, and the budget stays open.
 
-   Three attempts are recorded against the budget of 4 CPU minutes (240 s) for a run of 224 cycles. First, the relaxed tolerances above, which stalled. Second, the parallel fingers of the extracted OTA1 merged into one device each (``make extract``), which brought a run at tt and +0.5 FS alone on the machine to 278 s. Third, trtol = 10 over the whole run (``signoff sim runs/stops.toml dc_trtol10 --corner tt --at vin_fs=0.5``, against ``dc_plain``, the bench's deck as it stood before the shunt of the note below, in the same load): 52,950 accepted and 18,589 rejected timepoints against 59,110 and 21,143, but 323 against 320 CPU seconds, and 36 of the 226 bits differ from cycle 137 on (``python3 runs/compare_bits.py``), so the looser truncation changes the result and saves no time. Analysis: in these runs about 80% of the analysis time is the loading of the PSP devices through OSDI (1327 of 1660 s in the 1000-cycle run of ``sine_itl4_only`` below), which scales with the number of Newton iterations, about 3.7 a timepoint, and with the device count. A quarter of the timepoints are rejected, mostly at the clock and DAC edges, where the step must shrink to the edge's 0.5 ns anyway. The same deck's CPU time also moves by a fifth with the load of the machine: two slow_cold runs with identical iteration counts (305,141) took 465 and 367 s on eight loaded cores. Short of fewer devices or a looser accuracy, which changes the bits, the budget is out of reach for this netlist; the best figure stays 278 s alone at tt.
+   Three attempts were recorded at the release against the budget of that time, 4 CPU minutes (240 s) for a run of 224 cycles, all on the machine of the release's records. First, the relaxed tolerances above, which stalled. Second, the parallel fingers of the extracted OTA1 merged into one device each (``make extract``), which brought a run at tt and +0.5 FS alone on the machine to 278 s. Third, trtol = 10 over the whole run (``signoff sim runs/stops.toml dc_trtol10 --corner tt --at vin_fs=0.5``, against ``dc_plain``, the bench's deck as it stood before the shunt of the note below, in the same load): 52,950 accepted and 18,589 rejected timepoints against 59,110 and 21,143, but 323 against 320 CPU seconds, and 36 of the 226 bits differ from cycle 137 on (``python3 runs/compare_bits.py``), so the looser truncation changes the result and saves no time. Analysis: in these runs about 80% of the analysis time is the loading of the PSP devices through OSDI (1327 of 1660 s in the 1000-cycle run of ``sine_itl4_only`` below), which scales with the number of Newton iterations, about 3.7 a timepoint, and with the device count. A quarter of the timepoints are rejected, mostly at the clock and DAC edges, where the step must shrink to the edge's 0.5 ns anyway. The same deck's CPU time also moves by a fifth with the load of the machine: two slow_cold runs with identical iteration counts (305,141) took 465 and 367 s on eight loaded cores. Short of fewer devices or a looser accuracy, which changes the bits, the budget is out of reach for this netlist; the best figure stays 278 s alone at tt.
+
+Whole-loop run over its budget of half a yardstick
+   Run time is counted in yardsticks: the CPU time of the release's modulator_dc deck at tt and +0.5 FS, built and run from the release's own commit beside the present deck on the same machine (``make runtime``), because machines of one kind differ in speed by about two times. A perf profile (sampled CPU clock) of the first 5 us of the release's deck put 60% of the time in ``psp103.osdi``, 18% in the maths library that it calls, 17% in ngspice itself (matrix load, factor and solve, the capacitors) and 2% in ``r3_cmc.osdi``. The run's cost therefore follows Newton iterations times PSP devices. The release's run took 294,904 Newton iterations over 59,091 accepted and 21,119 rejected time points, and 213 of its 264 accepted points a cycle fall within 5 ns after a clock edge or after the DAC clock edge that follows it. Every attempt below is a copy of the deck at tt and +0.5 FS with ``rusage all`` (OTA1 and rcdac1 extracted, the rest schematic), compared by iterations, which repeat, and by CPU time of runs made side by side.
+
+   1. Fewer transistors in dac_logic (note DAC logic was half of the whole loop's transistors): 160 PSP devices instead of 192 and 3% fewer iterations. ``make runtime`` read 195.5 CPU s against 232.2 s for the yardstick run beside it, 0.842 yardstick, with C1 centred (note Loop centred on the passives' spread) and the breakpoint source of the note below.
+   2. Solver settings on the release's deck, each added as ``.options`` after the bench's shunt. Four runs with the clock's first edge at 10.0, 10.1, 10.2 and 10.3 ns give the loop's spread at default settings: peak x1 0.1778 to 0.1784 V, x2 0.0984 to 0.1012 V, v_sum1 35.35 to 35.37 mV, v_sum2 34.64 to 34.75 mV, OTA1 sink margin 4.092 to 4.096 and HRZ charge error 4.38 to 4.45%. ``method=trap`` took 23% fewer iterations (227,280) but read v_sum1 at 34.77 to 34.82 mV, outside that spread, and two of four first-edge times stopped with "timestep too small" (at 4.2 and 27.5 us). ``reltol=1e-3`` took 37% fewer iterations over the first 5 us and stopped at 5.8 us, ``reltol=3e-4`` at 1.7 us, ``trtol=10`` at 12.0 us, ``chgtol=1e-13`` at 10.2 us and ``reltol=1e-3 chgtol=1e-15`` in three of four first-edge times. ``trtol=5`` took 9% more iterations, a 2 ns maximum step 6% more and a 10 ns maximum step 1.4% fewer, because the steps between the edges are already set by the truncation error. ``reltol=1e-3 trtol=0.7``, which loosens the Newton test and keeps the truncation error, took 6.7% fewer iterations over the same time points, and with ``klu`` as well 214 against 228 CPU s side by side (KLU alone 2%), with every figure inside the spread. That is too small a saving for a setting that the stops above leave untested at the other corners, and the deck keeps its tolerances.
+   3. Series rppd units merged into one device each in the merged extracted netlists (a trial script: OTA1's 13 units to 5, rcdac1's 20 to 4, the grounded dummies left out, each unit's parasitics split between the ends, 1017 equations to 877): 294,185 iterations against 294,350, and 235.9 against 240.4 CPU s side by side, 2%. With every rppd replaced by an ideal resistor the run took 3% fewer iterations, and with every cap_cmim an ideal capacitor the same. Not adopted.
+
+   The stops of the looser settings fall where an edge made inside the circuit, the receiver of the DAC clock delay or the comparator's regeneration, starts within a long step: the step is sized by the truncation error on the smooth ramp before it, the Newton iterate of the step overshoots by many volts (the r3_cmc model's warning "V(i1,c) voltage is greater than specified by vmax", 9.9e9 V, was printed just before a stop), the PSP model has no voltage limiting, and the retries start from that iterate. The peak v_sum1, which the DAC edge sets, moves by 1.7% wherever the steps at that edge change. The time points are the truncation error's at the edges of 160 transistors, and what remains of the logic's share is small (note A stage fewer in the drivers saved no time points). Half a yardstick is out of reach for this netlist in ngspice with the accuracy the rows need, short of a kit model with voltage limiting or fewer transistors in the analog leaves, and the row stays in ``signoff/pending`` at 0.842 yardstick.
 
 Summing-node spike of OTA1 at each DAC edge
    At every DAC transition the 10 uA per-side step of DAC1 current meets OTA1's output before the Miller loop can react, where the output impedance is about 1/gm2 of the second stage. The summing node and the far side of C1 then jump together, and v_sum peaked at 62 to 71 mV differential over the corners (first full run) against 33 mV from the single-pole loop model of the plan and 50 mV allowed by the linear-range budget. The plateau that follows, 2 I/(C1 wu), agrees with the plan. Attempts, all read at tt and +0.75 FS from modulator_dc:

@@ -157,12 +157,12 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - A clean clone of the release took 48.3 minutes on one machine of the project's kind against 24.5 minutes on another, about 235 CPU minutes. modulator_dc at tt and +0.5 FS took 551 CPU s there beside 580 s for the design before the release, so the machine and not the design doubled the recorded 278 s. A machine with 2 cores would be near CI's limit before the drawing stages add their runs.
      - Blocks every landing on a slow or 2-core machine
      - Run time is counted in yardsticks, the CPU time of the release's modulator_dc deck at tt and +0.5 FS run beside the present deck on the same machine. Every whole-loop run prints its time points, Newton iterations and OSDI devices beside its CPU time. The DAC logic has fewer transistors and the model's search runs faster. The planted fault that moves a model figure is aimed at a one-tone model bench.
-     - RUNTIME_COVER
+     - ``make runtime`` runs the yardstick beside the present deck; modulator_dc, modulator_sine and model_swing print their time points, Newton iterations and devices with their CPU time; ``.ci/run`` prints its wall time and each configuration's CPU time. The budget rows stand in ``signoff/pending`` with their best figures (0.842 yardstick for the whole-loop transient). Row ``model_tone`` carries the fault ``rcdac2_rh_half_length``.
    * - Y2
      - The coefficients are derived for the design R and C, while the bcs passives put the first integrator's RC product at 0.825 of design at fast_hot and the wcs ones at 1.2 at slow_cold. The transistor spectrum at fast_hot read 63.5 dB at -6 dBFS and the model's peak search 67.1 dB.
      - Risks the 62 dB margin at fast_hot, holds the stretch row at 67.1 dB
-     - CENTRING_FIX
-     - CENTRING_COVER
+     - C1 is drawn at 1.25 times its derived value (31.25 pF a side, units of 72.12 um), chosen by the model's peak search at the three corners over candidates from 1.0 to 1.5 times. The elements of the second integrator stay as derived, because none of them raised the worst corner.
+     - Rows ``sndr_peak`` and ``sndr_peak_68`` (stretch, 69.0 dB at fast_hot) of ``model_sndr``, the candidate table in ``doc/design_notes.rst`` (section Behavioural model), and ``make spectrum`` at tt and fast_hot on the centred design (datasheet, section Model against the transistors).
    * - Y3
      - The pending list gave 278 s as the best CPU figure and the README 262 to 301 s, both from the faster machine, while the same deck takes 482 to 551 s on the slower one.
      - Minor
@@ -177,7 +177,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - At about 50 us per PSP device a time point, the analog leaves alone cost about 5 ms of the 12 ms of a time point, so removing every device of the DAC logic still leaves over half of the whole-loop run.
      - Blocked the run-time budget of this stage
      - The budget is counted in yardsticks, each run prints its time points, iterations and devices, and fewer time points and iterations in the clock-edge windows are a means beside fewer devices.
-     - RUNTIME_COST
+     - The cost model and the attempts, each with its iterations and its CPU time beside the yardstick, in ``doc/design_notes.rst`` (section Whole modulator).
    * - X3
      - jessdm3 holds about 300 to 320 PSP devices against 192 and its stages add about 14 whole-loop transients, so CI would reach about 260 CPU minutes on the slower machine, about 130 minutes on 2 cores.
      - Blocks CI on a 2-core machine after the third-order stages

@@ -17,14 +17,14 @@ Both active-RC integrators use OTAs with a gain-bandwidth product of only half t
 | Block | File | Contents |
 |---|---|---|
 | ota1, ota2 | spice/ota1.sp, spice/ota2.sp | Fully differential two-stage Miller OTA, NMOS input pair with split tails and rppd degeneration, cap_cmim Cc with rppd nulling resistor, resistive CM sensing. OTA1 is drawn |
-| rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm as four series units each, C1 = 25 pF as four units a side, NRZ DAC1 switches. Drawn |
+| rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm as four series units each, C1 = 31.25 pF as four units a side, NRZ DAC1 switches. Drawn |
 | rcdac2 | spice/rcdac2.sp | R2 = 60.1 kOhm, Rdac2 = 279.8 kOhm, Rh = 328.3 kOhm, C2 = 6.25 pF, NRZ and HRZ switches |
 | comparator | spice/comparator.sp | PMOS-input StrongARM latch with NAND SR latch |
-| dac_logic | spice/dac_logic.sp | Inverter-delayed DAC clock (two RC-loaded inverter stages), retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout |
+| dac_logic | spice/dac_logic.sp | DAC clock delayed by RC-loaded receivers, transmission-gate retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout; 60 transistors |
 | bias | spice/bias.sp | Cascoded beta multiplier (K = 4, rppd Rb) with start-up, 1.0 uA to each OTA |
 | integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include. integrator1 is drawn |
 
-The element values are the output of `python3 -m jessdm.coefficients` at td = 4 ns.
+The element values are the output of `python3 -m jessdm.coefficients` at td = 4 ns, with C1 drawn at 1.25 times its derived 25 pF, which centres the loop on the passives' spread (the bcs and wcs passives move every RC product from 0.825 to 1.2 times its design value).
 
 ### Ports of jessdm
 
@@ -39,74 +39,85 @@ The element values are the output of `python3 -m jessdm.coefficients` at td = 4 
 
 ## Results
 
-Figures are from one run of `signoff run --release signoff/jessdm.toml` (SIGNOFF PASS: 46 of 46 rows, 3 of 3 planted faults caught; `signoff run --release signoff/integrator1.toml` also ended SIGNOFF PASS), with OTA1 and rcdac1 simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The present figures are from one run of `signoff run signoff/jessdm.toml` on this design (SIGNOFF PASS, 47 of 47 rows, 3 of 3 planted faults caught), beside those of the release's run of `signoff run --release signoff/jessdm.toml`. OTA1 and rcdac1 are simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Since the release the DAC logic holds 60 transistors instead of 92 and C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread.
 
-| Row | Limit | Result | Worst at | Source |
+| Row | Limit | Release | Present | Worst at | Source |
+|---|---|---|---|---|---|
+| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | 0 to 0.0052 | tt, -0.5 FS | extracted first integrator |
+| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | 0 | | extracted first integrator |
+| Power, every supply and reference, typical | at most 240 uW | 166.4 uW | 166.3 uW | tt | extracted first integrator |
+| Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.7 uVrms | 29.8 to 35.9 uVrms | fast_hot | extracted, .noise estimate |
+| First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | 0.92 mV | tt | extracted, fingers merged |
+| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.60 to 3.84 MHz | 2.60 to 3.84 MHz (3.18 at tt) | fast_hot | extracted |
+| OTA1 phase margin | at least 60 deg | 84.0 to 89.4 deg | 83.3 to 88.8 deg | fast_hot | extracted |
+| OTA1 CM loop phase margin | at least 45 deg | 62.5 to 68.1 deg | 62.0 to 67.9 deg | slow_cold | extracted |
+| OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz | 2.59 to 3.95 MHz (3.20 at tt) | fast_hot | schematic |
+| OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | 100.5 to 101.5 deg | fast_hot | schematic |
+| OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | 77.7 to 79.1 deg | fast_hot | schematic |
+| Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | 1.80 to 2.49 us | slow_cold | schematic |
+| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 67.1 to 70.0 dB | 69.0 to 70.0 dB (70.0 at tt) | fast_hot | model, block-run parameters |
+| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.7% | 3.9 to 6.1% | tt | model against extracted |
+| Peak SNDR at the worst corner (stretch) | at least 68 dB | 67.1 dB, not met | 69.0 dB | fast_hot | model |
+| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.5 and 67.9 dB | 68.0 and 68.0 dB | fast_hot, slow_cold | model |
+| Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
+| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | 123.05 and 0.173 ns | | OpenROAD |
+
+The design checks of the project's own configuration, from the same two runs:
+
+| Check | Limit | Release | Present | Worst at |
 |---|---|---|---|---|
-| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | tt and slow_cold, -0.5 FS | extracted first integrator |
-| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | | extracted first integrator |
-| Power, every supply and reference, typical | at most 240 uW | 166.4 uW | tt | extracted first integrator |
-| Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.7 uVrms | fast_hot | extracted, .noise estimate |
-| First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | tt | extracted, fingers merged |
-| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.60 to 3.84 MHz (3.18 at tt) | fast_hot | extracted |
-| OTA1 phase margin | at least 60 deg | 84.0 to 89.4 deg | fast_hot | extracted |
-| OTA1 CM loop phase margin | at least 45 deg | 62.5 to 68.1 deg | slow_cold | extracted |
-| OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz (3.20 at tt) | fast_hot | schematic |
-| OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | fast_hot | schematic |
-| OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | fast_hot | schematic |
-| Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | slow_cold | schematic |
-| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 67.1 to 70.0 dB (68.0 at tt) | fast_hot | model, block-run parameters |
-| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.7% | slow_cold | model against extracted |
-| Peak SNDR at the worst corner (stretch) | at least 68 dB | 67.1 dB, not met | fast_hot | model |
-| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.5 and 67.9 dB | fast_hot | model |
-| Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
-| Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | | OpenROAD |
-
-The design checks of the project's own configuration, from the same run:
-
-| Check | Limit | Result | Worst at |
-|---|---|---|---|
-| OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | slow_cold |
-| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.0, 41.1 mV | fast_hot, +0.75 FS |
-| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.260, 0.325 V | fast_hot, +0.75 FS |
-| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.80, 1.59 | slow_cold |
-| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.3 to 5.6% | slow_cold, +0.75 FS |
-| Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | |
-| Noise below and above 2 kHz, typical | printed | 11.1 and 30.5 uVrms | tt |
-| Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | tt |
-| x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | |
-| Comparator decision for 1 mV | at most 2 ns | 0.44 to 1.61 ns | slow_cold |
-| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.78 ns (4.02 at tt) | slow_cold |
-| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.16 ns | |
-| DAC1 edge skew, bit change to 1 against to 0, charge-equivalent | within 30 ps | +0.46 to +1.31 ps | slow_cold |
-| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.03 to 0.67 dB | fast_hot |
-| Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 69.70 dB (mean of four settling lengths, spread 2.0 dB), 1.00 dB off | |
+| OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | 118.1, 119.3 mV | slow_cold |
+| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.0, 41.1 mV | 44.1, 35.7 mV | fast_hot, +0.75 FS |
+| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.260, 0.325 V | 0.203, 0.168 V | fast_hot, +0.75 FS |
+| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.80, 1.59 | 2.84, 1.66 | slow_cold |
+| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.3 to 5.6% | 4.2 to 5.5% | slow_cold, +0.75 FS |
+| Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | 2.004 to 2.012 | |
+| Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | 3.000 mV | tt |
+| x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | below 1 uV | |
+| Comparator decision for 1 mV | at most 2 ns | 0.44 to 1.61 ns | 0.44 to 1.62 ns | slow_cold |
+| Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.78 ns (4.02 at tt) | 3.05 to 5.90 ns (4.01 at tt) | slow_cold |
+| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.16 ns | 78.01 to 78.12 ns | |
+| DAC1 edge skew, bit change to 1 against to 0, charge-equivalent | within 30 ps | +0.46 to +1.31 ps | +1.48 to +3.77 ps | slow_cold |
+| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.03 to 0.67 dB | 0.03 to 0.45 dB | slow_cold |
+| Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 1.00 dB | 1.00 dB | |
+| Model tone at -6 dBFS over the integrators' block runs, timing at design values | at least 62 dB | | 68.6 to 69.5 dB | fast_hot |
 
 OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
 
-A whole-modulator transient of 224 cycles took 262 to 301 CPU seconds in that run (eleven modulator_dc runs, and 280 to 287 s for the three in model_swing), with the other testbenches sharing six cores and two long spectrum runs the other two, against a budget of 240. A single run at tt and +0.5 FS, alone on the machine, took 278 CPU seconds. The extracted first integrator adds about 460 coupling capacitors and the internal nodes of the split resistors. Three attempts and the analysis are in the design notes; the budget stays open in `signoff/pending`.
+### Run time
+
+Run time is counted in yardsticks, the CPU time of the release's modulator_dc deck at tt and +0.5 FS, because machines of one kind differ in speed by about two times. `make runtime` builds the release's commit in a worktree under `build/` and runs its deck beside the present one, one core each. Every whole-loop run prints its accepted and rejected time points, Newton iterations, PSP and OSDI device counts and CPU time.
+
+| Figure | Budget | Release | Present | Run |
+|---|---|---|---|---|
+| 224-cycle whole-loop transient | at most 0.5 yardstick | 1 yardstick | 0.842 yardstick, not met | `make runtime`: 195.5 against 232.2 CPU s side by side |
+| model_sndr at one corner | at most half of the release's | 288 to 346 CPU s | 150 to 155 CPU s (0.45 to 0.52) | three side-by-side timings of `signoff sim ... model_sndr --corner tt` |
+| Planted fault that moves a model figure, a corner | at most 0.5 yardstick | whole model_sndr | model_tone, 20 to 27 CPU s | `signoff sim ... model_tone` |
+| Whole clean-clone `.ci/run` | at most 13 yardsticks | CI_RELEASE | CI_PRESENT | CI_RUN |
+
+The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator).
 
 ## Behavioural model and decimator
 
-The behavioural model (`model/`, real-number SystemVerilog under Verilator, `make model`) takes every parameter from block runs at the corner: each OTA's GBW, DC gain, output resistance at a DAC edge and large-signal input curve, the RC products, DAC and HRZ levels, loop delay, HRZ timing, DAC edge time and skew, comparator delay and noise, and the extracted first integrator's input noise (`python3 -m jessdm.blockruns`). `model_sndr` runs those decks and then an amplitude sweep of the model, and `model_swing` runs the transistor modulator at +0.5 FS and replays its bits through the model's first integrator. The SNDR budget, built up one parameter group at a time (`python3 -m jessdm.budget`), and the model against the transistor spectrum are in the [datasheet](doc/datasheet.rst).
+The behavioural model (`model/`, real-number SystemVerilog under Verilator, `make model`) takes every parameter from block runs at the corner: each OTA's GBW, DC gain, output resistance at a DAC edge and large-signal input curve, the RC products, DAC and HRZ levels, loop delay, HRZ timing, DAC edge time and skew, comparator delay and noise, and the extracted first integrator's input noise (`python3 -m jessdm.blockruns`). `model_sndr` runs those decks and then an amplitude sweep of the model, `model_swing` runs the transistor modulator at +0.5 FS and replays its bits through the model's first integrator, and `model_tone` runs only the integrators' decks and one noiseless tone at -6 dBFS, with the loop timing at its design values, which is the short bench that the planted Rh fault must fail. The model evaluates six runs side by side in one process and reproduces the release's bit streams exactly. The SNDR budget, built up one parameter group at a time (`python3 -m jessdm.budget`), and the model against the transistor spectrum are in the [datasheet](doc/datasheet.rst).
 
 The sinc3 decimator by 64 (`rtl/sinc3_decimator.sv`) turns the bit stream into 20-bit words at 100 kHz. `decimator_bench` compares every word of seven streams, one of them from the model, with the bit-exact reference of `jessdm/sinc3.py` under Verilator, `decimator_reset` starts it from an unknown state in Icarus, and `flow/run.sh` takes it through the stock OpenROAD flow of ihp-sg13g2 at 6.4 MHz and times the slow and fast corners with a 5% derate.
 
 ## Drawn first integrator
 
-OTA1, rcdac1 and the integrator1 block that joins them are drawn by `layout/integrator1.py`, a klayout.db script that places the kit's PCells and draws every wire. `make layout` writes build/gds/ota1.gds, rcdac1.gds and integrator1.gds, and `signoff run signoff/integrator1.toml` passed DRC and LVS on all three and the noise row on integrator1 alone (29.5 to 35.7 uVrms, extracted). rcdac1 is placed west of a 14 um routing channel and OTA1 east of it, with the summing nodes on short, level Metal2 wires and the supplies around the outside.
+OTA1, rcdac1 and the integrator1 block that joins them are drawn by `layout/integrator1.py`, a klayout.db script that places the kit's PCells and draws every wire. `make layout` writes build/gds/ota1.gds, rcdac1.gds and integrator1.gds, and `signoff run signoff/integrator1.toml` passed DRC and LVS on all three and the noise row on integrator1 alone (29.8 to 35.9 uVrms, extracted, in the run of the section Results). rcdac1 is placed west of a 14 um routing channel and OTA1 east of it, with the summing nodes on short, level Metal2 wires and the supplies around the outside.
 
 ![integrator1 layout](doc/figures/integrator1_layout.png)
 
 | Cell | Area | Matching |
 |---|---|---|
-| rcdac1 | 62,937 um2 (286.6 x 219.6 um) | R1p, R1n, Rdac1p and Rdac1n as four 25 kOhm units each in one row, ABCD DCBA ABCD DCBA, with two grounded dummies at each end. C1 as a 2 x 4 array, ABBA over BAAB. DAC1 switches mirrored about their own axis next to the Rdac1 units |
+| rcdac1 | 74,463 um2 (317.1 x 234.8 um) | R1p, R1n, Rdac1p and Rdac1n as four 25 kOhm units each in one row, ABCD DCBA ABCD DCBA, with two grounded dummies at each end. C1 (31.25 pF a side, 1.25 times the derived 25 pF) as a 2 x 4 array of 72.12 um units, ABBA over BAAB. DAC1 switches mirrored about their own axis next to the Rdac1 units |
 | ota1 | 62,414 um2 (300.5 x 207.7 um) | Input pair as a common-centroid quad with end dummies, tails and loads interdigitated, Rs, Rz and CM sense resistors side by side in one orientation, Cc pair side by side |
-| integrator1 | 162,400 um2 | Both leaves and the channel |
+| integrator1 | 180,279 um2 (642.6 x 280.6 um) | Both leaves and the channel |
 
 Magic extracts every finger of a transistor as a device of its own, 335 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates that netlist. At tt the merged and the unmerged netlist give OTA1 3.18 and 3.17 MHz, 87.4 and 85.8 degrees of phase margin, and 64.7 and 65.7 degrees of CM margin (ota1_loop, the unmerged figures from a run before the sinks were raised).
 
-Schematic against extracted, each from the run named. The schematic runs are `signoff sim signoff/jessdm.toml BENCH --corner CORNER --schematic` on the same design, with no wire estimate in OTA1 or rcdac1.
+Schematic against extracted at the release, with C1 at its derived 25 pF, each from the run named. The schematic runs are `signoff sim signoff/jessdm.toml BENCH --corner CORNER --schematic` on the same design, with no wire estimate in OTA1 or rcdac1.
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
@@ -145,11 +156,13 @@ make check          # pytest, then signoff run on signoff/integrator1.toml and s
 make crossings      # each block's shortest testbench at the crossings, outside CI
 make model          # the behavioural model into build/model
 make decimator      # decimator bench, reset test and flow, outside signoff
+make yardstick      # the release's modulator_dc deck at tt and +0.5 FS, built from its commit under build/yardstick
+make runtime        # the yardstick and the present deck side by side, and the present run in yardsticks
 ```
 
 `make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-peak` runs tt at -3 dBFS, `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`, and `make skew-load` runs loop_delay at the three corners on a copy with 180 fF added on d and on db by `runs/dac_load.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, in-band noise, HD2 and HD3 of a record of 0/1 or +1/-1 bits, one a line, whose header line `# bits N tone_bin K` states its length and tone bin (or give `--length` and `--tone-bin`); a record that disagrees with its header, mixes the two alphabets or puts the tone outside bins 3 to N/128 - 1 fails with a message. `python3 -m jessdm.model search --params P [--set NAME=VALUE] [--scale NAME=FACTOR]` runs the peak search of `model_sndr` on changed parameters, for a what-if. The one-off runs of the design notes (solver settings, rppd voltages, comparator static current) have their configurations under `runs/`.
 
-`make check` is the project's test command and is what `.ci/run` calls. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
+`make check` is the project's test command and is what `.ci/run` calls; it prints each configuration's CPU and wall time, and `.ci/run` prints its own wall time and the CPU time of all it ran. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
 
 Open items stand in `signoff/pending`, one row each, with the reason and the best figure so far.
 
