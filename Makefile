@@ -118,19 +118,20 @@ $(YARDSTICK)/build/extracted/rcdac1_merged.spice:
 	$(MAKE) -C $(YARDSTICK) extract
 
 yardstick: $(YARDSTICK)/build/extracted/rcdac1_merged.spice
-	cd $(YARDSTICK) && signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=0.5 --out build/run -j 1 \
-		| grep -E "^modulator_dc" | sed 's/^.*cpu_s=\([0-9.]*\).*$$/yardstick: \1 cpu s/'
+	cd $(YARDSTICK) && /usr/bin/time -f "yardstick: %U s user and %S s system CPU, %e s wall, the whole command" \
+		signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=0.5 --out build/run -j 1 | grep -E "^modulator_dc"
 
-# the yardstick and today's deck side by side, one core each, with today's figures and cpu in yardsticks
+# CPU of each whole command (netlisting, ngspice and post) by /usr/bin/time: the release's deck prints
+# ngspice's analysis time, which is elapsed time, and no CPU time of its own
 runtime: extract $(YARDSTICK)/build/extracted/rcdac1_merged.spice
 	@mkdir -p build/runtime
-	@(cd $(YARDSTICK) && signoff sim signoff/jessdm.toml modulator_dc --corner tt --at vin_fs=0.5 --out build/run -j 1 \
-		> ../runtime/yardstick.log 2>&1) & \
-	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0.5 --out build/runtime/present -j 1 \
-		> build/runtime/present.log 2>&1; wait
+	@(cd $(YARDSTICK) && /usr/bin/time -f "command_cpu %U %S %e" signoff sim signoff/jessdm.toml modulator_dc --corner tt \
+		--at vin_fs=0.5 --out build/run -j 1 > ../runtime/yardstick.log 2>&1) & \
+	/usr/bin/time -f "command_cpu %U %S %e" signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=0.5 \
+		--out build/runtime/present -j 1 > build/runtime/present.log 2>&1; wait
 	@grep -hE "^modulator_dc" build/runtime/yardstick.log build/runtime/present.log
-	@awk '/^modulator_dc/ { match($$0, /cpu_s=[0-9.]+/); cpu[n++] = substr($$0, RSTART + 6, RLENGTH - 6) } \
-		END { if (n != 2 || cpu[0] <= 0) { print "runtime: a run gave no cpu time" > "/dev/stderr"; exit 1 } \
+	@awk '/^modulator_dc / { runs++ } /^command_cpu / { cpu[n++] = $$2 + $$3 } \
+		END { if (runs != 2 || n != 2 || cpu[0] <= 0) { print "runtime: a run gave no figures or no cpu time" > "/dev/stderr"; exit 1 } \
 		printf "yardstick %.1f cpu s, present deck %.1f cpu s, %.3f yardstick\n", cpu[0], cpu[1], cpu[1] / cpu[0] }' \
 		build/runtime/yardstick.log build/runtime/present.log
 

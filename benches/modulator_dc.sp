@@ -83,5 +83,7 @@ let isink2 = @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids]
 wrdata modulator.txt clk dout x1 x2 vsum1 vsum2 drive power vdac2 vhrz iout1p iout1n iout2p iout2n ibias1 isink2
 inventory
 rusage all
+* ngspice's analysis time is elapsed time; this prints the process's CPU time
+shell python3 $ROOT/jessdm/cputime.py
 .endc
 .end

@@ -64,5 +64,7 @@ let dout = v(dout)
 wrdata sine.txt clk dout x1 x2
 inventory
 rusage all
+* ngspice's analysis time is elapsed time; this prints the process's CPU time
+shell python3 $ROOT/jessdm/cputime.py
 .endc
 .end

@@ -169,20 +169,23 @@ Since the release the DAC logic holds 60 transistors instead of 92 (design notes
    * - Model peak x1 against the transistors (model_swing)
      - 6.7, 5.3, 3.9%
      - 5.4, 6.1, 3.9%
-   * - Transistor SNDR at -6 dBFS (make spectrum, one run a corner)
+   * - Transistor SNDR at -6 dBFS (make spectrum; release one run a corner, present power mean of three clock phases [lowest, highest])
      - 69.0, 68.0, 63.5 dB
-     - not rerun, 64.1, 67.8 dB (section Model against the transistors)
+     - not rerun, TT_MEAN, FH_MEAN (section Model against the transistors)
    * - integrator1 area (make layout)
      - 162,400 um2
      - 180,279 um2
    * - Whole-loop transient at tt, +0.5 FS (make runtime)
      - 1 yardstick
-     - 0.842 yardstick
+     - 0.835 yardstick
    * - CPU of ``signoff run signoff/jessdm.toml`` on one machine, six jobs at a time
      - 6166 s
      - 3695 s
+   * - CPU of a clean-clone ``.ci/run`` on one machine (8 cores)
+     - 6842 s, 28.9 yardsticks
+     - 4512 s, 19.0 yardsticks
 
-The CPU figures of the last two rows were taken on one machine: ``make runtime`` ran the release's deck (232.2 s) and the present one (195.5 s) side by side, and the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra. The budget of half a yardstick for the whole-loop transient is not met and stands in ``signoff/pending`` with its attempts in the design notes (section Whole modulator).
+The CPU figures of the last three rows were taken on one machine: ``make runtime`` timed the release's deck (237.0 CPU s) and the present one (197.9 CPU s) side by side, one core each; the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra; and the two clean clones of ``.ci/run`` ran one after the other beside the same two spectra. The budgets of half a yardstick for the whole-loop transient and of 13 yardsticks for CI are not met and stand in ``signoff/pending`` with their attempts in the design notes (section Whole modulator).
 
 Ports
 -----

@@ -160,11 +160,20 @@ Relaxed solver tolerances stalled the modulator run
 Whole-loop run over its budget of half a yardstick
    Run time is counted in yardsticks: the CPU time of the release's modulator_dc deck at tt and +0.5 FS, built and run from the release's own commit beside the present deck on the same machine (``make runtime``), because machines of one kind differ in speed by about two times. A perf profile (sampled CPU clock) of the first 5 us of the release's deck put 60% of the time in ``psp103.osdi``, 18% in the maths library that it calls, 17% in ngspice itself (matrix load, factor and solve, the capacitors) and 2% in ``r3_cmc.osdi``. The run's cost therefore follows Newton iterations times PSP devices. The release's run took 294,904 Newton iterations over 59,091 accepted and 21,119 rejected time points, and 213 of its 264 accepted points a cycle fall within 5 ns after a clock edge or after the DAC clock edge that follows it. Every attempt below is a copy of the deck at tt and +0.5 FS with ``rusage all`` (OTA1 and rcdac1 extracted, the rest schematic), compared by iterations, which repeat, and by CPU time of runs made side by side.
 
-   1. Fewer transistors in dac_logic (note DAC logic was half of the whole loop's transistors): 160 PSP devices instead of 192 and 3% fewer iterations. ``make runtime`` read 195.5 CPU s against 232.2 s for the yardstick run beside it, 0.842 yardstick, with C1 centred (note Loop centred on the passives' spread) and the breakpoint source of the note below.
+   1. Fewer transistors in dac_logic (note DAC logic was half of the whole loop's transistors): 160 PSP devices instead of 192 and 3% fewer iterations. ``make runtime`` read 195.5 s against 232.2 s of ngspice analysis time for the yardstick run beside it, 0.842 yardstick, with C1 centred (note Loop centred on the passives' spread) and the breakpoint source of the note below. Timed again by the CPU of each whole command (note CPU time read from ngspice's analysis time, which counts elapsed time), ``make runtime`` read 197.9 against 237.0 CPU s, 0.835 yardstick, with four other transient runs on the machine's eight cores, one core each.
    2. Solver settings on the release's deck, each added as ``.options`` after the bench's shunt. Four runs with the clock's first edge at 10.0, 10.1, 10.2 and 10.3 ns give the loop's spread at default settings: peak x1 0.1778 to 0.1784 V, x2 0.0984 to 0.1012 V, v_sum1 35.35 to 35.37 mV, v_sum2 34.64 to 34.75 mV, OTA1 sink margin 4.092 to 4.096 and HRZ charge error 4.38 to 4.45%. ``method=trap`` took 23% fewer iterations (227,280) but read v_sum1 at 34.77 to 34.82 mV, outside that spread, and two of four first-edge times stopped with "timestep too small" (at 4.2 and 27.5 us). ``reltol=1e-3`` took 37% fewer iterations over the first 5 us and stopped at 5.8 us, ``reltol=3e-4`` at 1.7 us, ``trtol=10`` at 12.0 us, ``chgtol=1e-13`` at 10.2 us and ``reltol=1e-3 chgtol=1e-15`` in three of four first-edge times. ``trtol=5`` took 9% more iterations, a 2 ns maximum step 6% more and a 10 ns maximum step 1.4% fewer, because the steps between the edges are already set by the truncation error. ``reltol=1e-3 trtol=0.7``, which loosens the Newton test and keeps the truncation error, took 6.7% fewer iterations over the same time points, and with ``klu`` as well 214 against 228 CPU s side by side (KLU alone 2%), with every figure inside the spread. That is too small a saving for a setting that the stops above leave untested at the other corners, and the deck keeps its tolerances.
    3. Series rppd units merged into one device each in the merged extracted netlists (a trial script: OTA1's 13 units to 5, rcdac1's 20 to 4, the grounded dummies left out, each unit's parasitics split between the ends, 1017 equations to 877): 294,185 iterations against 294,350, and 235.9 against 240.4 CPU s side by side, 2%. With every rppd replaced by an ideal resistor the run took 3% fewer iterations, and with every cap_cmim an ideal capacitor the same. Not adopted.
 
-   The stops of the looser settings fall where an edge made inside the circuit, the receiver of the DAC clock delay or the comparator's regeneration, starts within a long step: the step is sized by the truncation error on the smooth ramp before it, the Newton iterate of the step overshoots by many volts (the r3_cmc model's warning "V(i1,c) voltage is greater than specified by vmax", 9.9e9 V, was printed just before a stop), the PSP model has no voltage limiting, and the retries start from that iterate. The peak v_sum1, which the DAC edge sets, moves by 1.7% wherever the steps at that edge change. The time points are the truncation error's at the edges of 160 transistors, and what remains of the logic's share is small (note A stage fewer in the drivers saved no time points). Half a yardstick is out of reach for this netlist in ngspice with the accuracy the rows need, short of a kit model with voltage limiting or fewer transistors in the analog leaves, and the row stays in ``signoff/pending`` at 0.842 yardstick.
+   The stops of the looser settings fall where an edge made inside the circuit, the receiver of the DAC clock delay or the comparator's regeneration, starts within a long step: the step is sized by the truncation error on the smooth ramp before it, the Newton iterate of the step overshoots by many volts (the r3_cmc model's warning "V(i1,c) voltage is greater than specified by vmax", 9.9e9 V, was printed just before a stop), the PSP model has no voltage limiting, and the retries start from that iterate. The peak v_sum1, which the DAC edge sets, moves by 1.7% wherever the steps at that edge change. The time points are the truncation error's at the edges of 160 transistors, and what remains of the logic's share is small (note A stage fewer in the drivers saved no time points). Half a yardstick is out of reach for this netlist in ngspice with the accuracy the rows need, short of a kit model with voltage limiting or fewer transistors in the analog leaves, and the row stays in ``signoff/pending`` at 0.835 yardstick.
+
+Clean-clone CI over its budget of 13 yardsticks
+   The budget is about half of the release's CI, 13 yardsticks. Two clean clones ran ``.ci/run`` one after the other on this machine with an empty HOME, each beside the same two transistor spectrum runs (one core each) and one run of the yardstick: the release's commit (01c18ec) took 6,778.6 s user and 62.9 s system CPU in 1,588 s, the present design (fee1de2) 4,456.4 s and 55.7 s in 921 s, 0.66 of the release's CPU. Against the 237.0 CPU s of the yardstick in ``make runtime`` on the same day that is 19.0 yardsticks, and the release's 28.9, so the budget is not met. The attempts, each of which took out a share:
+
+   1. The planted Rh fault aimed at ``model_tone`` (note Planted Rh fault reran the whole peak search): the faults took 39 s of the present run's wall time against 418 s of the release's.
+   2. The model's peak search in lanes (note Peak search took 218 of model_sndr's 321 CPU seconds): model_sndr at 0.45 to 0.52 of the release's CPU at each corner.
+   3. Shorter block runs and a smaller loop: comparator_delay with a 1 ns largest step (27 to 11 CPU s at tt, the decision times within 7 ps), model_swing running only the block decks its replay reads, and the DAC logic at 160 PSP devices instead of 192 (0.835 yardstick a whole-loop run).
+
+   Each CI runs 14 whole-loop transients of 224 cycles: 11 for modulator_dc's rows (-0.5, +0.5 and +0.75 FS at three corners, -0.75 and 0 FS at tt) and 3 in model_swing, which runs its own transistor loop at +0.5 FS because the sign-off runs each bench in a folder of its own, so the swing row's bench cannot read modulator_dc's run. At 0.835 yardstick they make about 11.7 of the 19.0 yardsticks, and the rest of CI (block benches, the 30 offset samples, model_sndr, model_tone and the replay at three corners, the decimator's flow, layout, extraction and pytest) about 7. With every whole-loop run at the half yardstick of its own budget, CI would still take about 14 yardsticks. The CI budget therefore follows the whole-loop run's, which the note above finds out of reach for this netlist in ngspice, and the row stays in ``signoff/pending`` at 19.0 yardsticks.
 
 Summing-node spike of OTA1 at each DAC edge
    At every DAC transition the 10 uA per-side step of DAC1 current meets OTA1's output before the Miller loop can react, where the output impedance is about 1/gm2 of the second stage. The summing node and the far side of C1 then jump together, and v_sum peaked at 62 to 71 mV differential over the corners (first full run) against 33 mV from the single-pole loop model of the plan and 50 mV allowed by the linear-range budget. The plateau that follows, 2 I/(C1 wu), agrees with the plan. Attempts, all read at tt and +0.75 FS from modulator_dc:
@@ -591,3 +600,6 @@ Comparator and logic benches
 
 Planted fault aimed at a drawn leaf
    The circuit fault patched OTA1's degeneration resistor in ``spice/ota1.sp``. Once OTA1 is drawn, its benches simulate the extracted layout and the patch changes nothing. The fault now patches the same slip into OTA2, which stays schematic, and ``ota2_gbw`` catches it (``signoff run signoff/jessdm.toml --only faults``, 476 s).
+
+CPU time read from ngspice's analysis time, which counts elapsed time
+   The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone.

@@ -97,6 +97,8 @@ def prepare_deck(deck, root, header, netlist, params=None):
     if not lines:
         raise RunError(f"{deck}: empty deck")
     lines = set_parameters(lines, deck, params or {})
+    # signoff puts the project's root for $ROOT in its decks
+    lines = [line.replace("$ROOT", str(Path(root).resolve())) for line in lines]
     body = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     return "\n".join(body + lines[1:]) + "\n"
 

@@ -17,15 +17,28 @@ MODULATOR_COLUMNS = ("time", "clk", "dout", "x1", "x2", "vsum1", "vsum2", "drive
 OTA1_SINK_MIRROR = 35
 
 
-def cpu_seconds(log):
+def logged_seconds(log, pattern, what):
+    """The last number that a run log prints after a pattern; a log without it fails."""
     try:
         text = Path(log).read_text()
     except FileNotFoundError:
         raise measure.DataError(f"{log}: no such file") from None
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    found = re.findall(pattern + r" ([0-9.eE+-]+)", text, re.MULTILINE)
     if not found:
-        raise measure.DataError(f"{log}: no 'Total analysis time' line; the deck must run 'rusage time'")
+        raise measure.DataError(f"{log}: {what}")
     return float(found[-1])
+
+
+def cpu_seconds(log):
+    """User plus system time of the ngspice process, printed by jessdm/cputime.py."""
+    return logged_seconds(log, r"^ngspice_cpu_s =",
+                          "no 'ngspice_cpu_s' line; the deck must run 'shell python3 $ROOT/jessdm/cputime.py'")
+
+
+def analysis_seconds(log):
+    """ngspice's 'Total analysis time', which this build counts as elapsed time."""
+    return logged_seconds(log, r"Total analysis time \(seconds\) =",
+                          "no 'Total analysis time' line; the deck must run 'rusage all'")
 
 
 # models the kit loads through OSDI, as ngspice's inventory names them
@@ -38,11 +51,12 @@ COUNTS = {
 
 
 def run_statistics(log):
-    """CPU time, accepted and rejected time points, Newton iterations and OSDI devices of a transient run.
+    """CPU time, elapsed analysis time, accepted and rejected time points, Newton iterations and OSDI
+    devices of a transient run.
 
-    The deck must run 'inventory' and 'rusage all' after its transient.
+    The deck must run 'inventory', 'rusage all' and jessdm/cputime.py after its transient.
     """
-    statistics = {"cpu_s": cpu_seconds(log)}
+    statistics = {"cpu_s": cpu_seconds(log), "analysis_s": analysis_seconds(log)}
     text = Path(log).read_text()
     for name, label in COUNTS.items():
         found = re.findall(rf"^{label} = ([0-9]+)\s*$", text, re.MULTILINE)

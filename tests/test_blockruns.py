@@ -55,6 +55,11 @@ def test_deck_keeps_a_leaf_the_netlist_lacks(project):
     assert ".subckt bias a" in lines
 
 
+def test_deck_root_is_the_projects(project):
+    lines = prepare(project, "title\nshell python3 $ROOT/jessdm/cputime.py\n.end\n")
+    assert f"shell python3 {project.resolve()}/jessdm/cputime.py" in lines
+
+
 def test_deck_parameter_is_set(project):
     deck = project / "benches/deck.sp"
     deck.write_text("title\n.param vin_fs=0\n.param period=156.25n\n.end\n")

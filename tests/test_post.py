@@ -38,7 +38,7 @@ def test_modulator_figures(tmp_path, capsys, vin_fs):
     assert got["sink_ratio2"] == pytest.approx(2.5, rel=0.02)
     assert got["power_uw"] == pytest.approx(100, rel=1e-6)
     assert got["td_ns"] == pytest.approx(4, abs=2.5)
-    assert got["cpu_s"] == 61.25
+    assert (got["cpu_s"], got["analysis_s"]) == (58.4, 61.25)
     assert got["hrz_error_pct"] < 3
     assert (got["timepoints"], got["rejected_timepoints"], got["iterations"]) == (59091, 21119, 294904)
     assert (got["psp_devices"], got["osdi_devices"]) == (192, 239)
@@ -83,14 +83,9 @@ def test_modulator_garbled_record(tmp_path, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def test_modulator_needs_cpu_time(tmp_path, capsys):
-    folder = run_folder(tmp_path, 0.5)
-    (folder / "run.log").write_text("No. of Data Rows : 12\n")
-    assert post.main(["modulator", "--dir", str(folder), "--vin-fs", "0.5"]) == 1
-    assert "Total analysis time" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("missing, message", [("Accepted timepoints", "'rusage all'"),
+@pytest.mark.parametrize("missing, message", [("ngspice_cpu_s", "jessdm/cputime.py"),
+                                              ("Total analysis time", "'rusage all'"),
+                                              ("Accepted timepoints", "'rusage all'"),
                                               ("Transient iterations", "'rusage all'"),
                                               ("Circuit Inventory", "'inventory'")])
 def test_modulator_needs_run_statistics(tmp_path, capsys, missing, message):

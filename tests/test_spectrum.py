@@ -413,7 +413,7 @@ def write_sine_run(folder, bits, steps=8, period=156.25e-9, first_edge=10.25e-9)
     lines = ["time clk dout x1 x2"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     (folder / "sine.txt").write_text("\n".join(lines) + "\n")
     log = (Path(__file__).parent / "cases" / "run.log").read_text()
-    (folder / "run.log").write_text(log.replace("Total analysis time (seconds) = 61.25", "Total analysis time (seconds) = 4800"))
+    (folder / "run.log").write_text(log.replace("ngspice_cpu_s = 58.40", "ngspice_cpu_s = 4800"))
 
 
 def test_post_reads_a_run(tmp_path, capsys, monkeypatch):
