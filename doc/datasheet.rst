@@ -171,7 +171,7 @@ Since the release the DAC logic holds 60 transistors instead of 92 (design notes
      - 5.4, 6.1, 3.9%
    * - Transistor SNDR at -6 dBFS (make spectrum; release one run a corner, present power mean of three clock phases [lowest, highest])
      - 69.0, 68.0, 63.5 dB
-     - not rerun, TT_MEAN, FH_MEAN (section Model against the transistors)
+     - not rerun, 65.8 [64.1, 67.8], 68.7 [67.8, 69.7] dB (section Model against the transistors)
    * - integrator1 area (make layout)
      - 162,400 um2
      - 180,279 um2
@@ -282,65 +282,51 @@ The compensation holds while GBW stays near its design value. With both GBWs sca
 Model against the transistors
 -----------------------------
 
-``make spectrum`` runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), one run a corner, each 94 to 110 CPU minutes. The model runs the same tone with the parameters of ``model_sndr`` at the same corner and its noise sources off, because ngspice devices are silent in transient (``python3 -m jessdm.model compare --params PARAMS``). A noiseless loop repeats exactly, so the model is run eight times with 256 to 263 settling cycles, the tone keeping its phase at the first counted cycle, and each run leads the loop through another limit cycle. The table gives the model's mean (powers averaged) and, in brackets, the lowest and highest of the eight runs. In-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS. The transistor figures are one run each.
+``make spectrum`` runs the whole modulator (OTA1 and rcdac1 extracted, the rest schematic) for 4352 cycles with a coherent sine of -6.0 dBFS at 7.8125 kHz (bin 5 of 4096 counted cycles, after 256 settling cycles), one run a corner. The transistor runs are noiseless, because ngspice devices are silent in transient, so a run repeats exactly and each leads the loop through one limit cycle of many. The present design was therefore run three times at tt and at fast_hot, with the clock's first edge at 10.0, 10.3 and 10.6 ns (the ``make spectrum`` run, then two copies of its deck with the clock and breakpoint sources shifted, run by ngspice in folders under ``build/spectrum``). The model runs the same tone with the parameters of the present ``model_sndr`` block runs at the corner and its noise sources off (``python3 -m jessdm.model compare --params PARAMS``), eight times with 256 to 263 settling cycles, the tone keeping its phase at the first counted cycle. Each cell gives the mean (powers averaged) and, in brackets, the lowest and highest run. In-band noise is the power from bin 2 to the band edge less the lobes of the tone, HD2 and HD3, in dBFS.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 20 20 20 20
 
    * - Figure
-     - tt, transistors
-     - tt, model
-     - slow_cold, transistors
-     - slow_cold, model
-     - fast_hot, transistors
-     - fast_hot, model
+     - tt, transistors (3 runs)
+     - tt, model (8 runs)
+     - fast_hot, transistors (3 runs)
+     - fast_hot, model (8 runs)
    * - SNDR
-     - 68.0 dB
-     - 68.7 dB [67.4, 70.4]
-     - 69.0 dB
-     - 68.6 dB [66.5, 71.9]
-     - 63.5 dB
-     - 67.6 dB [63.8, 70.0]
+     - 65.8 dB [64.1, 67.8]
+     - 68.7 dB [65.7, 71.8]
+     - 68.7 dB [67.8, 69.7]
+     - 68.8 dB [67.7, 71.1]
    * - In-band noise
-     - -74.0 dBFS
-     - -74.8 dBFS [-76.7, -73.4]
-     - -75.0 dBFS
-     - -74.8 dBFS [-78.1, -72.6]
-     - -69.7 dBFS
-     - -73.8 dBFS [-76.1, -69.8]
+     - -71.9 dBFS [-74.0, -70.2]
+     - -74.8 dBFS [-78.0, -71.7]
+     - -74.9 dBFS [-75.8, -74.1]
+     - -75.0 dBFS [-77.2, -73.8]
    * - HD2
-     - -96.3 dBc
-     - -90.9 dBc [-93.0, -87.4]
-     - -94.9 dBc
-     - -90.6 dBc [-96.7, -86.4]
-     - -92.6 dBc
-     - -90.7 dBc [-94.7, -87.9]
+     - -91.4 dBc [-94.6, -90.4]
+     - -92.3 dBc [-97.6, -89.7]
+     - -91.4 dBc [-92.9, -90.6]
+     - -92.1 dBc [-99.4, -89.0]
    * - HD3
-     - -92.0 dBc
-     - -84.8 dBc [-88.3, -81.1]
-     - -90.7 dBc
-     - -85.9 dBc [-87.8, -83.5]
-     - -77.5 dBc
-     - -81.7 dBc [-85.0, -78.2]
+     - -85.9 dBc [-92.8, -84.3]
+     - -88.5 dBc [-89.6, -86.5]
+     - -81.9 dBc [-86.5, -79.7]
+     - -84.6 dBc [-89.6, -81.4]
    * - Peak x1, x2
-     - 0.186, 0.110 V
+     - 0.149 to 0.162, 0.083 to 0.091 V
      -
-     - 0.161, 0.079 V
+     - 0.185 to 0.186, 0.124 to 0.127 V
      -
-     - 0.253, 0.220 V
+   * - Run time a run
+     - 64.0 to 73.3 min (ngspice analysis time, elapsed)
      -
-   * - CPU
-     - 107.6 min
-     -
-     - 94.2 min
-     -
-     - 109.9 min
+     - 61.3 min (analysis time), 63.1 and 63.3 min (CPU)
      -
 
-At tt the transistors' SNDR and in-band noise lie inside the model's spread, and both harmonics lie 4 to 7 dB under the model's lowest run, so the model overstates the distortion at this tone; at tt every harmonic of both lies below -81 dBc, more than 10 dB under the in-band noise. At fast_hot the transistor run lies at the low edge of the model's spread, the widest of the three corners: its SNDR is 0.3 dB under the model's lowest run, its in-band noise 0.2 dB over the highest and its HD3 0.7 dB over the highest. One transistor run cannot say where in that spread the transistors lie, and this is the lowest transistor SNDR read at -6 dBFS, 1.5 dB above the 62 dB row, which the model's peak search meets at fast_hot with 67.1 dB. At slow_cold the transistors' SNDR, in-band noise and HD2 lie inside the model's spread and HD3 2.9 dB under its lowest run. That run carries the 1 TOhm shunt of modulator_dc, without which it had stopped after 3827 cycles (design notes, section Long transient runs); the tt and fast_hot runs were made without it. The DAC edge skew is gone from both: the transistors' HD2 at tt moved from -75.3 dBc before the DAC logic was mended to -96.3 dBc.
+At fast_hot the transistors and the model agree: the transistors' mean SNDR lies 0.1 dB under the model's, and every transistor run's SNDR, in-band noise and HD2 inside the model's spread; the HD3 of the 10.0 ns run, -79.7 dBc, lies 1.7 dB over the model's highest. At tt the transistors' mean lies 2.9 dB under the model's and their in-band noise 2.9 dB over it; one run (64.1 dB, the clock's first edge at 10.0 ns) lies 1.6 dB under the model's lowest run and the other two inside its spread. The extra noise sits at the band edge: in a Hann-windowed periodogram of the bit records (a one-off script, not committed), the power in bins 28 to 32 of that run lies 4.8 to 7.5 dB above the same bins of the other five tt runs of both designs, a cluster of limit-cycle tones that moves with the clock phase. The design with C1 centred and the DAC logic of the release, run the same three times at tt, read 68.1 dB [67.0, 68.7] with in-band noise -74.1 dBFS (design notes, section Loop centred on the passives' spread). The 2.2 dB between the two designs' tt means lies inside the 3.7 dB spread of the present runs, so three runs do not show whether the smaller DAC logic costs SNDR at tt; every transistor run of the present design lies at least 2.1 dB above the specification's 62 dB, and the sign-off reads the peak from the model's search. slow_cold was not run again on the present design: the release's run there read 69.0 dB, HD2 -94.9 dBc and HD3 -90.7 dBc, and the present model reads 68.1 dB [66.3, 70.0] at slow_cold. Both harmonics lie more than 10 dB under the in-band noise at every corner read.
 
-The transistor loop's own peak at tt: the same run at -3.0 dBFS (``make spectrum-peak``) reads 68.9 dB, HD2 -92.7 dBc, HD3 -79.8 dBc, in-band noise -72.2 dBFS and peak x1 and x2 of 0.212 and 0.167 V, in 107.0 CPU minutes, against 68.0 dB at -6.0 dBFS. The model's peak search at tt finds the peaks of its three tones at -6 to -1 dBFS (``model_sndr``).
+The transistor loop's own peak at tt, on the release's design: the same run at -3.0 dBFS (``make spectrum-peak``) read 68.9 dB, HD2 -92.7 dBc, HD3 -79.8 dBc, in-band noise -72.2 dBFS and peak x1 and x2 of 0.212 and 0.167 V, against 68.0 dB at -6.0 dBFS. It was not run again. The model's peak search at tt finds the peaks of its three tones at -6 to -1 dBFS (``model_sndr``).
 
 .. image:: figures/spectrum_tt.png
 

@@ -549,6 +549,44 @@ Loop centred on the passives' spread
 
    At fast_hot the transistor run now lies near the model's mean instead of at the low edge of its spread, and its in-band noise is 1.2 dB above tt instead of 4.3 dB. One noiseless run of this tone moves over the model's whole range (65.5 to 71.2 dB at fast_hot), so the 3.9 dB over the release's run is no finding on its own, and the model's mean at this tone moved only from 67.6 to 67.8 dB. The gain of the peak search lies at larger inputs, where the fast_hot peak moved from -9 to -4 dBFS. Note that both new runs carry the 1 TOhm shunt that the release's tt and fast_hot runs did not (section Long transient runs), which changes the bits as any change of the time steps does.
 
+   With the DAC logic of 60 transistors merged as well, ``make spectrum-tt spectrum-fast_hot`` read 64.1 dB at tt and 67.8 dB at fast_hot. Because the tt run lay 1.6 dB under the model's lowest run, each corner was run twice more with the clock's first edge at 10.3 and 10.6 ns (copies of the run's deck with the clock and breakpoint sources shifted, run by ngspice in ``build/spectrum``), and the centred design with the release's DAC logic (the runs above) the same way at tt. Power means over the three runs, lowest and highest in brackets; the model on the present block runs, eight settling lengths:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - SNDR
+        - In-band noise
+        - HD2
+        - HD3
+      * - tt, C1 at 1.25 times, release's DAC logic, 3 runs
+        - 68.1 dB [67.0, 68.7]
+        - -74.1 dBFS [-74.8, -73.1]
+        - -96.1 dBc
+        - -85.6 dBc
+      * - tt, present design, 3 runs
+        - 65.8 dB [64.1, 67.8]
+        - -71.9 dBFS [-74.0, -70.2]
+        - -91.4 dBc
+        - -85.9 dBc
+      * - tt, model, present block runs
+        - 68.7 dB [65.7, 71.8]
+        - -74.8 dBFS [-78.0, -71.7]
+        - -92.3 dBc
+        - -88.5 dBc
+      * - fast_hot, present design, 3 runs
+        - 68.7 dB [67.8, 69.7]
+        - -74.9 dBFS [-75.8, -74.1]
+        - -91.4 dBc
+        - -81.9 dBc
+      * - fast_hot, model, present block runs
+        - 68.8 dB [67.7, 71.1]
+        - -75.0 dBFS [-77.2, -73.8]
+        - -92.1 dBc
+        - -84.6 dBc
+
+   At fast_hot the transistors and the model agree to 0.1 dB. At tt the present design's mean lies 2.2 dB under the release logic's and 2.9 dB under the model's, with the loss at the band edge (bins 28 to 32, 4.8 to 7.5 dB above the other five tt runs in the 10.0 ns run), but the difference lies inside the 3.7 dB spread of its three runs, so it is no finding yet. Open: whether the smaller DAC logic moves the tt loop's limit cycles, which more phases at tt (or a noise source in the transistor run) would show. The runs took 63 to 81 minutes each, one core a run.
+
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.
 
@@ -569,7 +607,7 @@ Peak search took 218 of model_sndr's 321 CPU seconds
    On the release's tt parameters the search then took 55.5 CPU seconds (214.1 s with the release's model), and all 707 figures of its tables (mean, least and largest SNDR, HD2, HD3, noise and signal of every point and variant) agreed exactly, as they did on the release's fast_hot parameters (61.2 against 223.0 CPU seconds). In one session model_sndr at tt took 155 CPU seconds (53.8 s of search) against 331 s (226 s) for the release, 0.47 of it. At slow_cold and fast_hot it took 174 and 159 CPU seconds and read the release's figures (70.0 and 67.1 dB peak, 68.4 and 63.5 dB at 0.6 times GBW).
 
 Planted Rh fault reran the whole peak search
-   The planted fault rcdac2_rh_half_length was caught by sndr_peak, so the fault run repeated model_sndr, over 300 CPU seconds, at every corner. It is now aimed at ``model_tone``, which runs the decks of both OTAs and of the loop elements only (ota1_loop, ota2_loop, ota1_linear, ota2_linear, ota1_step, ota2_step and loop_elements, 14 CPU seconds at tt) and then one noiseless tone at -6 dBFS in bin 75 of 2^15 cycles, the mean of four settling lengths. The loop delay, the HRZ start and width, the DAC edges, the comparator and both noise sources take their design values (td = 4 ns, the HRZ half period after it, ideal edges, no noise). Rh is read by loop_elements and loads OTA2 in its loop, linear and step decks. OTA1's decks stay in, because the compensation holds only while each OTA's GBW follows its own integrator's RC product, which the corners' passives move by up to 20%. loop_delay and comparator_delay, 76 s together, see Rh only as a load of the HRZ switches. The bench reads 67.8 dB at tt, 68.7 dB at slow_cold and 66.7 dB at fast_hot (its four settlings spread by 2.9, 1.8 and 2.1 dB) in 20 to 27 CPU seconds, against 213 s for the release's modulator_dc run at tt and +0.5 FS on the same machine. With Rh at half length it reads -4.7, -4.5 and 17.7 dB, because the HRZ path then feeds back twice the charge that the compensation needs and the loop overloads.
+   The planted fault rcdac2_rh_half_length was caught by sndr_peak, so the fault run repeated model_sndr, over 300 CPU seconds, at every corner. It is now aimed at ``model_tone``, which runs the decks of both OTAs and of the loop elements only (ota1_loop, ota2_loop, ota1_linear, ota2_linear, ota1_step, ota2_step and loop_elements, 14 CPU seconds at tt) and then one noiseless tone at -6 dBFS in bin 75 of 2^15 cycles, the mean of four settling lengths. The loop delay, the HRZ start and width, the DAC edges, the comparator and both noise sources take their design values (td = 4 ns, the HRZ half period after it, ideal edges, no noise). Rh is read by loop_elements and loads OTA2 in its loop, linear and step decks. OTA1's decks stay in, because the compensation holds only while each OTA's GBW follows its own integrator's RC product, which the corners' passives move by up to 20%. loop_delay and comparator_delay, 76 s together, see Rh only as a load of the HRZ switches. The bench reads 67.8 dB at tt, 68.7 dB at slow_cold and 66.7 dB at fast_hot (its four settlings spread by 2.9, 1.8 and 2.1 dB) in 20 to 27 CPU seconds, against 213 s of ngspice analysis time (elapsed time, on a core of its own) for the release's modulator_dc run at tt and +0.5 FS on the same machine. With Rh at half length it reads -4.7, -4.5 and 17.7 dB, because the HRZ path then feeds back twice the charge that the compensation needs and the loop overloads.
 
 Decimator
 ---------
@@ -602,4 +640,4 @@ Planted fault aimed at a drawn leaf
    The circuit fault patched OTA1's degeneration resistor in ``spice/ota1.sp``. Once OTA1 is drawn, its benches simulate the extracted layout and the patch changes nothing. The fault now patches the same slip into OTA2, which stays schematic, and ``ota2_gbw`` catches it (``signoff run signoff/jessdm.toml --only faults``, 476 s).
 
 CPU time read from ngspice's analysis time, which counts elapsed time
-   The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone.
+   The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone. The ngspice run times in the notes above this one, in the README's spectrum table and in the datasheet were that analysis time, written as CPU time; they stand as printed, and where the machine was loaded they overstate the CPU.

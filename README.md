@@ -132,17 +132,19 @@ Schematic against extracted at the release, with C1 at its derived 25 pF, each f
 
 These are transistor results of `make spectrum` (one run of modulator_sine a corner), `make spectrum-peak` (tt at -3 dBFS) and `make spectrum-nohrz` (tt with the HRZ path tied off), with OTA1 and rcdac1 extracted and every other block schematic, except the last row. The input is a coherent sine at 7.8125 kHz, 5 cycles in 4096, and 4096 cycles are counted after 256 settling cycles. The SNDR holds quantisation noise and distortion only, because ngspice devices are silent in transient. It is read with a Hann window over bins 2 to 32 (0 to 50 kHz), less the tone's bin and its two neighbours; the in-band noise leaves out the lobes of HD2 and HD3 as well.
 
-| Run | Input | Cycles | SNDR | In-band noise | HD2 | HD3 | Peak x1 | Peak x2 | CPU |
+| Run | Input | Cycles | SNDR | In-band noise | HD2 | HD3 | Peak x1 | Peak x2 | Run time |
 |---|---|---|---|---|---|---|---|---|---|
-| make spectrum-tt | -6.0 dBFS | 4353 of 4353 | 68.0 dB | -74.0 dBFS | -96.3 dBc | -92.0 dBc | 0.186 V | 0.110 V | 107.6 min |
-| make spectrum-slow_cold, with the 1 TOhm shunt | -6.0 dBFS | 4353 of 4353 | 69.0 dB | -75.0 dBFS | -94.9 dBc | -90.7 dBc | 0.161 V | 0.079 V | 94.2 min |
-| make spectrum-fast_hot | -6.0 dBFS | 4353 of 4353 | 63.5 dB | -69.7 dBFS | -92.6 dBc | -77.5 dBc | 0.253 V | 0.220 V | 109.9 min |
-| make spectrum-peak, tt | -3.0 dBFS | 4353 of 4353 | 68.9 dB | -72.2 dBFS | -92.7 dBc | -79.8 dBc | 0.212 V | 0.167 V | 107.0 min |
+| make spectrum-tt and two clock phases, present design | -6.0 dBFS | 4353 of 4353 each | 65.8 dB [64.1, 67.8] | -71.9 dBFS [-74.0, -70.2] | -91.4 dBc | -85.9 dBc | 0.149 to 0.162 V | 0.083 to 0.091 V | 64.0 to 73.3 min, analysis time |
+| make spectrum-fast_hot and two clock phases, present design | -6.0 dBFS | 4353 of 4353 each | 68.7 dB [67.8, 69.7] | -74.9 dBFS [-75.8, -74.1] | -91.4 dBc | -81.9 dBc | 0.185 to 0.186 V | 0.124 to 0.127 V | 61.3 min, analysis time; 63.1 and 63.3 min CPU |
+| make spectrum-tt, release | -6.0 dBFS | 4353 of 4353 | 68.0 dB | -74.0 dBFS | -96.3 dBc | -92.0 dBc | 0.186 V | 0.110 V | 107.6 min |
+| make spectrum-slow_cold, release, with the 1 TOhm shunt | -6.0 dBFS | 4353 of 4353 | 69.0 dB | -75.0 dBFS | -94.9 dBc | -90.7 dBc | 0.161 V | 0.079 V | 94.2 min |
+| make spectrum-fast_hot, release | -6.0 dBFS | 4353 of 4353 | 63.5 dB | -69.7 dBFS | -92.6 dBc | -77.5 dBc | 0.253 V | 0.220 V | 109.9 min |
+| make spectrum-peak, tt, release | -3.0 dBFS | 4353 of 4353 | 68.9 dB | -72.2 dBFS | -92.7 dBc | -79.8 dBc | 0.212 V | 0.167 V | 107.0 min |
 | make spectrum-nohrz, tt, schematic of an earlier state of the design | -6.0 dBFS | 4353 of 4353 | 60.8 dB | | -74.5 dBc | -78.2 dBc | 0.248 V | 0.175 V | 73.6 min |
 
-The slow_cold run carries the 1 TOhm shunt that modulator_dc and modulator_sine now hold; without it the same run stopped with "timestep too small" after 3827 cycles, and the tt, fast_hot and -3 dBFS runs were made before the shunt was added. The model against these runs, with its spread over eight settling lengths, is in the datasheet (section Model against the transistors). Before the DAC logic was mended, the tt run read 67.9 dB with HD2 at -75.3 dBc.
+The present design's rows are power means over three runs whose clock's first edge lies at 10.0, 10.3 and 10.6 ns, lowest and highest in brackets, because a noiseless loop repeats exactly and each run shows one of its limit cycles; the two shifted runs a corner are copies of the `make spectrum` deck with the clock and breakpoint sources moved, run by ngspice under `build/spectrum`. The tt runs lie 2.9 dB under the model's mean at tt and 2.2 dB under the same three runs of the centred design with the release's DAC logic (68.1 dB), both inside the 3.7 dB spread of the three runs (datasheet, section Model against the transistors); slow_cold was not run again. Run time is ngspice's analysis time, which this ngspice build counts as elapsed time, except where it says CPU. The release's rows come from one run each. The slow_cold run carries the 1 TOhm shunt that modulator_dc and modulator_sine now hold; without it the same run stopped with "timestep too small" after 3827 cycles, and the tt, fast_hot and -3 dBFS runs were made before the shunt was added. The model against these runs, with its spread over eight settling lengths, is in the datasheet (section Model against the transistors). Before the DAC logic was mended, the tt run read 67.9 dB with HD2 at -75.3 dBc.
 
-![Spectrum at tt, present design](doc/figures/spectrum_tt.png)
+![Spectrum at tt, present design, clock's first edge at 10.0 ns (64.1 dB, the lowest of the three runs)](doc/figures/spectrum_tt.png)
 
 ## Running it
 
