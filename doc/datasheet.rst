@@ -183,9 +183,9 @@ Since the release the DAC logic holds 60 transistors instead of 92 (design notes
      - 3695 s
    * - CPU of a clean-clone ``.ci/run`` on one machine (8 cores)
      - 6842 s, 28.9 yardsticks
-     - 4512 s, 19.0 yardsticks
+     - 4512 s, 19.0 yardsticks; 3963 s, 16.7 yardsticks alone on the machine
 
-The CPU figures of the last three rows were taken on one machine: ``make runtime`` timed the release's deck (237.0 CPU s) and the present one (197.9 CPU s) side by side, one core each; the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra; and the two clean clones of ``.ci/run`` ran one after the other beside the same two spectra. The budgets of half a yardstick for the whole-loop transient and of 13 yardsticks for CI are not met and stand in ``signoff/pending`` with their attempts in the design notes (section Whole modulator).
+The CPU figures of the last three rows were taken on one machine: ``make runtime`` timed the release's deck (237.0 CPU s) and the present one (197.9 CPU s) side by side, one core each; the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra; and the two clean clones of ``.ci/run`` ran one after the other beside the same two spectra, and a clean clone of c81316c later alone. The budgets of half a yardstick for the whole-loop transient and of 13 yardsticks for CI are not met and stand in ``signoff/pending`` with their attempts in the design notes (section Whole modulator).
 
 Ports
 -----

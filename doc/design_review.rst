@@ -157,7 +157,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - A clean clone of the release took 48.3 minutes on one machine of the project's kind against 24.5 minutes on another, about 235 CPU minutes. modulator_dc at tt and +0.5 FS took 551 CPU s there beside 580 s for the design before the release, so the machine and not the design doubled the recorded 278 s. A machine with 2 cores would be near CI's limit before the drawing stages add their runs.
      - Blocks every landing on a slow or 2-core machine
      - Run time is counted in yardsticks, the CPU time of the release's modulator_dc deck at tt and +0.5 FS run beside the present deck on the same machine. Every whole-loop run prints its time points, Newton iterations and OSDI devices beside its CPU time. The DAC logic has fewer transistors and the model's search runs faster. The planted fault that moves a model figure is aimed at a one-tone model bench.
-     - ``make runtime`` runs the yardstick beside the present deck; modulator_dc, modulator_sine and model_swing print their time points, Newton iterations and devices with their CPU time; ``.ci/run`` prints its wall time and each configuration's CPU time. The budget rows stand in ``signoff/pending`` with their best figures (0.835 yardstick for the whole-loop transient, 19.0 yardsticks for a clean-clone ``.ci/run``). Row ``model_tone`` carries the fault ``rcdac2_rh_half_length``.
+     - ``make runtime`` runs the yardstick beside the present deck; modulator_dc, modulator_sine and model_swing print their time points, Newton iterations and devices with their CPU time; ``.ci/run`` prints its wall time and each configuration's CPU time. The budget rows stand in ``signoff/pending`` with their best figures (0.835 yardstick for the whole-loop transient, 16.7 yardsticks for a clean-clone ``.ci/run``). Row ``model_tone`` carries the fault ``rcdac2_rh_half_length``.
    * - Y2
      - The coefficients are derived for the design R and C, while the bcs passives put the first integrator's RC product at 0.825 of design at fast_hot and the wcs ones at 1.2 at slow_cold. The transistor spectrum at fast_hot read 63.5 dB at -6 dBFS and the model's peak search 67.1 dB.
      - Risks the 62 dB margin at fast_hot, holds the stretch row at 67.1 dB

@@ -93,9 +93,9 @@ Run time is counted in yardsticks, the CPU time of the release's modulator_dc de
 | 224-cycle whole-loop transient | at most 0.5 yardstick | 1 yardstick | 0.835 yardstick, not met | `make runtime`: 197.9 against 237.0 CPU s of the whole commands side by side |
 | model_sndr at one corner | at most half of the release's | 288 to 346 CPU s | 150 to 155 CPU s (0.45 to 0.52) | three side-by-side timings of `signoff sim ... model_sndr --corner tt` |
 | Planted fault that moves a model figure, a corner | at most 0.5 yardstick | whole model_sndr | model_tone, 20 to 27 CPU s | `signoff sim ... model_tone` |
-| Whole clean-clone `.ci/run` | at most 13 yardsticks | 28.9 yardsticks (6842 CPU s, 1588 s wall) | 19.0 yardsticks (4512 CPU s, 921 s wall), 0.66 of the release's, not met | two clean clones run one after the other on one 8-core machine with an empty HOME, each beside the same two spectrum runs, against the 237.0 s yardstick of `make runtime` |
+| Whole clean-clone `.ci/run` | at most 13 yardsticks | 28.9 yardsticks (6842 CPU s, 1588 s wall) | 19.0 yardsticks (4512 CPU s, 921 s wall), 0.66 of the release's; 16.7 yardsticks (3963 CPU s, 650 s wall) for c81316c alone on the machine; not met | two clean clones run one after the other on one 8-core machine with an empty HOME, each beside the same two spectrum runs, then one clean clone alone, against the 237.0 s yardstick of `make runtime` |
 
-The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) take about 11.7 of its 19.0 yardsticks, so the CI budget follows the whole-loop run's and stays open beside it.
+The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) took 11.8 of the 16.7 yardsticks of the last clean clone, so the CI budget follows the whole-loop run's and stays open beside it.
 
 ## Behavioural model and decimator
 
