@@ -3,15 +3,16 @@
 A deck calls it after its analyses with ``shell python3 $ROOT/jessdm/cputime.py``:
 ngspice's own 'Total analysis time' is elapsed time in this build, so it grows with
 the machine's load, while the user and system time of the process do not.
-The script climbs from its parent (the shell that ngspice started) to the
-nearest process named ngspice and prints ``ngspice_cpu_s = SECONDS``, its user
-plus system time; with no ngspice above it, it says so and exits with 1.
+ngspice runs the line through a shell, so ngspice is the script's parent or,
+where the shell stays between them, its grandparent. The script prints
+``ngspice_cpu_s = SECONDS``, the user plus system time of that process; with
+no ngspice there, it says so and exits with 1.
 """
 import os
 import sys
 
-# how far up the process tree ngspice may sit: the shell, then ngspice
-LEVELS = 3
+# the parent, then the grandparent through the shell that ran the line
+LEVELS = 2
 
 
 def stat(pid):
