@@ -167,7 +167,7 @@ Whole-loop run over its budget of half a yardstick
    The stops of the looser settings fall where an edge made inside the circuit, the receiver of the DAC clock delay or the comparator's regeneration, starts within a long step: the step is sized by the truncation error on the smooth ramp before it, the Newton iterate of the step overshoots by many volts (the r3_cmc model's warning "V(i1,c) voltage is greater than specified by vmax", 9.9e9 V, was printed just before a stop), the PSP model has no voltage limiting, and the retries start from that iterate. The peak v_sum1, which the DAC edge sets, moves by 1.7% wherever the steps at that edge change. The time points are the truncation error's at the edges of 160 transistors, and what remains of the logic's share is small (note A stage fewer in the drivers saved no time points). Half a yardstick is out of reach for this netlist in ngspice with the accuracy the rows need, short of a kit model with voltage limiting or fewer transistors in the analog leaves, and the row stays in ``signoff/pending`` at 0.835 yardstick.
 
 Clean-clone CI over its budget of 13 yardsticks
-   The budget is about half of the release's CI, 13 yardsticks. Two clean clones ran ``.ci/run`` one after the other on this machine with an empty HOME, each beside the same two transistor spectrum runs (one core each) and one run of the yardstick: the release's commit (01c18ec) took 6,778.6 s user and 62.9 s system CPU in 1,588 s, the present design (fee1de2) 4,456.4 s and 55.7 s in 921 s, 0.66 of the release's CPU. Against the 237.0 CPU s of the yardstick in ``make runtime`` on the same day that is 19.0 yardsticks, and the release's 28.9. A clean clone of the final main (c81316c) alone on the machine then took 3,918.8 s user and 44.2 s system CPU in 650 s, 16.7 yardsticks, with every whole-loop run printing the CPU of its ngspice process. The budget is not met. The attempts, each of which took out a share:
+   The budget is about half of the release's CI, 13 yardsticks. Two clean clones ran ``.ci/run`` one after the other on this machine with an empty HOME, each beside the same two transistor spectrum runs (one core each) and one run of the yardstick: the release's commit (01c18ec) took 6,778.6 s user and 62.9 s system CPU in 1,588 s, the present design (fee1de2) 4,456.4 s and 55.7 s in 921 s, 0.66 of the release's CPU. Against the 237.0 CPU s of the yardstick in ``make runtime`` on the same day that is 19.0 yardsticks, and the release's 28.9. A clean clone of main at c81316c, alone on the machine, then took 3,918.8 s user and 44.2 s system CPU in 650 s, 16.7 yardsticks, with every whole-loop run printing the CPU of its ngspice process. The budget is not met. The attempts, each of which took out a share:
 
    1. The planted Rh fault aimed at ``model_tone`` (note Planted Rh fault reran the whole peak search): the faults took 39 s of the present run's wall time against 418 s of the release's.
    2. The model's peak search in lanes (note Peak search took 218 of model_sndr's 321 CPU seconds): model_sndr at 0.45 to 0.52 of the release's CPU at each corner.
