@@ -26,7 +26,7 @@ Operating conditions
    * - Input
      - Differential about vcm, at most 0.75 FS for the rows below
 
-The corners of every row are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 105 C, res and cap bcs). The crossings of these ranges (slow and cold, fast and hot at 1.08 V, each process with the other corner's passives) are recorded in ``doc/crossings.rst``.
+The corners of every row are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res and cap wcs) and fast_hot (ff, 1.32 V, 105 C, res and cap bcs). The crossings of these ranges (slow and cold, fast and hot at 1.08 V, each process with the other corner's passives) are recorded in ``doc/crossings.rst``: every row held there except the input-referred noise at fast_hot_wcs (ff, 1.32 V, 105 C, wcs passives), 40.3 uVrms against 40 uVrms since C1 was centred, which stands open in ``signoff/pending``.
 
 Results
 -------

@@ -587,6 +587,9 @@ Loop centred on the passives' spread
 
    At fast_hot the transistors and the model agree to 0.1 dB. At tt the present design's mean lies 2.2 dB under the release logic's and 2.9 dB under the model's, with the loss at the band edge (bins 28 to 32, 4.8 to 7.5 dB above the other five tt runs in the 10.0 ns run), but the difference lies inside the 3.7 dB spread of its three runs, so it is no finding yet. Open: whether the smaller DAC logic moves the tt loop's limit cycles, which more phases at tt (or a noise source in the transistor run) would show. The runs took 63 to 81 minutes each, one core a run.
 
+Input noise over its limit at the fast_hot_wcs crossing after the centring
+   With C1 at 1.25 times, the crossings (``signoff sim runs/crossings.toml BENCH --corner CORNER``, doc/crossings.rst) held every row except the input-referred noise at fast_hot_wcs (ff, 1.32 V, 105 C, wcs passives): 40.3 uVrms against 40, where the release's run read 39.8. OTA1's input noise reaches the modulator's input through 1 + R1/Rdac1 + s R1 C1, and the last term, 0.98 at 50 kHz with 31.25 pF, grew by a quarter with C1; the sign-off corners rose by 0.2 to 0.3 uVrms to 29.8, 32.7 and 35.9 uVrms. Taking C1 back towards its derived value would not clear it (39.8 uVrms at 25 pF leaves 0.2 uVrms), so the fix is a lower input noise of OTA1, a change of the drawn OTA1. No attempt has been made yet; the figure stands in ``signoff/pending``.
+
 Replay without the output resistance
    model_swing replays the transistor run's bits through the model's first integrator open loop at +0.5 FS. With OTA1's output resistance from the ota1_step bench the model reads peak x1 within 3.9 to 6.1% of the transistors. Replays of the same runs with the output resistance set to zero (``python3 -m jessdm.modelbench replay --dir RUN --rout-zero``) read 25 to 28 mV lower, 17.2 to 22.9% off, because the DAC-edge step at each summing node is then missing. Replays with the design R1, Rdac1, C1 and R2 in place of the corner values (``--design-rc``) read 0.160 V instead of 0.139 V at slow_cold and 0.176 V instead of 0.202 V at fast_hot, 8.5% and 16.2% off. At tt the design and corner values agree to 0.2%, and so do the replays.
 
