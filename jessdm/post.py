@@ -17,28 +17,22 @@ MODULATOR_COLUMNS = ("time", "clk", "dout", "x1", "x2", "vsum1", "vsum2", "drive
 OTA1_SINK_MIRROR = 35
 
 
-def logged_seconds(log, pattern, what):
-    """The last number that a run log prints after a pattern; a log without it fails."""
-    try:
-        text = Path(log).read_text()
-    except FileNotFoundError:
-        raise measure.DataError(f"{log}: no such file") from None
-    found = re.findall(pattern + r" ([0-9.eE+-]+)", text, re.MULTILINE)
+def last_logged(text, log, pattern, what):
+    """The last match of a pattern's group in a run log's text; a log without it fails."""
+    found = re.findall(pattern, text, re.MULTILINE)
     if not found:
         raise measure.DataError(f"{log}: {what}")
-    return float(found[-1])
+    return found[-1]
 
 
-def cpu_seconds(log):
-    """User plus system time of the ngspice process, printed by jessdm/cputime.py."""
-    return logged_seconds(log, r"^ngspice_cpu_s =",
-                          "no 'ngspice_cpu_s' line; the deck must run 'shell python3 $ROOT/jessdm/cputime.py'")
-
-
-def analysis_seconds(log):
-    """ngspice's 'Total analysis time', which this build counts as elapsed time."""
-    return logged_seconds(log, r"Total analysis time \(seconds\) =",
-                          "no 'Total analysis time' line; the deck must run 'rusage all'")
+# run times: the ngspice process's user plus system time, printed by jessdm/cputime.py,
+# and ngspice's 'Total analysis time', which this build counts as elapsed time
+SECONDS = {
+    "cpu_s": (r"^ngspice_cpu_s = ([0-9.eE+-]+)",
+              "no 'ngspice_cpu_s' line; the deck must run 'shell python3 $ROOT/jessdm/cputime.py'"),
+    "analysis_s": (r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+                   "no 'Total analysis time' line; the deck must run 'rusage all'"),
+}
 
 
 # models the kit loads through OSDI, as ngspice's inventory names them
@@ -56,13 +50,14 @@ def run_statistics(log):
 
     The deck must run 'inventory', 'rusage all' and jessdm/cputime.py after its transient.
     """
-    statistics = {"cpu_s": cpu_seconds(log), "analysis_s": analysis_seconds(log)}
-    text = Path(log).read_text()
+    try:
+        text = Path(log).read_text()
+    except FileNotFoundError:
+        raise measure.DataError(f"{log}: no such file") from None
+    statistics = {name: float(last_logged(text, log, pattern, what)) for name, (pattern, what) in SECONDS.items()}
     for name, label in COUNTS.items():
-        found = re.findall(rf"^{label} = ([0-9]+)\s*$", text, re.MULTILINE)
-        if not found:
-            raise measure.DataError(f"{log}: no '{label}' line; the deck must run 'rusage all'")
-        statistics[name] = int(found[-1])
+        statistics[name] = int(last_logged(text, log, rf"^{label} = ([0-9]+)\s*$",
+                                           f"no '{label}' line; the deck must run 'rusage all'"))
 
     inventory = text.rpartition("Circuit Inventory")
     if not inventory[1]:
