@@ -95,7 +95,7 @@ Run time is counted in yardsticks, the CPU time of the release's modulator_dc de
 | Planted fault that moves a model figure, a corner | at most 0.5 yardstick | whole model_sndr | model_tone, 20 to 27 CPU s | `signoff sim ... model_tone` |
 | Whole clean-clone `.ci/run` | at most 13 yardsticks | 28.9 yardsticks (6842 CPU s, 1588 s wall) | 19.0 yardsticks (4512 CPU s, 921 s wall), 0.66 of the release's; 16.7 yardsticks (3963 CPU s, 650 s wall) for c81316c alone on the machine; not met | two clean clones run one after the other on one 8-core machine with an empty HOME, each beside the same two spectrum runs, then one clean clone alone, against the 237.0 s yardstick of `make runtime` |
 
-The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) took 11.8 of the 16.7 yardsticks of the last clean clone, so the CI budget follows the whole-loop run's and stays open beside it.
+The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) took 11.8 of the 16.7 yardsticks of the last clean clone, so the CI budget follows the whole-loop run's and stays open beside it. A later clean clone of 8c4ee56, alone on the same machine with an empty HOME, took 675 s wall and 3,930.6 s user and 46.3 s system CPU (16.8 yardsticks): `signoff/integrator1.toml` 68.4 s user and 5.0 s system in 29.6 s, `signoff/jessdm.toml` 3,818.3 s and 36.7 s in 598.4 s, as `make check` printed them.
 
 ## Behavioural model and decimator
 
