@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
+.PHONY: all layout extract modulator model coefficients bench crossings test signoff check check-models check-blocks lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
 
 all: check
 
@@ -54,15 +54,30 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
-	signoff run signoff/integrator1.toml
-	signoff run $(CONFIG)
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || exit 1; done
 
-# the project's test command; each configuration's cpu time covers signoff and every simulation it ran
+# the project's test command: the configurations side by side, the whole modulator on all cores but two
+# and the drawn blocks one after another on those two, because each run otherwise takes every core and its
+# time-outs are wall-clock; each configuration's cpu time covers signoff and every simulation it ran
+CORES ?= $(shell nproc)
+BLOCK_CORES := $(shell echo $$(( $(CORES) >= 4 ? 2 : 1 )))
+MODEL_CORES := $(shell echo $$(( $(CORES) > $(BLOCK_CORES) ? $(CORES) - $(BLOCK_CORES) : 1 )))
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+TIMED = /usr/bin/time -f "cpu time of $(1): %U s user, %S s system, %e s wall"
+
 check: test extract
-	@status=0; for config in signoff/integrator1.toml $(CONFIG); do \
-		/usr/bin/time -f "cpu time of $$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
-	done; \
+	@mkdir -p build/check
+	@$(MAKE) --no-print-directory -k -j2 check-models check-blocks; status=$$?; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check-models:
+	@$(call TIMED,$(CONFIG)) signoff run $(CONFIG) -j $(MODEL_CORES) > build/check/$(basename $(notdir $(CONFIG))).log 2>&1
+
+check-blocks:
+	@status=0; for config in $(BLOCK_CONFIGS); do \
+		$(call TIMED,$$config) signoff run $$config -j $(BLOCK_CORES) > build/check/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; exit $$status
 
 lock:
 	signoff lock
