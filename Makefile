@@ -1,15 +1,21 @@
 CONFIG := signoff/jessdm.toml
 PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
+comma := ,
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check check-models check-blocks lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
+.PHONY: all layout snapshot extract modulator model coefficients bench crossings test signoff check check-models check-blocks lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
 
 all: check
 
 # ota1, rcdac1 and integrator1 into build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
+
+# one small png a drawn block, for the readme
+SNAPSHOTS := integrator1
+snapshot: layout
+	klayout -zz -rd cells=$(subst $(eval) ,$(comma),$(SNAPSHOTS)) -r layout/snapshot.py
 
 # extracted ota1 and rcdac1 with their fingers merged, for the models configuration
 # magic extracts every finger as a transistor of its own, which tripled the modulator's cpu time
