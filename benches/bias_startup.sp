@@ -22,8 +22,8 @@ vup gateup gate 0.5m
 vdown gate gatedown 0.5m
 vdrainup drain drainup 0
 vdraindown drain draindown 0
-xreplicaup drainup gateup source 0 sg13_lv_nmos w=10u l=4u
-xreplicadown draindown gatedown source 0 sg13_lv_nmos w=10u l=4u
+xreplicaup drainup gateup source 0 sg13_lv_nmos w=10u l=4u ng=2
+xreplicadown draindown gatedown source 0 sg13_lv_nmos w=10u l=4u ng=2
 
 .control
 set num_threads=1
