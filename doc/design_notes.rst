@@ -644,3 +644,18 @@ Planted fault aimed at a drawn leaf
 
 CPU time read from ngspice's analysis time, which counts elapsed time
    The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone. The ngspice run times in the notes above this one, in the README's spectrum table and in the datasheet were that analysis time, written as CPU time; they stand as printed, and where the machine was loaded they overstate the CPU.
+
+Bias layout
+-----------
+
+Mirror output 4% low after the first split into halves
+   For the common centroid the PMOS mirror devices were first split into 4 um halves beside the unchanged 8 um single-finger outputs, and the output fell from 0.999 to 0.961 uA at tt (``signoff sim signoff/jessdm.toml bias_startup --corner tt``, schematic). The PSP model scales its parameters with the finger width, so 4 um and 8 um fingers do not carry the same current per um. Every PMOS of the mirror is now made of 4 um fingers (the outputs at ng = 2) and every core NMOS of 5 um fingers (the K, unit and sense devices at ng = 2, the cascode halves at ng = 1), in the schematic as in the layout. The output then read 0.997 uA, and the three rb units were trimmed from 57.48 to 57.33 um for 1.000 uA at tt.
+
+Wire estimates refused by LVS
+   spice/bias.sp held six ideal wire capacitors (2 to 5 fF) on its inner nets, which LVS refuses. They were removed, and the extracted netlist now carries 229 fF of wiring capacitance.
+
+Bias vdd tap off the 5 nm grid
+   The first DRC run of the drawn bias failed the off-grid rules of Metal1, Metal2 and Via1, because the vdd tap was placed at the midpoint of the n-well ring (41.5775 um). The point is now rounded to 10 nm.
+
+Start-up time read at the tail of the kick
+   The kick device lifts both outputs to about twice their final current about 0.2 us after the supply ramp ends, and they then settle slowly from above or below. start_us is the last exit from a 2% band, so it follows that slow tail and moves with small changes of the netlist. At tt it read 1.71 us on the schematic, 2.28 us extracted with every finger apart (``signoff run signoff/bias.toml``) and 1.47 us extracted with the fingers merged (``signoff sim signoff/jessdm.toml bias_startup --corner tt``), while the final current agreed to 0.01%. Every reading stays below 2.7 us against the 20 us limit.
