@@ -14,7 +14,7 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
 # one small png a drawn block, for the readme
-SNAPSHOTS := integrator1 bias
+SNAPSHOTS := integrator1
 snapshot: layout
 	klayout -zz -rd cells=$(subst $(eval) ,$(comma),$(SNAPSHOTS)) -r layout/snapshot.py
 
