@@ -1,28 +1,12 @@
 import os
+import sys
 
 import pya
 
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from primitives import PIN_LAYERS, Drawing, find_ports, new_layout, write_cells  # noqa: E402
 
 WIRE = 0.4
-VIA = 0.19
 TRACK_PITCH = 1.6
 VERTICAL_PITCH = 0.8
 TAP = 1.0
@@ -48,56 +32,19 @@ class Block:
         self.draw = draw
 
 
-class Ota1Drawing:
-    def __init__(self, layout):
-        self.layout = layout
-        self.cell = layout.create_cell("ota1")
+class OtaRows:
+    """Rows of devices whose pins reach a band of horizontal tracks through allocated verticals."""
+
+    def __init__(self, layout, name):
+        self.drawing = Drawing(layout, layout.create_cell(name))
+        self.cell = self.drawing.cell
         self.pins = []
         self.verticals = []
         self.metal2 = []
-        self.layers = {}
 
-    # shapes
-
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(spec[0], spec[1])
-        return self.layers[spec]
-
-    def rect(self, spec, x1, y1, x2, y2):
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layer(spec)).insert(box)
-
-    def square(self, spec, x, y, size):
-        self.rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, lower, cut, upper, x, y):
-        self.square(lower, x, y, WIRE)
-        self.square(cut, x, y, VIA)
-        self.square(upper, x, y, WIRE)
-
-    def via1(self, x, y):
-        self.via(METAL1, VIA1, METAL2, x, y)
-
-    def via2(self, x, y):
-        self.via(METAL2, VIA2, METAL3, x, y)
-
-    def via3(self, x, y):
-        self.via(METAL3, VIA3, METAL4, x, y)
-
-    def via4(self, x, y):
-        self.via(METAL4, VIA4, METAL5, x, y)
-
-    def label(self, spec_pin, spec_text, net, x1, y1, x2, y2):
-        self.rect(spec_pin, x1, y1, x2, y2)
-        text = pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-        self.cell.shapes(self.layer(spec_text)).insert(text)
-
-    def place(self, name, params, x, y, rotation=0):
-        pcell = self.layout.create_cell(name, "SG13_dev", params)
-        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
-        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-        return pcell, trans
+    def pcell(self, name, x, y, rotation=0, **params):
+        pcell = self.drawing.pcell(name, **params)
+        return pcell, self.drawing.place(pcell, x, y, rotation)
 
     def pin(self, net, x, y, low, high, jog=False, preferred=None):
         self.pins.append(Pin(net, x, y, low, high, jog, preferred))
@@ -110,7 +57,7 @@ class Ota1Drawing:
         width = 0.3 + ng * pitch + extra
 
         def draw(x0, y0):
-            self.place(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": str(ng)}, x0, y0)
+            self.pcell(kind, x0, y0, w="%gu" % w, l="%gu" % l, ng=str(ng))
             strips = [x0 + 0.07 + i * pitch for i in range(ng + 1)]
             gate_left = x0 + 0.34
             gate_right = x0 + 0.34 + (ng - 1) * pitch + l
@@ -119,29 +66,29 @@ class Ota1Drawing:
             # source bus below, drain bus above
             for index, strip in enumerate(strips):
                 if index % 2 == 0:
-                    self.rect(METAL1, strip, y0 - 0.9, strip + 0.16, y0)
+                    self.drawing.rect("metal1", strip, y0 - 0.9, strip + 0.16, y0)
                 else:
-                    self.rect(METAL1, strip, y0 + finger, strip + 0.16, y0 + finger + 0.9)
-            self.rect(METAL1, left, y0 - 0.9, x0 + width - 0.07, y0 - 0.5)
+                    self.drawing.rect("metal1", strip, y0 + finger, strip + 0.16, y0 + finger + 0.9)
+            self.drawing.rect("metal1", left, y0 - 0.9, x0 + width - 0.07, y0 - 0.5)
             # drain bus kept short, because it crosses the gate strap
             drain_strips = strips[1::2]
             drain_left = left if dummy else max(x0 + 0.07, drain_strips[0] - 1.0)
             drain_right = min(x0 + width - 0.07, drain_strips[-1] + 1.16 + extra)
-            self.rect(METAL1, drain_left, y0 + finger + 0.5, drain_right, y0 + finger + 0.9)
+            self.drawing.rect("metal1", drain_left, y0 + finger + 0.5, drain_right, y0 + finger + 0.9)
 
             # gate strap and contacts
-            self.rect(GATPOLY, gate_left, y0 + finger + 0.18, gate_right, y0 + finger + 1.75)
+            self.drawing.rect("gatpoly", gate_left, y0 + finger + 0.18, gate_right, y0 + finger + 1.75)
             gate_bus_left = left if dummy else gate_left
-            self.rect(METAL1, gate_bus_left, y0 + finger + 1.25, gate_right + extra, y0 + finger + 1.65)
+            self.drawing.rect("metal1", gate_bus_left, y0 + finger + 1.25, gate_right + extra, y0 + finger + 1.65)
             count = int((gate_right - gate_left - 0.3) / 0.5) + 1
             start = (gate_left + gate_right) / 2 - (count - 1) * 0.25
             for index in range(count):
-                self.square(CONT, start + index * 0.5, y0 + finger + 1.45, 0.16)
+                self.drawing.square("cont", start + index * 0.5, y0 + finger + 1.45, 0.16)
             if kind == "pmos":
-                self.rect(PSD, x0 - 0.18, y0 - 0.3, x0 + width + 0.18, y0 + finger + 1.85)
+                self.drawing.rect("psd", x0 - 0.18, y0 - 0.3, x0 + width + 0.18, y0 + finger + 1.85)
 
             if dummy:
-                self.rect(METAL1, x0 - 0.6, y0 - 0.9, x0 - 0.2, y0 + finger + 1.65)
+                self.drawing.rect("metal1", x0 - 0.6, y0 - 0.9, x0 - 0.2, y0 + finger + 1.65)
                 self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3)
                 return
             # gate and source taps kept apart from the drain tap, to avoid parallel verticals
@@ -160,18 +107,17 @@ class Ota1Drawing:
             heads = []
             for index, (length, left_net, right_net, link) in enumerate(rows):
                 y = y0 + index * pitch
-                pcell, trans = self.place("rppd", {"w": "0.5u", "l": "%gu" % length, "b": "0"},
-                                          x0 + 0.61 + length, y, 90)
+                pcell, trans = self.pcell("rppd", x0 + 0.61 + length, y, 90, w="0.5u", l="%gu" % length, b="0")
                 boxes = [trans * shape.dbbox() for shape in
-                         pcell.shapes(self.layer(METAL1_PIN)).each()]
+                         pcell.shapes(self.drawing.layer(PIN_LAYERS["metal1"])).each()]
                 boxes.sort(key=lambda box: box.left)
                 heads.append(boxes)
                 left, right = boxes
                 cy = left.center().y
 
                 # landing stubs beyond each head
-                self.rect(METAL1, left.left - 0.6, left.bottom, left.right, left.top)
-                self.rect(METAL1, right.left, right.bottom, right.right + 0.6, right.top)
+                self.drawing.rect("metal1", left.left - 0.6, left.bottom, left.right, left.top)
+                self.drawing.rect("metal1", right.left, right.bottom, right.right + 0.6, right.top)
                 if left_net:
                     self.pin(left_net, left.left - 0.35, cy, left.left - 12, left.left - 0.35, jog=True)
                 if right_net:
@@ -179,7 +125,7 @@ class Ota1Drawing:
                 if link and index > 0:
                     below = heads[index - 1][0 if link == "left" else 1]
                     here = boxes[0 if link == "left" else 1]
-                    self.rect(METAL1, here.left, below.bottom, here.right, here.top)
+                    self.drawing.rect("metal1", here.left, below.bottom, here.right, here.top)
 
         return Block(longest + 1.2, -0.5, (len(rows) - 1) * pitch + 0.8, draw)
 
@@ -189,21 +135,21 @@ class Ota1Drawing:
         def draw(x0, y0):
             x = x0 + 0.6
             y = y0 + 5.0
-            self.place("cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
+            self.pcell("cmim", x, y, w="%gu" % size, l="%gu" % size)
 
             # bottom plate tab
-            self.rect(METAL5, x - 0.6, y - 2.2, x + 0.4, y)
-            self.via4(x - 0.1, y - 1.6)
-            self.via3(x - 0.1, y - 1.6)
+            self.drawing.rect("metal5", x - 0.6, y - 2.2, x + 0.4, y)
+            self.drawing.via_up("metal4", x - 0.1, y - 1.6, WIRE)
+            self.drawing.via_up("metal3", x - 0.1, y - 1.6, WIRE)
             self.pin(bottom_net, x - 0.1, y - 1.6, x - 0.1, x - 0.1)
 
             # top plate tab down to its own metal5 island
             tab = x + size - 1.7
-            self.rect(TOPMETAL1, tab, y - 4.8, tab + 1.7, y + size)
-            self.rect(METAL5, tab + 0.25, y - 4.6, tab + 1.45, y - 3.4)
-            self.square(TOPVIA1, tab + 0.85, y - 4.0, 0.42)
-            self.via4(tab + 0.85, y - 4.0)
-            self.via3(tab + 0.85, y - 4.0)
+            self.drawing.rect("topmetal1", tab, y - 4.8, tab + 1.7, y + size)
+            self.drawing.rect("metal5", tab + 0.25, y - 4.6, tab + 1.45, y - 3.4)
+            self.drawing.square("topvia1", tab + 0.85, y - 4.0, 0.42)
+            self.drawing.via_up("metal4", tab + 0.85, y - 4.0, WIRE)
+            self.drawing.via_up("metal3", tab + 0.85, y - 4.0, WIRE)
             self.pin(top_net, tab + 0.85, y - 4.0, tab + 0.85, tab + 0.85)
 
         return Block(plate, 0, size + 5.8, draw)
@@ -230,11 +176,11 @@ class Ota1Drawing:
             for x in (left, right - TAP):
                 self.tap(tap, x, lower + TAP + 0.4, TAP, upper - lower - TAP - 0.8)
         if well:
-            self.rect(NWELL, left - 0.5, y_start - 0.5, right + 0.5, y_end + 0.5)
+            self.drawing.rect("nwell", left - 0.5, y_start - 0.5, right + 0.5, y_end + 0.5)
         return y_end
 
     def tap(self, kind, x, y, width, height):
-        self.place(kind, {"w": "%gu" % width, "l": "%gu" % height}, x, y)
+        self.pcell(kind, x, y, w="%gu" % width, l="%gu" % height)
         net = "vss" if kind == "ptap1" else "vdd"
         if width > height:
             self.pin(net, None, y + height / 2, x + 1.0, x + width - 1.0)
@@ -291,19 +237,18 @@ class Ota1Drawing:
             pad = Pin(net, port_x, cell_top - 1 if north else 1.0, port_x, port_x)
             x, _ = self.allocate(pad, track[net], port_x, port_x, half=1.0)
             y_edge = cell_top if north else 0.0
-            self.rect(METAL3, x - WIRE / 2, track[net], x + WIRE / 2, y_edge)
-            self.via3(x, track[net])
-            self.rect(METAL3, x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
-            self.label(METAL3_PIN, METAL3_TEXT, net,
-                       x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+            self.drawing.rect("metal3", x - WIRE / 2, track[net], x + WIRE / 2, y_edge)
+            self.drawing.via_up("metal3", x, track[net], WIRE)
+            self.drawing.rect("metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+            self.drawing.port(net, "metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
             spans[net].append(x)
             port_x = x + 20
         for net in west_ports:
             y = track[net]
-            self.rect(METAL3, 0, y - 1, 2, y + 1)
-            self.via3(1.0, y)
-            self.via3(1.5, y)
-            self.label(METAL3_PIN, METAL3_TEXT, net, 0, y - 1, 2, y + 1)
+            self.drawing.rect("metal3", 0, y - 1, 2, y + 1)
+            self.drawing.via_up("metal3", 1.0, y, WIRE)
+            self.drawing.via_up("metal3", 1.5, y, WIRE)
+            self.drawing.port(net, "metal3", 0, y - 1, 2, y + 1)
             spans[net].append(1.0)
 
         fixed = [pin for pin in self.pins if pin.x is not None and not pin.jog]
@@ -313,20 +258,20 @@ class Ota1Drawing:
             y = track[pin.net]
             x, anchor = self.allocate(pin, y, pin.low, pin.high)
             if pin.jog or pin.x is None:
-                self.via1(anchor, pin.y)
-                self.rect(METAL2, anchor, pin.y - WIRE / 2, x, pin.y + WIRE / 2)
-                self.via2(x, pin.y)
-            self.rect(METAL3, x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2, max(pin.y, y) + WIRE / 2)
-            self.via3(x, y)
+                self.drawing.via_up("metal1", anchor, pin.y, WIRE)
+                self.drawing.rect("metal2", anchor, pin.y - WIRE / 2, x, pin.y + WIRE / 2)
+                self.drawing.via_up("metal2", x, pin.y, WIRE)
+            self.drawing.rect("metal3", x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2, max(pin.y, y) + WIRE / 2)
+            self.drawing.via_up("metal3", x, y, WIRE)
             spans[pin.net].append(x)
 
         for net, xs in spans.items():
             if xs:
-                self.rect(METAL4, min(xs) - WIRE / 2, track[net] - WIRE / 2, max(xs) + WIRE / 2, track[net] + WIRE / 2)
+                self.drawing.rect("metal4", min(xs) - WIRE / 2, track[net] - WIRE / 2, max(xs) + WIRE / 2, track[net] + WIRE / 2)
 
 
 def draw_ota1(layout):
-    drawing = Ota1Drawing(layout)
+    drawing = OtaRows(layout, "ota1")
     mos = drawing.mos
     left = 5.0
     right = left + 295.0
@@ -436,145 +381,38 @@ UNIT_LENGTH_UM = 48.955
 CAP_SIDE_UM = 72.12
 CAP_SIDE = "%gu" % CAP_SIDE_UM
 
-LAYERS = {
-    "gatpoly": GATPOLY,
-    "cont": CONT,
-    "metal1": METAL1,
-    "via1": VIA1,
-    "metal2": METAL2,
-    "via2": VIA2,
-    "metal3": METAL3,
-    "via3": VIA3,
-    "metal4": METAL4,
-    "via4": VIA4,
-    "metal5": METAL5,
-    "topmetal1": TOPMETAL1,
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-    "nwell": NWELL,
-    "psd": PSD,
-}
-PIN_LAYERS = {"metal2": (10, 2), "metal3": (30, 2)}
-TEXT_LAYERS = {"metal2": (10, 25), "metal3": (30, 25)}
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.trans = pya.DCplxTrans()
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def rect(self, name, x1, y1, x2, y2):
-        box = self.trans * pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layer(LAYERS[name])).insert(box)
-
-    def hwire(self, name, x1, x2, y, width):
-        self.rect(name, x1, y - width / 2, x2, y + width / 2)
-
-    def vwire(self, name, x, y1, y2, width):
-        self.rect(name, x - width / 2, y1, x + width / 2, y2)
-
-    def via(self, name, x, y, size, below, above, enclosure):
-        half = size / 2
-        self.rect(name, x - half, y - half, x + half, y + half)
-        grow = half + enclosure
-        for metal in (below, above):
-            if metal:
-                self.rect(metal, x - grow, y - grow, x + grow, y + grow)
-
-    def via1(self, x, y):
-        self.via("via1", x, y, 0.19, "metal1", "metal2", 0.05)
-
-    def via_array(self, name, x1, y1, x2, y2, size, pitch, margin):
-        count_x = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
-        count_y = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
-        start_x = (x1 + x2) / 2 - (count_x - 1) * pitch / 2
-        start_y = (y1 + y2) / 2 - (count_y - 1) * pitch / 2
-        for column in range(count_x):
-            for row in range(count_y):
-                x = start_x + column * pitch
-                y = start_y + row * pitch
-                self.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def place(self, pcell, x, y):
-        trans = self.trans * pya.DCplxTrans(1, 0, False, x, y)
-        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-
-    def stack(self, bottom, top, x, y, columns=2, rows=2):
-        pcell = self.layout.create_cell("via_stack", "SG13_dev", {
-            "b_layer": bottom, "t_layer": top,
-            "vn_columns": columns, "vn_rows": rows})
-        self.place(pcell, x, y)
-        if bottom == "Metal1" and top == "Metal3":
-            self.rect("metal2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-    def port(self, net, metal, x1, y1, x2, y2):
-        box = pya.DBox(x1, y1, x2, y2)
-        self.cell.shapes(self.layer(LAYERS[metal])).insert(box)
-        self.cell.shapes(self.layer(PIN_LAYERS[metal])).insert(box)
-        text = pya.DText(net, pya.DTrans(box.center().x, box.center().y))
-        self.cell.shapes(self.layer(TEXT_LAYERS[metal])).insert(text)
-
-
-def draw_tap_ring(drawing, kind, x1, y1, x2, y2, width=1.0):
-    # side bars stop short of the corners because abutting taps break the contact spacing
-    gap = 0.3
-    bars = [
-        (x1 - width, y1 - width, x2 + width, y1),
-        (x1 - width, y2, x2 + width, y2 + width),
-        (x1 - width, y1 + gap, x1, y2 - gap),
-        (x2, y1 + gap, x2 + width, y2 - gap),
-    ]
-    for bx1, by1, bx2, by2 in bars:
-        pcell = drawing.layout.create_cell(kind, "SG13_dev", {
-            "w": "%.3fu" % (bx2 - bx1), "l": "%.3fu" % (by2 - by1)})
-        drawing.place(pcell, bx1, by1)
-    inset = 0.08
-    drawing.rect("metal1", x1 - width + inset, y1 - width + inset, x1 - inset, y2 + width - inset)
-    drawing.rect("metal1", x2 + inset, y1 - width + inset, x2 + width - inset, y2 + width - inset)
-    if kind == "ptap1":
-        grow = 0.03
-        drawing.rect("psd", x1 - width - grow, y1 - width - grow, x1 + grow, y2 + width + grow)
-        drawing.rect("psd", x2 - grow, y1 - width - grow, x2 + width + grow, y2 + width + grow)
-
 
 def draw_switch(drawing, kind, width, fingers, x, y, mirror_x, flip_y, axis):
     # drawn upright in local coordinates: sources below, drains and gate above
     finger_width = width / fingers
-    pcell = drawing.layout.create_cell(kind, "SG13_dev", {
-        "w": "%gu" % width, "l": "0.13u", "ng": str(fingers)})
+    pcell = drawing.pcell(kind, w="%gu" % width, l="0.13u", ng=str(fingers))
 
-    saved = drawing.trans
     local = pya.DCplxTrans(1, 0, flip_y, x, y)
     if mirror_x:
         local = pya.DCplxTrans(1, 180, True, 2 * axis, 0) * local
-    drawing.trans = saved * local
-    drawing.place(pcell, 0, 0)
+    with drawing.transformed(local):
+        drawing.place(pcell, 0, 0)
 
-    strips = [0.07 + 0.51 * index for index in range(fingers + 1)]
-    sources = strips[0::2]
-    drains = strips[1::2]
-    top = finger_width
+        strips = [0.07 + 0.51 * index for index in range(fingers + 1)]
+        sources = strips[0::2]
+        drains = strips[1::2]
+        top = finger_width
 
-    # source and drain combs
-    for left in sources:
-        drawing.rect("metal1", left, -0.9, left + 0.16, 0)
-    drawing.rect("metal1", sources[0], -0.9, sources[-1] + 0.16, -0.6)
-    for left in drains:
-        drawing.rect("metal1", left, top, left + 0.16, top + 1.2)
-    drawing.rect("metal1", drains[0], top + 0.9, drains[-1] + 0.16, top + 1.2)
+        # source and drain combs
+        for left in sources:
+            drawing.rect("metal1", left, -0.9, left + 0.16, 0)
+        drawing.rect("metal1", sources[0], -0.9, sources[-1] + 0.16, -0.6)
+        for left in drains:
+            drawing.rect("metal1", left, top, left + 0.16, top + 1.2)
+        drawing.rect("metal1", drains[0], top + 0.9, drains[-1] + 0.16, top + 1.2)
 
-    # gate strap and contact
-    last_gate = 0.34 + 0.51 * (fingers - 1)
-    drawing.rect("gatpoly", -1.0, top + 0.15, last_gate + 0.13, top + 0.48)
-    drawing.rect("cont", -0.73, top + 0.24, -0.57, top + 0.40)
-    drawing.rect("metal1", -1.6, top + 0.19, -0.52, top + 0.45)
-    drawing.via1(-1.3, top + 0.32)
+        # gate strap and contact
+        last_gate = 0.34 + 0.51 * (fingers - 1)
+        drawing.rect("gatpoly", -1.0, top + 0.15, last_gate + 0.13, top + 0.48)
+        drawing.rect("cont", -0.73, top + 0.24, -0.57, top + 0.40)
+        drawing.rect("metal1", -1.6, top + 0.19, -0.52, top + 0.45)
+        drawing.via_up("metal1", -1.3, top + 0.32, 0.29)
 
-    drawing.trans = saved
     gate = local * pya.DPoint(-1.3, top + 0.32)
     drain = local * pya.DPoint(1.68, top + 1.05)
     source = local * pya.DPoint(sources[0], -0.75)
@@ -603,8 +441,7 @@ def draw_rcdac1(layout):
     sequence = "ABCDDCBAABCDDCBA"
 
     # resistor row, every unit in the same orientation
-    resistor = layout.create_cell("rppd", "SG13_dev", {
-        "w": "0.5u", "l": UNIT_LENGTH, "b": "0"})
+    resistor = drawing.pcell("rppd", w="0.5u", l=UNIT_LENGTH, b="0")
     slots = dummies * 2 + len(sequence)
     for slot in range(slots):
         drawing.place(resistor, row_x + slot * row_pitch, row_y)
@@ -638,8 +475,7 @@ def draw_rcdac1(layout):
     # a dummy left floating makes the extracted operating point singular
     for first in (0, slots - dummies):
         x = row_x + first * row_pitch
-        tap = layout.create_cell("ptap1", "SG13_dev", {
-            "w": "%.3fu" % ((dummies - 1) * row_pitch + 0.9), "l": "1u"})
+        tap = drawing.pcell("ptap1", w="%.3fu" % ((dummies - 1) * row_pitch + 0.9), l="1u")
         drawing.place(tap, x - 0.2, head_low - 2.5)
         for slot in range(first, first + dummies):
             x = row_x + slot * row_pitch
@@ -677,8 +513,8 @@ def draw_rcdac1(layout):
     pmos_low, pmos_high = pmos_y - 4.2, pmos_y + 1.9
     nmos_low, nmos_high = nmos_y - 1.9, nmos_y + 3.2
     drawing.rect("nwell", ring_left - 1.3, pmos_low - 1.3, ring_right + 1.3, pmos_high + 1.3)
-    draw_tap_ring(drawing, "ntap1", ring_left, pmos_low, ring_right, pmos_high)
-    draw_tap_ring(drawing, "ptap1", ring_left, nmos_low, ring_right, nmos_high)
+    drawing.tap_ring("ntap1", ring_left, pmos_low, ring_right, pmos_high)
+    drawing.tap_ring("ptap1", ring_left, nmos_low, ring_right, nmos_high)
 
     # source bars joined across the axis
     drawing.hwire("metal1", source_p.x, source_pn.x, source_p.y, 0.3)
@@ -687,8 +523,8 @@ def draw_rcdac1(layout):
     # drains to the rdac1 units
     (dac1p_start, _), (dac1n_start, _) = ends["C"], ends["D"]
     for drain_top, drain_bottom, start in ((drain_p, drain_n, dac1p_start), (drain_pn, drain_nn, dac1n_start)):
-        drawing.via1(drain_top.x, drain_top.y)
-        drawing.via1(drain_bottom.x, drain_bottom.y)
+        drawing.via_up("metal1", drain_top.x, drain_top.y, 0.29)
+        drawing.via_up("metal1", drain_bottom.x, drain_bottom.y, 0.29)
         drawing.vwire("metal2", drain_top.x, drain_bottom.y - 0.15, start[1] + 0.2, 0.3)
         drawing.hwire("metal2", drain_top.x - 0.15, start[0] + 0.2, start[1], 0.4)
 
@@ -701,7 +537,7 @@ def draw_rcdac1(layout):
     drawing.stack("Metal1", "Metal3", axis, source_p.y, 1, 1)
     drawing.vwire("metal3", axis, south, source_p.y, 0.4)
     drawing.port("vrefp", "metal3", axis - 1.0, south, axis + 1.0, south + 2.0)
-    drawing.via1(axis, source_n.y)
+    drawing.via_up("metal1", axis, source_n.y, 0.29)
     drawing.vwire("metal2", axis, 5.0, source_n.y + 0.145, 0.3)
     drawing.hwire("metal2", axis - 0.15, axis + 3.15, 5.15, 0.3)
     drawing.vwire("metal2", axis + 3.0, south, 5.3, 0.3)
@@ -735,7 +571,7 @@ def draw_rcdac1(layout):
     drawing.port("vgn", "metal2", east - 2.0, vgn_y - 1.0, east, vgn_y + 1.0)
 
     # c1 array, ABBA over BAAB, A on vgp and voutn
-    capacitor = layout.create_cell("cmim", "SG13_dev", {"w": CAP_SIDE, "l": CAP_SIDE})
+    capacitor = drawing.pcell("cmim", w=CAP_SIDE, l=CAP_SIDE)
     for column in range(4):
         for row in range(2):
             drawing.place(capacitor, cap_x + column * pitch_x, cap_y + row * pitch_y)
@@ -797,17 +633,6 @@ def draw_rcdac1(layout):
 
 
 
-def find_ports(cell):
-    ports = {}
-    for metal, spec in TEXT_LAYERS.items():
-        layer = cell.layout().find_layer(*spec)
-        if layer is None:
-            continue
-        for shape in cell.shapes(layer).each():
-            if shape.is_text():
-                ports[shape.text_string] = (metal, shape.text_dpos)
-    return ports
-
 
 def draw_integrator1(layout, ota1, rcdac1):
     cell = layout.create_cell("integrator1")
@@ -820,8 +645,8 @@ def draw_integrator1(layout, ota1, rcdac1):
     channel = 14.0
     ota1_x = rcdac1_east + channel
     ota1_y = rcdac1_ports["vgp"][1].y - ota1_ports["vinp"][1].y
-    cell.insert(pya.DCellInstArray(rcdac1.cell_index(), pya.DTrans(0, 0)))
-    cell.insert(pya.DCellInstArray(ota1.cell_index(), pya.DTrans(ota1_x, ota1_y)))
+    drawing.place(rcdac1, 0, 0)
+    drawing.place(ota1, ota1_x, ota1_y)
 
     def west(name):
         metal, point = rcdac1_ports[name]
@@ -831,12 +656,6 @@ def draw_integrator1(layout, ota1, rcdac1):
         metal, point = ota1_ports[name]
         return metal, pya.DPoint(point.x + ota1_x, point.y + ota1_y)
 
-    def via2(x, y):
-        drawing.via("via2", x, y, 0.19, "metal2", "metal3", 0.1)
-
-    def via3(x, y):
-        drawing.via("via3", x, y, 0.19, "metal3", "metal4", 0.1)
-
     # summing nodes, straight on Metal2 and up to the ota1 pads
     jog_x = rcdac1_east + channel / 2
     for source, target in (("vgp", "vinp"), ("vgn", "vinn")):
@@ -845,7 +664,7 @@ def draw_integrator1(layout, ota1, rcdac1):
         drawing.hwire("metal2", start.x, jog_x + 0.2, start.y, 0.4)
         drawing.vwire("metal2", jog_x, min(start.y, end.y) - 0.2, max(start.y, end.y) + 0.2, 0.4)
         drawing.hwire("metal2", jog_x - 0.2, end.x, end.y, 0.4)
-        via2(end.x, end.y)
+        drawing.via_up("metal2", end.x, end.y, 0.39)
 
     # integrator outputs through the channel, Metal3 across and Metal4 down
     for source, target, offset in (("voutp", "voutp", 3.0), ("voutn", "voutn", 11.0)):
@@ -855,8 +674,8 @@ def draw_integrator1(layout, ota1, rcdac1):
         drawing.hwire("metal3", start.x, column + 0.3, start.y, 0.6)
         drawing.vwire("metal4", column, min(start.y, end.y) - 0.3, max(start.y, end.y) + 0.3, 0.6)
         drawing.hwire("metal3", column - 0.3, end.x, end.y, 0.6)
-        via3(column, start.y)
-        via3(column, end.y)
+        drawing.via_up("metal3", column, start.y, 0.39)
+        drawing.via_up("metal3", column, end.y, 0.39)
 
     # supplies around the outside: vdd over the top, vss under the bottom
     top = max(rcdac1.dbbox().top, ota1_y + ota1.dbbox().top) + 6.0
@@ -883,21 +702,8 @@ def draw_integrator1(layout, ota1, rcdac1):
     return cell
 
 
-def write_cell(layout, cell, path):
-    options = pya.SaveLayoutOptions()
-    options.select_cell(cell.cell_index())
-    layout.write(path, options)
-
-
 if __name__ == "__main__":
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = new_layout()
     ota1 = draw_ota1(layout)
     rcdac1 = draw_rcdac1(layout)
-    integrator1 = draw_integrator1(layout, ota1, rcdac1)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    folder = os.path.join(root, "build", "gds")
-    os.makedirs(folder, exist_ok=True)
-    for cell in (ota1, rcdac1, integrator1):
-        write_cell(layout, cell, os.path.join(folder, cell.name + ".gds"))
+    write_cells(layout, [ota1, rcdac1, draw_integrator1(layout, ota1, rcdac1)])

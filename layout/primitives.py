@@ -93,6 +93,11 @@ class Drawing:
             if metal:
                 self.square(metal, x, y, size + 2 * enclosure)
 
+    def via_up(self, lower, x, y, landing):
+        # one cut from metal `lower` to the metal above, with square landings of the given size on both
+        cut, size, _, _ = CUTS[lower]
+        self.via(cut, x, y, size, lower, METALS[METALS.index(lower) + 1], (landing - size) / 2)
+
     def via_array(self, name, x1, y1, x2, y2, size, pitch, margin):
         # cuts only, centred in the box, for wide straps and plates
         count_x = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
