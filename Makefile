@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all layout extract modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
+.PHONY: all layout extract pairs modulator model coefficients bench crossings test signoff check lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
 
 all: check
 
@@ -17,6 +17,11 @@ extract: layout
 	signoff extract signoff/integrator1.toml ota1 rcdac1
 	$(PYTHON) -m jessdm.fingers build/extracted/ota1.spice build/extracted/ota1_merged.spice
 	$(PYTHON) -m jessdm.fingers build/extracted/rcdac1.spice build/extracted/rcdac1_merged.spice
+
+# wire capacitance of every mirrored net pair of the extracted integrator1, within 2 fF
+pairs: extract
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON) -m jessdm.pairs build/extracted/integrator1.spice
 
 # the whole modulator at typical: density, swings, power and CPU time
 modulator: extract
@@ -58,7 +63,7 @@ signoff: extract
 	signoff run $(CONFIG)
 
 # the project's test command; each configuration's cpu time covers signoff and every simulation it ran
-check: test extract
+check: test extract pairs
 	@status=0; for config in signoff/integrator1.toml $(CONFIG); do \
 		/usr/bin/time -f "cpu time of $$config: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
 	done; \
