@@ -13,8 +13,8 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, ""
 MIRRORS = [
     (re.compile(r"^(.*)_p(\d*)$"), r"\1_n\2"),
     (re.compile(r"^(.*)_n(\d*)$"), r"\1_p\2"),
-    (re.compile(r"^((?:.*_)?(?:sum1|x1|dac1|vin|vout))p$"), r"\1n"),
-    (re.compile(r"^((?:.*_)?(?:sum1|x1|dac1|vin|vout))n$"), r"\1p"),
+        (re.compile(r"^((?:.*_)?(?:sum1|x1|dac1|vin|vout|vg))p$"), r"\1n"),
+    (re.compile(r"^((?:.*_)?(?:sum1|x1|dac1|vin|vout|vg))n$"), r"\1p"),
     (re.compile(r"^d$"), "db"),
     (re.compile(r"^db$"), "d"),
 ]
@@ -124,8 +124,8 @@ def chain_names(netlist):
             ends.append((here, steps))
         # count from the end whose mirror-free name sorts first, the same for both halves
         ends.sort(key=lambda end: (min(end[0], mirror(end[0])), end[1]))
-        (start, steps), (end, _) = ends
-        names[net] = f"{start}>{end}#{steps}"
+        (start, steps), (end, remaining) = ends
+        names[net] = f"{start}>{end}#{steps}/{steps + remaining}"
     return names
 
 
@@ -142,9 +142,13 @@ def lumped(netlist):
 
 def mirror_name(net):
     if ">" in net:
-        ends, steps = net.split("#")
+        ends, place = net.split("#")
         start, end = ends.split(">")
-        return f"{mirror(start)}>{mirror(end)}#{steps}"
+        steps, total = (int(number) for number in place.split("/"))
+        if mirror(start) == end:
+            # a chain between the two halves, such as a split degeneration resistor, mirrors onto itself
+            return f"{start}>{end}#{total - steps}/{total}"
+        return f"{mirror(start)}>{mirror(end)}#{steps}/{total}"
     return mirror(net)
 
 

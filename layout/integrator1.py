@@ -9,6 +9,8 @@ from primitives import PIN_LAYERS, Drawing, find_ports, new_layout, write_cells 
 WIRE = 0.4
 TRACK_PITCH = 1.6
 VERTICAL_PITCH = 0.8
+# verticals of other nets kept this far apart, because long neighbours couple several fF
+VERTICAL_GAP = 0.8
 TAP = 1.0
 ROW_GAP = 1.2
 
@@ -47,7 +49,21 @@ class OtaRows:
         return pcell, self.drawing.place(pcell, x, y, rotation)
 
     def pin(self, net, x, y, low, high, jog=False, preferred=None):
-        self.pins.append(Pin(net, x, y, low, high, jog, preferred))
+        # pins are kept in cell coordinates, so a mirrored block's pins swap their low and high ends
+        trans = self.drawing.trans
+        place = trans * pya.DPoint(x if x is not None else low, y)
+        low, high = sorted((trans * pya.DPoint(low, y)).x for low in (low, high))
+        if preferred is not None:
+            preferred = (trans * pya.DPoint(preferred, y)).x
+        self.pins.append(Pin(net, place.x if x is not None else None, place.y, low, high, jog, preferred))
+
+    def mirrored(self, block):
+        # the block's mirror image in the same place
+        def draw(x0, y0):
+            with self.drawing.transformed(pya.DCplxTrans(1, 180, True, 2 * x0 + block.width, 0)):
+                block.draw(x0, y0)
+
+        return Block(block.width, block.bottom, block.top, draw)
 
     # devices
 
@@ -107,7 +123,8 @@ class OtaRows:
             heads = []
             for index, (length, left_net, right_net, link) in enumerate(rows):
                 y = y0 + index * pitch
-                pcell, trans = self.pcell("rppd", x0 + 0.61 + length, y, 90, w="0.5u", l="%gu" % length, b="0")
+                pcell, _ = self.pcell("rppd", x0 + 0.61 + length, y, 90, w="0.5u", l="%gu" % length, b="0")
+                trans = pya.DCplxTrans(1, 90, False, x0 + 0.61 + length, y)
                 boxes = [trans * shape.dbbox() for shape in
                          pcell.shapes(self.drawing.layer(PIN_LAYERS["metal1"])).each()]
                 boxes.sort(key=lambda box: box.left)
@@ -119,9 +136,9 @@ class OtaRows:
                 self.drawing.rect("metal1", left.left - 0.6, left.bottom, left.right, left.top)
                 self.drawing.rect("metal1", right.left, right.bottom, right.right + 0.6, right.top)
                 if left_net:
-                    self.pin(left_net, left.left - 0.35, cy, left.left - 12, left.left - 0.35, jog=True)
+                    self.pin(left_net, left.left - 0.35, cy, left.left - 40, left.left - 0.35, jog=True)
                 if right_net:
-                    self.pin(right_net, right.right + 0.35, cy, right.right + 0.35, right.right + 12, jog=True)
+                    self.pin(right_net, right.right + 0.35, cy, right.right + 0.35, right.right + 40, jog=True)
                 if link and index > 0:
                     below = heads[index - 1][0 if link == "left" else 1]
                     here = boxes[0 if link == "left" else 1]
@@ -212,50 +229,53 @@ class OtaRows:
             else:
                 anchor = min(max(x, low), high)
             jog = (min(anchor, x) - 0.2, pin.y - 0.2, max(anchor, x) + 0.2, pin.y + 0.2)
-            clear = all(abs(x - other) >= half + other_half + 0.3 or top < other_bottom or bottom > other_top
-                        for other, other_half, other_bottom, other_top in self.verticals)
+            clear = all(abs(x - other) >= half + other_half + (0.3 if net == pin.net else VERTICAL_GAP)
+                        or top < other_bottom or bottom > other_top
+                        for other, other_half, other_bottom, other_top, net in self.verticals)
             if clear and (pin.x is None or pin.jog):
                 clear = all(jog[0] > box[2] + 0.3 or jog[2] < box[0] - 0.3 or
                             jog[1] > box[3] + 0.3 or jog[3] < box[1] - 0.3 for box in self.metal2)
             if clear:
-                self.verticals.append((x, half, bottom, top))
+                self.verticals.append((x, half, bottom, top, pin.net))
                 if pin.x is None or pin.jog:
                     self.metal2.append(jog)
                 return x, anchor
         raise RuntimeError("no free vertical for %s at %.2f um" % (pin.net, pin.y))
 
-    def route(self, nets, y_track0, west_ports, north_ports, south_ports, cell_top):
-        track = {}
+    def route(self, nets, y_track0, west_ports, north_ports, south_ports, cell_top, mirrors, band):
+        tracks = {}
         for index, net in enumerate(nets):
-            track[net] = y_track0 + index * TRACK_PITCH
-        spans = {net: [] for net in nets}
+            tracks.setdefault(net, []).append(y_track0 + index * TRACK_PITCH)
+        spans = {(net, y): [] for net, ys in tracks.items() for y in ys}
 
-        # edge ports first, so they keep their places
-        port_x = 20.0
-        for net in north_ports + south_ports:
+        def nearest(net, y):
+            return min(tracks[net], key=lambda track: abs(track - y))
+
+        # edge ports first, so they keep their places; the north ones between the mirrored passives
+        axis = sum(band) / 2
+        places = [axis - 8.0, axis + 8.0, 80.0, 100.0]
+        for net, port_x in zip(north_ports + south_ports, places):
             north = net in north_ports
+            y_track = max(tracks[net]) if north else min(tracks[net])
             pad = Pin(net, port_x, cell_top - 1 if north else 1.0, port_x, port_x)
-            x, _ = self.allocate(pad, track[net], port_x, port_x, half=1.0)
+            x, _ = self.allocate(pad, y_track, port_x, port_x, half=1.0)
             y_edge = cell_top if north else 0.0
-            self.drawing.rect("metal3", x - WIRE / 2, track[net], x + WIRE / 2, y_edge)
-            self.drawing.via_up("metal3", x, track[net], WIRE)
-            self.drawing.rect("metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+            self.drawing.rect("metal3", x - WIRE / 2, y_track, x + WIRE / 2, y_edge)
+            self.drawing.via_up("metal3", x, y_track, WIRE)
             self.drawing.port(net, "metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
-            spans[net].append(x)
-            port_x = x + 20
+            spans[(net, y_track)].append(x)
         for net in west_ports:
-            y = track[net]
-            self.drawing.rect("metal3", 0, y - 1, 2, y + 1)
+            (y,) = tracks[net]
             self.drawing.via_up("metal3", 1.0, y, WIRE)
             self.drawing.via_up("metal3", 1.5, y, WIRE)
-            self.drawing.port(net, "metal3", 0, y - 1, 2, y + 1)
-            spans[net].append(1.0)
+            self.drawing.port(net, "metal3", 0, y - 0.6, 2, y + 0.6)
+            spans[(net, y)].append(1.0)
 
         fixed = [pin for pin in self.pins if pin.x is not None and not pin.jog]
         jogged = [pin for pin in self.pins if pin.jog]
         free = [pin for pin in self.pins if pin.x is None]
         for pin in fixed + jogged + free:
-            y = track[pin.net]
+            y = nearest(pin.net, pin.y)
             x, anchor = self.allocate(pin, y, pin.low, pin.high)
             if pin.jog or pin.x is None:
                 self.drawing.via_up("metal1", anchor, pin.y, WIRE)
@@ -263,11 +283,28 @@ class OtaRows:
                 self.drawing.via_up("metal2", x, pin.y, WIRE)
             self.drawing.rect("metal3", x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2, max(pin.y, y) + WIRE / 2)
             self.drawing.via_up("metal3", x, y, WIRE)
-            spans[pin.net].append(x)
+            spans[(pin.net, y)].append(x)
 
-        for net, xs in spans.items():
+        # a net on several tracks is joined across the band near both ends, and its tracks run the band's width
+        for net, ys in tracks.items():
+            if len(ys) < 2:
+                continue
+            for end in band:
+                pin = Pin(net, None, min(ys), end, end)
+                x, _ = self.allocate(pin, max(ys), end - 8.0, end + 8.0)
+                self.drawing.vwire("metal3", x, min(ys) - WIRE / 2, max(ys) + WIRE / 2, WIRE)
+                for y in ys:
+                    self.drawing.via_up("metal3", x, y, WIRE)
+                    spans[(net, y)] += list(band)
+
+        # each track of a mirrored pair spans both halves' pins, so that both meet the same neighbours
+        for first, second in mirrors:
+            (y_first,), (y_second,) = tracks[first], tracks[second]
+            union = spans[(first, y_first)] + spans[(second, y_second)]
+            spans[(first, y_first)] = spans[(second, y_second)] = union
+        for (net, y), xs in spans.items():
             if xs:
-                self.drawing.rect("metal4", min(xs) - WIRE / 2, track[net] - WIRE / 2, max(xs) + WIRE / 2, track[net] + WIRE / 2)
+                self.drawing.hwire("metal4", min(xs) - WIRE / 2, max(xs) + WIRE / 2, y, WIRE)
 
 
 def draw_ota1(layout):
@@ -288,8 +325,7 @@ def draw_ota1(layout):
         net = "source_p" if side == "a" else "source_n"
         return mos("nmos", 4, 28, 2, net, "tbias", "vss")
 
-    def tail_row(first):
-        order = "ababa" if first == "a" else "babab"
+    def tail_row(order):
         return row(*[tail(side) for side in order], gap=0.6)
 
     def input_unit(side):
@@ -301,46 +337,58 @@ def draw_ota1(layout):
         return mos("nmos", 10, 6, 1, "vss", "vss", "vss", dummy=True)
 
     def load(side):
-        if side == "p":
-            return mos("pmos", 4.5, 24, 3, "drain_p", "pbias", "vdd")
-        return mos("pmos", 4.5, 24, 3, "drain_n", "pbias", "vdd")
+        return mos("pmos", 6.75, 24, 5, "drain_" + side, "pbias", "vdd")
+
+    def sink(net, fingers):
+        return mos("nmos", 2 * fingers, 2, fingers, net, "ibias", "vss")
 
     def control(side):
         if side == "p":
             return mos("pmos", 2, 16, 1, "drain_p", "cm_ctrl", "vdd")
         return mos("pmos", 2, 16, 1, "drain_n", "cm_ctrl", "vdd")
 
-    # nmos rows, sinks at the bottom, the input quad and cm pair next to the channel
+    # nmos rows: tails in common centroid (three units of a side in its outer rows, two in its inner),
+    # the input quad and cm pair, then the sinks next to the band
+    # each sink is drawn as two parallel parts in a checkerboard, so that every vertical from below
+    # crosses one part of each output
     nmos_rows = [
-        row(mos("nmos", 210, 2, 105, "voutp", "ibias", "vss"),
-            mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
-            mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
-            gap=3.0),
-        row(mos("nmos", 210, 2, 105, "voutn", "ibias", "vss")),
-        tail_row("a"),
-        tail_row("b"),
-        tail_row("a"),
-        tail_row("b"),
+        tail_row("ababa"),
+        tail_row("babab"),
+        tail_row("babab"),
+        tail_row("ababa"),
         row(dummy(), input_unit("p"), input_unit("n"), dummy(),
             mos("nmos", 8, 28, 4, "tbias", "tbias", "vss"), gap=1.5),
         row(dummy(), input_unit("n"), input_unit("p"), dummy(),
             mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0),
             mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss"),
             mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0), gap=1.5),
+        row(sink("voutp", 53), sink("voutn", 53),
+            mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
+            mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
+            gap=3.0),
+        row(sink("voutn", 52), sink("voutp", 52), gap=3.0),
     ]
     y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
 
-    # quiet nets between the high-impedance ones, and room between port pads
-    nets = ["vinp", "vss", "vinn", "tbias", "source_p", "cm_tail", "source_n", "pbias", "drain_p", "vdd",
-            "drain_n", "voutp", "ibias", "voutn", "zero_p", "cm_ref", "zero_n", "cm_sense", "vcm", "cm_ctrl"]
+    # each pair of inputs and internal nodes on neighbouring tracks between vss shields, the outputs
+    # on either side of the inputs, so that both halves meet the same nets and the tracks line up
+    # with rcdac1's ports; a band mirrored about its middle gave one half of each pair longer
+    # verticals, since a pair's pins all come from the same side
+    mirrors = [("vinp", "vinn"), ("voutn", "voutp"), ("source_p", "source_n"), ("drain_p", "drain_n"),
+               ("zero_p", "zero_n")]
+    nets = ["vss"]
+    for pair in mirrors[2:]:
+        nets += list(pair) + ["vss"]
+    nets += ["tbias", "ibias", "cm_tail", "vcm", "cm_sense", "cm_ref", "cm_ctrl", "pbias", "rs_mid", "vdd"]
+    nets += ["vss", "voutn", "vss", "vinp", "vinn", "vss", "voutp", "vss"]
     y_track0 = y + 3.0
     west_ports = ["vinp", "vinn", "voutp", "voutn"]
     y = y_track0 + len(nets) * TRACK_PITCH + 3.0
 
     # pmos rows, each first-stage pair interdigitated
     pmos_rows = [
-        row(load("p"), load("n"), load("p"), gap=0.8),
-        row(load("n"), load("p"), load("n"), gap=0.8),
+        row(load("p"), load("n"), gap=0.8),
+        row(load("n"), load("p"), gap=0.8),
         row(control("p"), control("n"), control("n"), control("p"),
             mos("pmos", 20, 0.5, 4, "voutp", "drain_p", "vdd", extra=3.0),
             mos("pmos", 20, 0.5, 4, "voutn", "drain_n", "vdd", extra=3.0),
@@ -351,31 +399,38 @@ def draw_ota1(layout):
     ]
     y = drawing.region(y, pmos_rows, left, right, "ntap1", True) + 3.0
 
-    # passives: resistors side by side in one orientation, caps side by side
+    # passives: each half's resistors side by side in one orientation, caps beside them, and the
+    # n half drawn as the mirror image of the p half about the ota's axis
     sense_unit = 291.65 / 5
-    bank = [(sense_unit, "voutp", None, None)]
-    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
-             for unit in range(1, 5)]
-    bank += [(sense_unit, "voutn", None, None)]
-    bank += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
-             for unit in range(1, 5)]
-    bank += [(11.4, "zero_p", "voutp", None), (75, "source_p", "source_n", None),
-             (11.4, "zero_n", "voutn", None)]
-    resistors = drawing.resistor_bank(bank)
-    passives = [(14.0, resistors)]
-    x = 14.0 + resistors.width + 16.0
-    for cap in (drawing.capacitor(30.2, "drain_p", "zero_p"), drawing.capacitor(30.2, "drain_n", "zero_n"),
-                drawing.capacitor(5, "voutp", "cm_sense"), drawing.capacitor(5, "voutn", "cm_sense")):
-        passives.append((x, cap))
-        x += cap.width + 6.0
+
+    def bank(side):
+        rows = [(11.4, "zero_" + side, "vout" + side, None), (sense_unit, "vout" + side, None, None)]
+        rows += [(sense_unit, None, "cm_sense" if unit == 4 else None, "right" if unit % 2 else "left")
+                 for unit in range(1, 5)]
+        rows += [(RS_HALF, "source_" + side, "rs_mid", None)]
+        return drawing.resistor_bank(rows)
+
+    def half(side):
+        return [drawing.capacitor(30.2, "drain_" + side, "zero_" + side),
+                drawing.capacitor(5, "vout" + side, "cm_sense"), bank(side)]
+
+    inner = left + TAP + ROW_GAP
+    axis = (left + right) / 2
+    passives = []
+    x = 10.0
+    for block, image in zip(half("p"), half("n")):
+        passives.append((x, block))
+        passives.append((2 * (axis - inner) - x - block.width, drawing.mirrored(image)))
+        x += block.width + 8.0
     y = drawing.region(y, [passives], left, right, "ptap1", False)
 
     cell_top = y + 4.0
-    drawing.route(nets, y_track0, west_ports, ["vdd", "vcm"], ["vss", "ibias"], cell_top)
+    drawing.route(nets, y_track0, west_ports, ["vdd", "vcm"], ["vss", "ibias"], cell_top, mirrors, (left + 2.0, right - 2.0))
     return drawing.cell
 
 
 
+RS_HALF = 37.36
 UNIT_LENGTH = "48.955u"
 UNIT_LENGTH_UM = 48.955
 CAP_SIDE_UM = 72.12
@@ -427,12 +482,12 @@ def draw_rcdac1(layout):
     west = 0.0
     south = 0.0
     cap_x = 5.0
-    cap_y = 70.0
+    cap_y = 82.0
     gap_column = 6.0
     gap_row = 20.0
     pitch_x = CAP_SIDE_UM + gap_column
     pitch_y = CAP_SIDE_UM + gap_row
-    east = cap_x + 3 * pitch_x + CAP_SIDE_UM + 0.6 + 5.0
+    east = cap_x + 3 * pitch_x + CAP_SIDE_UM + 0.6 + 14.0
 
     row_x = 90.0
     row_y = 7.0
@@ -491,7 +546,8 @@ def draw_rcdac1(layout):
         join(units[1], units[2], inner[letter], "top")
 
     # unit row terminals
-    terminal_levels = {"A": (7, 5), "B": (8, 6), "C": (6, 5), "D": (5, 6)}
+    # the inputs two levels above the dac wires, which they pass over, so that neither dac wire runs beside an input
+    terminal_levels = {"A": (8, 5), "B": (9, 6), "C": (6, 5), "D": (5, 6)}
     ends = {}
     for letter, units in positions.items():
         start_level, end_level = terminal_levels[letter]
@@ -555,90 +611,85 @@ def draw_rcdac1(layout):
         drawing.hwire("metal2", west, x + 0.2, y, 0.4)
         drawing.port(net, "metal2", west, y + offset, west + 2.0, y + offset + 2.0)
 
-    # summing nodes from the row to the east edge
-    # vgp steps down past the row end to keep the two long wires apart
-    vgn_y = level_y(6, "top")
-    vgp_row_y = level_y(5, "top")
-    vgp_y = vgp_row_y - 3.4
-    row_end = row_x + slots * row_pitch + 1.0
-    vgp_x = min(ends["A"][1][0], ends["C"][1][0])
-    vgn_x = min(ends["B"][1][0], ends["D"][1][0])
-    drawing.hwire("metal2", vgp_x - 0.2, row_end + 0.2, vgp_row_y, 0.4)
-    drawing.vwire("metal2", row_end, vgp_y - 0.2, vgp_row_y + 0.2, 0.4)
-    drawing.hwire("metal2", row_end - 0.2, east, vgp_y, 0.4)
-    drawing.hwire("metal2", vgn_x - 0.2, east, vgn_y, 0.4)
-    drawing.port("vgp", "metal2", east - 2.0, vgp_y - 1.0, east, vgp_y + 1.0)
-    drawing.port("vgn", "metal2", east - 2.0, vgn_y - 1.0, east, vgn_y + 1.0)
-
-    # c1 array, ABBA over BAAB, A on vgp and voutn
+    # c1 array, ABBA below BAAB, A on vgp and voutn
     capacitor = drawing.pcell("cmim", w=CAP_SIDE, l=CAP_SIDE)
     for column in range(4):
         for row in range(2):
             drawing.place(capacitor, cap_x + column * pitch_x, cap_y + row * pitch_y)
-
-    def array_rect(name, x1, y1, x2, y2, both=True):
-        drawing.rect(name, cap_x + x1, cap_y + y1, cap_x + x2, cap_y + y2)
-        if both:
-            span = 4 * pitch_x - gap_column
-            drawing.rect(name, cap_x + span - x2, cap_y + y1, cap_x + span - x1, cap_y + y2)
-
-    def array_vias(name, x1, y1, x2, y2, size, pitch, margin):
-        span = 4 * pitch_x - gap_column
-        drawing.via_array(name, cap_x + x1, cap_y + y1, cap_x + x2, cap_y + y2, size, pitch, margin)
-        drawing.via_array(name, cap_x + span - x2, cap_y + y1, cap_x + span - x1, cap_y + y2,
-                          size, pitch, margin)
-
-    px, py = pitch_x, pitch_y
     side = CAP_SIDE_UM
+    centre_x = cap_x + (4 * pitch_x - gap_column) / 2
+    centre_y = cap_y + side + gap_row / 2
 
-    # top plates: vgp on TopMetal1, vgn crossing it on TopMetal2
-    array_rect("topmetal1", px + side - 14.5, py + 20, 2 * px + 14.5, py + 44, both=False)
-    for layer in ("topmetal1", "metal5"):
-        array_rect(layer, 40, side + 12, 48, py + 3)
-        array_rect(layer, 40, side + 12, px + 20, side + 16)
-        array_rect(layer, px + 12, side - 3, px + 20, side + 16)
-    array_rect("topmetal2", 20, side - 8.5, 28, side + 8)
-    array_rect("topmetal2", 20, side + 4, px + 50, side + 8)
-    array_rect("topmetal2", px + 42, side + 4, px + 50, py + 8)
-    array_vias("topvia2", 20, side - 8.5, 28, side - 2, 0.9, 2.0, 0.6)
-    array_vias("topvia2", px + 42, py + 1.5, px + 50, py + 8, 0.9, 2.0, 0.6)
+    def column_x(column):
+        return cap_x + column * pitch_x + side / 2
 
-    # bottom plates: voutn on Metal5, voutp crossing it on Metal4
-    array_rect("metal5", px + side - 14.5, py + 20, 2 * px + 14.5, py + 44, both=False)
-    array_rect("metal5", px + side - 4.5, 20, 2 * px + 4.5, 44, both=False)
-    array_rect("metal5", 20, side - 0.5, 28, side + 4)
-    array_rect("metal5", px + 42, side + 15.5, px + 50, py)
-    array_rect("metal4", 20, side + 0.5, 28, side + 8)
-    array_rect("metal4", 20, side + 4, px + 50, side + 8)
-    array_rect("metal4", px + 42, side + 4, px + 50, side + 18)
-    array_vias("via4", 20, side + 0.7, 28, side + 3.8, 0.19, 0.5, 0.1)
-    array_vias("via4", px + 42, side + 15.7, px + 50, side + 17.8, 0.19, 0.5, 0.1)
+    def strap(x1, y1, x2, y2):
+        # top plates on TopMetal1 over their own bottom plates on Metal5
+        for layer in ("topmetal1", "metal5"):
+            drawing.rect(layer, x1, y1, x2, y2)
 
-    # summing-node drops from the array to the row wires
-    vgp_drop = cap_x + 2 * px - gap_column / 2
-    drawing.rect("topmetal1", vgp_drop - 7, vgp_y - 0.82, vgp_drop + 7, cap_y + 44)
-    drawing.stack("Metal2", "TopMetal1", vgp_drop, vgp_y)
-    vgn_drop = cap_x + 3 * px + 6
-    drawing.rect("topmetal1", vgn_drop - 4, vgn_y - 0.82, vgn_drop + 4, cap_y + 10)
-    drawing.stack("Metal2", "TopMetal1", vgn_drop, vgn_y)
+    # a's links; b's are the same turned half a turn about the array's centre, so both
+    # halves run on the same layers beside the same neighbours and never cross
+    half_turn = pya.DCplxTrans(1, 180, False, 2 * centre_x, 2 * centre_y)
+    for trans in (pya.DCplxTrans(), half_turn):
+        with drawing.transformed(trans):
+            # lower corner units, joined under the array
+            strap(column_x(0) - 3, cap_y - 12, column_x(3) + 3, cap_y - 6)
+            for column in (0, 3):
+                strap(column_x(column) - 3, cap_y - 12, column_x(column) + 3, cap_y + 3)
+            # upper middle units, joined across their gap
+            strap(cap_x + pitch_x + side - 3, cap_y + pitch_y + 26, cap_x + 2 * pitch_x + 3, cap_y + pitch_y + 46)
+            # lower east corner to upper middle, through the gap between the rows
+            rising = cap_x + 3 * pitch_x + 20
+            landing = cap_x + 2 * pitch_x + 52
+            strap(rising - 3, cap_y + side - 3, rising + 3, centre_y + 3)
+            strap(landing - 3, centre_y - 3, rising + 3, centre_y + 3)
+            strap(landing - 3, centre_y - 3, landing + 3, cap_y + pitch_y + 3)
 
-    # outputs from the corner units to the east edge
-    for net, row in (("voutp", 0), ("voutn", 1)):
-        y = cap_y + row * py + 32
-        drawing.rect("metal5", cap_x + 3 * px + side - 4.5, y - 4, east, y + 4)
-        drawing.stack("Metal3", "Metal5", east - 1.0, y)
-        drawing.port(net, "metal3", east - 2.0, y - 1.0, east, y + 1.0)
+    # summing nodes from the row: vgp into a's link under the array, vgn past it into a lower b unit,
+    # on wires of equal length
+    vgp_x = min(ends["A"][1][0], ends["C"][1][0])
+    vgn_x = min(ends["B"][1][0], ends["D"][1][0])
+    vgn_drop = cap_x + 2 * pitch_x + 40
+    vgp_drop = vgn_drop + vgp_x - vgn_x
+    vgp_row_y = level_y(5, "top")
+    vgn_row_y = level_y(6, "top")
+    drawing.hwire("metal2", vgp_x - 0.2, vgp_drop + 0.2, vgp_row_y, 0.4)
+    drawing.hwire("metal2", vgn_x - 0.2, vgn_drop + 0.2, vgn_row_y, 0.4)
+    drawing.vwire("metal2", vgp_drop, vgp_row_y - 0.2, cap_y - 16, 0.4)
+    drawing.rect("topmetal1", vgp_drop - 1.0, cap_y - 17, vgp_drop + 1.0, cap_y - 6)
+    drawing.stack("Metal2", "TopMetal1", vgp_drop, cap_y - 16)
+    drawing.vwire("metal2", vgn_drop, vgn_row_y - 0.2, cap_y - 3, 0.4)
+    drawing.rect("topmetal1", vgn_drop - 1.0, cap_y - 4, vgn_drop + 1.0, cap_y + 3)
+    drawing.stack("Metal2", "TopMetal1", vgn_drop, cap_y - 3)
+
+    # summing nodes and outputs leave the east corner units mirrored about the gap between the rows,
+    # at the spacing of the ota's tracks
+    edge = cap_x + 3 * pitch_x + side
+    for trans, net, output in ((pya.DCplxTrans(), "vgp", "voutn"),
+                               (pya.DCplxTrans(1, 0, True, 0, 2 * centre_y), "vgn", "voutp")):
+        with drawing.transformed(trans):
+            sum_x = edge + 4.6
+            drawing.rect("topmetal1", edge - 3, centre_y - 16, sum_x + 1.0, centre_y - 10)
+            drawing.stack("Metal2", "TopMetal1", sum_x, centre_y - 13)
+            drawing.vwire("metal2", sum_x, centre_y - 13, centre_y - 0.6, 0.4)
+            drawing.hwire("metal2", sum_x - 0.2, east, centre_y - 0.8, 0.4)
+            drawing.port(net, "metal2", east - 2.0, centre_y - 1.4, east, centre_y - 0.2)
+            out_x = edge + 9.6
+            drawing.rect("metal5", edge - 3, centre_y - 26, out_x + 1.0, centre_y - 20)
+            drawing.stack("Metal3", "Metal5", out_x, centre_y - 23)
+            drawing.vwire("metal3", out_x, centre_y - 23, centre_y - 3.8, 0.4)
+            drawing.hwire("metal3", out_x - 0.2, east, centre_y - 4.0, 0.4)
+            drawing.port(output, "metal3", east - 2.0, centre_y - 4.6, east, centre_y - 3.4)
 
     return cell
-
-
 
 
 def draw_integrator1(layout, ota1, rcdac1):
     cell = layout.create_cell("integrator1")
     drawing = Drawing(layout, cell)
 
-    # rcdac1 to the west, ota1 east of a routing channel, summing nodes level
+    # rcdac1 to the west, ota1 east of a routing channel
     rcdac1_ports = find_ports(rcdac1)
     ota1_ports = find_ports(ota1)
     rcdac1_east = rcdac1.dbbox().right
@@ -656,26 +707,17 @@ def draw_integrator1(layout, ota1, rcdac1):
         metal, point = ota1_ports[name]
         return metal, pya.DPoint(point.x + ota1_x, point.y + ota1_y)
 
-    # summing nodes, straight on Metal2 and up to the ota1 pads
-    jog_x = rcdac1_east + channel / 2
-    for source, target in (("vgp", "vinp"), ("vgn", "vinn")):
+    # summing nodes on Metal2 and outputs on Metal3, straight across the channel, because
+    # rcdac1's ports sit level with ota1's tracks
+    for source, target, metal in (("vgp", "vinp", "metal2"), ("vgn", "vinn", "metal2"),
+                                  ("voutp", "voutp", "metal3"), ("voutn", "voutn", "metal3")):
         _, start = west(source)
         _, end = east(target)
-        drawing.hwire("metal2", start.x, jog_x + 0.2, start.y, 0.4)
-        drawing.vwire("metal2", jog_x, min(start.y, end.y) - 0.2, max(start.y, end.y) + 0.2, 0.4)
-        drawing.hwire("metal2", jog_x - 0.2, end.x, end.y, 0.4)
-        drawing.via_up("metal2", end.x, end.y, 0.39)
-
-    # integrator outputs through the channel, Metal3 across and Metal4 down
-    for source, target, offset in (("voutp", "voutp", 3.0), ("voutn", "voutn", 11.0)):
-        column = rcdac1_east + offset
-        _, start = west(source)
-        _, end = east(target)
-        drawing.hwire("metal3", start.x, column + 0.3, start.y, 0.6)
-        drawing.vwire("metal4", column, min(start.y, end.y) - 0.3, max(start.y, end.y) + 0.3, 0.6)
-        drawing.hwire("metal3", column - 0.3, end.x, end.y, 0.6)
-        drawing.via_up("metal3", column, start.y, 0.39)
-        drawing.via_up("metal3", column, end.y, 0.39)
+        if abs(start.y - end.y) > 0.001:
+            raise RuntimeError("%s and %s are not level" % (source, target))
+        drawing.hwire(metal, start.x, end.x, start.y, 0.4)
+        if metal == "metal2":
+            drawing.via_up("metal2", end.x, end.y, 0.39)
 
     # supplies around the outside: vdd over the top, vss under the bottom
     top = max(rcdac1.dbbox().top, ota1_y + ota1.dbbox().top) + 6.0

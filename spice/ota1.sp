@@ -25,7 +25,7 @@ xmip2 drain_p vinp source_p vss sg13_lv_nmos w=30u l=6u ng=3
 xmin1 drain_n vinn source_n vss sg13_lv_nmos w=30u l=6u ng=3
 xmin2 drain_n vinn source_n vss sg13_lv_nmos w=30u l=6u ng=3
 * split tails, 4 uA each, moderate inversion, 1120 um2 each for current matching
-* ten two-finger units a side, interdigitated
+* ten two-finger units a side, in common centroid over four rows
 xmtp1 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtp2 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtp3 source_p tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
@@ -47,19 +47,22 @@ xmtn8 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtn9 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtn10 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 * 38.7 kohm degeneration, gm Rs about 2 at 4 uA for the linear range
-xrs source_p source_n vss rppd w=0.5u l=75u b=0
+* two halves, one a side, so the resistor banks mirror; each 37.36 um keeps the 75 um unit's
+* 38.2 kohm at tt with the second pair of contacts
+xrsp source_p rs_mid vss rppd w=0.5u l=37.36u b=0
+xrsn source_n rs_mid vss rppd w=0.5u l=37.36u b=0
 
 * first-stage loads
 * 3.6 uA fixed part, strong inversion and 324 um2 for low noise and mismatch
-* three three-finger units a side, interdigitated
-xmlp1 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
-xmlp2 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
-xmlp3 drain_p pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
-xmln1 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
-xmln2 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
-xmln3 drain_n pbias vdd vdd sg13_lv_pmos w=4.5u l=24u ng=3
+* two units a side, so that the four sit in common centroid; 13.5 um a side does not split
+* into an even number of 1.5 um fingers, and 1.35 um fingers mirror 1.0% above pbias's
+* 1.5 um ones where 2.25 um fingers mirror 3.3% below
+xmlp1 drain_p pbias vdd vdd sg13_lv_pmos w=6.75u l=24u ng=5
+xmlp2 drain_p pbias vdd vdd sg13_lv_pmos w=6.75u l=24u ng=5
+xmln1 drain_n pbias vdd vdd sg13_lv_pmos w=6.75u l=24u ng=5
+xmln2 drain_n pbias vdd vdd sg13_lv_pmos w=6.75u l=24u ng=5
 * 0.4 uA set by the cm loop, a small share to keep its noise down
-* one finger a unit, interdigitated
+* one finger a unit, in common centroid
 xmcp1 drain_p cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
 xmcp2 drain_p cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1
 xmcn1 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=2u l=16u ng=1

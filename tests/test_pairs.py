@@ -40,10 +40,10 @@ def test_mirrored_case_agrees_everywhere():
 
 def test_chain_nodes_are_named_from_their_ends_alike_in_both_halves():
     names = pairs.chain_names(pairs.parse(lines(), "case"))
-    assert names["net_10_5"] == "sum1p>vinp#2"
-    assert names["net_12_5"] == "sum1p>vinp#1"
-    assert names["net_30_5"] == "sum1n>vinn#2"
-    assert names["net_28_5"] == "sum1n>vinn#1"
+    assert names["net_10_5"] == "sum1p>vinp#2/3"
+    assert names["net_12_5"] == "sum1p>vinp#1/3"
+    assert names["net_30_5"] == "sum1n>vinn#2/3"
+    assert names["net_28_5"] == "sum1n>vinn#1/3"
     assert names["net_90_7"] == names["net_92_7"] == pairs.FLOATING
 
 
@@ -57,8 +57,14 @@ def test_unequal_coupling_to_a_mirrored_third_net_is_found():
 
 def test_unequal_coupling_to_a_shared_net_is_found():
     difference, first, second, third, *_ = worst(changed("Cw5", "Cw5 net_30_5 vss 4.5e-15"))
-    assert {first, second} == {"sum1p>vinp#2", "sum1n>vinn#2"}
+    assert {first, second} == {"sum1p>vinp#2/3", "sum1n>vinn#2/3"}
     assert difference == pytest.approx(2.5e-15)
+
+
+def test_a_chain_between_the_halves_mirrors_onto_itself():
+    assert pairs.mirror_name("source_n>source_p#1/2") == "source_n>source_p#1/2"
+    assert pairs.mirror_name("source_n>source_p#1/3") == "source_n>source_p#2/3"
+    assert pairs.mirror_name("cm_sense>voutp#2/5") == "cm_sense>voutn#2/5"
 
 
 def test_floating_nets_count_as_one_shared_net():
