@@ -707,15 +707,21 @@ def draw_integrator1(layout, ota1, rcdac1):
         metal, point = ota1_ports[name]
         return metal, pya.DPoint(point.x + ota1_x, point.y + ota1_y)
 
-    # summing nodes on Metal2 and outputs on Metal3, straight across the channel, because
-    # rcdac1's ports sit level with ota1's tracks
-    for source, target, metal in (("vgp", "vinp", "metal2"), ("vgn", "vinn", "metal2"),
-                                  ("voutp", "voutp", "metal3"), ("voutn", "voutn", "metal3")):
+    # summing nodes on Metal2 and outputs on Metal3, straight across the channel, because rcdac1's
+    # ports sit level with ota1's tracks; a wire that is not level jogs on the metal above
+    wires = (("vgp", "vinp", "metal2", 3.0), ("vgn", "vinn", "metal2", 5.0),
+             ("voutp", "voutp", "metal3", 9.0), ("voutn", "voutn", "metal3", 11.0))
+    for source, target, metal, offset in wires:
         _, start = west(source)
         _, end = east(target)
+        column = rcdac1_east + offset
+        drawing.hwire(metal, start.x, column, start.y, 0.4)
+        drawing.hwire(metal, column, end.x, end.y, 0.4)
         if abs(start.y - end.y) > 0.001:
-            raise RuntimeError("%s and %s are not level" % (source, target))
-        drawing.hwire(metal, start.x, end.x, start.y, 0.4)
+            above = "metal3" if metal == "metal2" else "metal4"
+            drawing.vwire(above, column, min(start.y, end.y), max(start.y, end.y), 0.4)
+            drawing.via_up(metal, column, start.y, 0.39)
+            drawing.via_up(metal, column, end.y, 0.39)
         if metal == "metal2":
             drawing.via_up("metal2", end.x, end.y, 0.39)
 
