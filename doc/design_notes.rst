@@ -644,3 +644,42 @@ Planted fault aimed at a drawn leaf
 
 CPU time read from ngspice's analysis time, which counts elapsed time
    The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone. The ngspice run times in the notes above this one, in the README's spectrum table and in the datasheet were that analysis time, written as CPU time; they stand as printed, and where the machine was loaded they overstate the CPU.
+
+First integrator symmetry
+-------------------------
+
+The pair test (``make pairs``, ``python3 -m jessdm.pairs build/extracted/integrator1.spice``) reads the extracted integrator1 and compares, for every net that has a mirror, its wire capacitance to each other net with its mirror's capacitance to that net's mirror, and both totals. Nodes inside a resistor chain are named by the chain's ends and their place along it, and every floating net counts as one. The limit is 2 fF. On 47af1db, before the notes below, 21 of 558 comparisons were over it, the worst sum1p to x1n at 59.73 fF against 36.05 fF for sum1n to x1p.
+
+C1's two halves linked on different layers
+   The vgp top-plate links ran on TopMetal1 over the Metal5 voutn links, and the vgn links on TopMetal2 over Metal4, so sum1p to x1n read 23.7 fF above its mirror and sum1p to vss 7.4 fF below. Both halves' links now run on TopMetal1 over their own bottom plates on Metal5. The a units are joined under the array, across the gap of the upper middle units and through the gap between the rows at the east end, and the b units by the same straps turned half a turn about the array's centre, so the two never cross. The summing nodes come from the resistor row on wires of equal length, vgp into a's link under the array and vgn past it into a lower b unit, which needs 12 um more under the array. Summing nodes and outputs leave the east corner units mirrored about the gap between the rows, at the spacing of OTA1's tracks, and cross the channel straight. rcdac1 alone then reads its worst pair at 1.33 fF (vgp and vgn in total, 180.05 and 181.37 fF).
+
+DAC wire beside an input
+   dac1p ran one level (0.6 um apart) beside vinp for 20 um, 1.61 fF against 0.05 fF on the other side. The inputs now take the two levels above the DAC wires, which they pass over, and the pair reads 0.61 and 0.05 fF.
+
+Track band gave each half of a pair other neighbours
+   OTA1's band held one track a net in an order chosen to keep quiet nets between the high-impedance ones, so voutn lay beside zero_p (10.96 fF) and voutp beside nothing of the kind (0.19 fF to zero_n). A first attempt mirrored the order about the band's middle. Because every pin of a pair comes from the same side of the band, the half in the far half of the band had the longer verticals, and source_n read 11.65 fF more to vss than source_p. Each pair now takes neighbouring tracks between vss shields, the outputs lie on either side of the inputs (the order of rcdac1's ports), and both tracks of a pair span both halves' pins. The vss tracks are joined across the band near both ends.
+
+Verticals of the two halves beside different nets
+   Pins reach the band on Metal3 verticals, allocated one pin at a time near each pin's own place, 0.3 um apart. The second stage's gate and drain verticals of one half ran side by side for 53 um, so drain_p read 13.61 fF to voutp against 3.08 fF for drain_n to voutn. Verticals of different nets are now kept 0.8 um apart. Wider gaps were tried on the same design, each read by the pair test on the extracted integrator1:
+
+   ================================================  ==========================================
+   Gap between verticals of different nets           Worst comparison
+   ================================================  ==========================================
+   0.8 um                                            3.21 fF, 5 comparisons over 2 fF (adopted)
+   1.0 um                                            4.41 fF, 5 over
+   1.2 um                                            5.82 fF, 4 over
+   1.6 um                                            no free vertical for cm_ctrl
+   0.8 um, 1.2 um where either net has a mirror      6.32 fF, 5 over
+   1.6 um where either net has a mirror              no free vertical for cm_sense
+   ================================================  ==========================================
+
+   Wider gaps send verticals on longer jogs, which moves the totals more than it saves beside a neighbour.
+
+Degeneration resistor joined the halves at one side
+   Rs ran from source_p at its left head to source_n at its right head, so source_p's vertical left the bank among the voutp and zero_p verticals and source_n's among the cm_sense ones (9.17 against 0.41 fF to voutp). Rs is now two halves of 37.36 um in series (38.2 kOhm at tt, as the single 75 um unit), joined at rs_mid, and each half's resistor bank and capacitors are drawn as the mirror image of the other's about OTA1's axis.
+
+Loads with three units a side and tails in ABAB rows
+   Three load units a side cannot share one centroid (finding W5 of the design review), and tail rows of five units in the order ABAB put the tails' centroids 1.6 um apart. The loads are two units a side of 6.75/24 um in five fingers, in two rows ABBA, and the tail rows run ABABA, BABAB, BABAB, ABABA. The 13.5 um of a side does not split into an even number of the load bias's 1.5 um fingers; a PMOS mirror at 1.2 uA from the 4.5/24 um diode (ngspice operating point) gives 1.0% more current with 1.35 um fingers (0.9% at ss, 1.2% at ff) and 3.3% less with 2.25 um fingers. The output sinks are each drawn as two parallel parts of 53 and 52 fingers in a checkerboard next to the band, so every vertical from below crosses a part of each output.
+
+Pairs left over 2 fF
+   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
