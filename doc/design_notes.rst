@@ -682,4 +682,4 @@ Loads with three units a side and tails in ABAB rows
    Three load units a side cannot share one centroid (finding W5 of the design review), and tail rows of five units in the order ABAB put the tails' centroids 1.6 um apart. The loads are two units a side of 6.75/24 um in five fingers, in two rows ABBA, and the tail rows run ABABA, BABAB, BABAB, ABABA. The 13.5 um of a side does not split into an even number of the load bias's 1.5 um fingers; a PMOS mirror at 1.2 uA from the 4.5/24 um diode (ngspice operating point) gives 1.0% more current with 1.35 um fingers (0.9% at ss, 1.2% at ff) and 3.3% less with 2.25 um fingers. The output sinks are each drawn as two parallel parts of 53 and 52 fingers in a checkerboard next to the band, so every vertical from below crosses a part of each output.
 
 Pairs left over 2 fF
-   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
+   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
