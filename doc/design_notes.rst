@@ -681,5 +681,21 @@ Degeneration resistor joined the halves at one side
 Loads with three units a side and tails in ABAB rows
    Three load units a side cannot share one centroid (finding W5 of the design review), and tail rows of five units in the order ABAB put the tails' centroids 1.6 um apart. The loads are two units a side of 6.75/24 um in five fingers, in two rows ABBA, and the tail rows run ABABA, BABAB, BABAB, ABABA. The 13.5 um of a side does not split into an even number of the load bias's 1.5 um fingers; a PMOS mirror at 1.2 uA from the 4.5/24 um diode (ngspice operating point) gives 1.0% more current with 1.35 um fingers (0.9% at ss, 1.2% at ff) and 3.3% less with 2.25 um fingers. The output sinks are each drawn as two parallel parts of 53 and 52 fingers in a checkerboard next to the band, so every vertical from below crosses a part of each output.
 
+Rows after the symmetry work
+   Each figure is from one ``signoff sim signoff/jessdm.toml BENCH --corner CORNER -j 1`` on a copy of the project at the commit named, with ``--schematic`` for the schematic column; the earlier column is 47af1db, extracted. The corners are slow_cold, tt and fast_hot.
+
+   ================================================  ==========================  ==========================  ==========================
+   Figure (bench)                                    47af1db, extracted          0ee45a7, schematic          0ee45a7, extracted
+   ================================================  ==========================  ==========================  ==========================
+   OTA1 GBW (ota1_loop)                              2.599, 3.183, 3.837 MHz     2.614, 3.202, 3.861 MHz     2.587, 3.165, 3.812 MHz
+   OTA1 phase margin (ota1_loop)                     88.8, 86.8, 83.3 deg        87.6, 85.4, 81.7 deg        88.3, 86.2, 82.7 deg
+   OTA1 CM phase margin (ota1_loop)                  62.0, 64.4, 67.9 deg        60.3, 62.3, 65.7 deg        61.1, 63.1, 66.4 deg
+   5% compression input (ota1_linear)                118.2, 179.5, 263.7 mV      118.1, 179.5, 263.7 mV      118.1, 179.5, 263.7 mV
+   Input-referred noise (integrator1_noise)          29.85, 32.68, 35.87 uVrms   29.83, 32.67, 35.87 uVrms   29.84, 32.69, 35.88 uVrms
+   Offset sigma, 30 samples (integrator1_offset)     0.92 mV at tt               0.92 mV at tt               0.62, 0.63, 0.66 mV
+   ================================================  ==========================  ==========================  ==========================
+
+   Noise gain at 10 kHz reads 2.012, 2.008 and 2.004, the known 3 mV offset 3.000 mV at every corner and x1 at every operating point below 1 uV (extracted, 0ee45a7). The finger merge joins each side's two loads into one device, which draws its own mismatch, so the extracted offset samples differ from the schematic's; the layout has no part in that figure. At the crossing fast_hot_wcs (``signoff sim runs/crossings.toml integrator1_noise --corner fast_hot_wcs``) the noise reads 40.27 uVrms, as before. modulator_dc at tt, one run each, extracted: density error 0 to 0.0052 (0 to 0.0052 on 47af1db), power 165.3 to 165.8 uW (166.0 to 166.5), peak v_sum1 41.34 mV at +0.75 FS (40.40), peak x1 0.170 V (0.170), OTA1 sink margin 3.66 (3.67) and HRZ charge error 5.22% (5.20%); a noiseless loop's peak moves from run to run, and no spread was read here. loop_delay reads td 5.90, 4.01 and 3.05 ns and the DAC1 skew +3.64, +1.79 and +1.49 ps.
+
 Pairs left over 2 fF
    After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
