@@ -695,7 +695,7 @@ Rows after the symmetry work
    Offset sigma, 30 samples (integrator1_offset)     0.92 mV at tt               0.92 mV at tt               0.62, 0.63, 0.66 mV
    ================================================  ==========================  ==========================  ==========================
 
-   Noise gain at 10 kHz reads 2.012, 2.008 and 2.004, the known 3 mV offset 3.000 mV at every corner and x1 at every operating point below 1 uV (extracted, 0ee45a7). The finger merge joins each side's two loads into one device, which draws its own mismatch, so the extracted offset samples differ from the schematic's; the layout has no part in that figure. At the crossing fast_hot_wcs (``signoff sim runs/crossings.toml integrator1_noise --corner fast_hot_wcs``) the noise reads 40.27 uVrms, as before. modulator_dc at tt, one run each, extracted: density error 0 to 0.0052 (0 to 0.0052 on 47af1db), power 165.3 to 165.8 uW (166.0 to 166.5), peak v_sum1 41.34 mV at +0.75 FS (40.40), peak x1 0.170 V (0.170), OTA1 sink margin 3.66 (3.67) and HRZ charge error 5.22% (5.20%); a noiseless loop's peak moves from run to run, and no spread was read here. loop_delay reads td 5.90, 4.01 and 3.05 ns and the DAC1 skew +3.64, +1.79 and +1.49 ps.
+   Noise gain at 10 kHz reads 2.012, 2.008 and 2.004, the known 3 mV offset 3.000 mV at every corner and x1 at every operating point below 1 uV (extracted, 0ee45a7). The extracted offset sigma fell from 0.92 to 0.63 mV at tt while the schematic of the same design reads 0.92 mV. Magic lists the devices in another order once the layout changes, so the extracted netlist may draw other mismatch samples; the difference is 2.4 standard errors of a 30-sample sigma, and its cause was not run down. At the crossing fast_hot_wcs (``signoff sim runs/crossings.toml integrator1_noise --corner fast_hot_wcs``) the noise reads 40.27 uVrms, as before. modulator_dc at tt, one run each, extracted: density error 0 to 0.0052 (0 to 0.0052 on 47af1db), power 165.3 to 165.8 uW (166.0 to 166.5), peak v_sum1 41.34 mV at +0.75 FS (40.40), peak x1 0.170 V (0.170), OTA1 sink margin 3.66 (3.67) and HRZ charge error 5.22% (5.20%); a noiseless loop's peak moves from run to run, and no spread was read here. loop_delay reads td 5.90, 4.01 and 3.05 ns and the DAC1 skew +3.64, +1.79 and +1.49 ps.
 
 Pairs left over 2 fF
    After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
