@@ -47,8 +47,8 @@ xmtn8 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtn9 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 xmtn10 source_n tbias vss vss sg13_lv_nmos w=4u l=28u ng=2
 * 38.7 kohm degeneration, gm Rs about 2 at 4 uA for the linear range
-* two halves, one a side, so the resistor banks mirror; each 37.36 um keeps the 75 um unit's
-* 38.2 kohm at tt with the second pair of contacts
+* two halves, one a side, so the resistor banks mirror; 37.36 um each, so that the two with
+* their second pair of contacts match the single 75 um unit (507.8 ohm/um and 140 ohm of contacts)
 xrsp source_p rs_mid vss rppd w=0.5u l=37.36u b=0
 xrsn source_n rs_mid vss rppd w=0.5u l=37.36u b=0
 
