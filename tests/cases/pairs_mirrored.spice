@@ -1,4 +1,4 @@
-* mirrored halves, extracted by Magic
+* mirrored halves in the form of a Magic extraction
 .subckt half vinp vinn x1p x1n d db vss
 X0 vinp net_10_5 vss rppd l=20u w=0.5u b=0
 X1 net_10_5 net_12_5 vss rppd l=20u w=0.5u b=0
