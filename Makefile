@@ -4,7 +4,7 @@ CORNER ?= tt
 comma := ,
 PYTHON ?= python3
 
-.PHONY: all layout snapshot extract modulator model coefficients bench crossings test signoff check check-models check-blocks lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
+.PHONY: all layout snapshot extract pairs modulator model coefficients bench crossings test signoff check check-models check-blocks lock clean spectrum spectrum-nohrz spectrum-peak skew-load yardstick runtime
 
 all: check
 
@@ -26,6 +26,11 @@ extract: layout
 	$(PYTHON) -m jessdm.fingers build/extracted/rcdac1.spice build/extracted/rcdac1_merged.spice
 	signoff extract signoff/bias.toml bias
 	$(PYTHON) -m jessdm.fingers build/extracted/bias.spice build/extracted/bias_merged.spice
+
+# wire capacitance of every mirrored net pair of the extracted integrator1, within 2 fF
+pairs: extract
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON) -m jessdm.pairs build/extracted/integrator1.spice
 
 # the whole modulator at typical: density, swings, power and CPU time
 modulator: extract
@@ -74,7 +79,7 @@ MODEL_CORES := $(shell echo $$(( $(CORES) > $(BLOCK_CORES) ? $(CORES) - $(BLOCK_
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 TIMED = /usr/bin/time -f "cpu time of $(1): %U s user, %S s system, %e s wall"
 
-check: test extract
+check: test extract pairs
 	@mkdir -p build/check
 	@$(MAKE) --no-print-directory -k -j2 check-models check-blocks; status=$$?; \
 	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/check/$$(basename $$config .toml).log; done; \

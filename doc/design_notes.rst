@@ -659,3 +659,58 @@ Bias vdd tap off the 5 nm grid
 
 Start-up time read at the tail of the kick
    The kick device lifts both outputs to about twice their final current about 0.2 us after the supply ramp ends, and they then settle slowly from above or below. start_us is the last exit from a 2% band, so it follows that slow tail and moves with small changes of the netlist. At tt it read 1.71 us on the schematic, 2.28 us extracted with every finger apart (``signoff run signoff/bias.toml``) and 1.47 us extracted with the fingers merged (``signoff sim signoff/jessdm.toml bias_startup --corner tt``), while the final current agreed to 0.01%. Every reading stays below 2.7 us against the 20 us limit.
+
+First integrator symmetry
+-------------------------
+
+The pair test (``make pairs``, ``python3 -m jessdm.pairs build/extracted/integrator1.spice``) reads the extracted integrator1 and compares, for every net that has a mirror, its wire capacitance to each other net with its mirror's capacitance to that net's mirror, and both totals. Nodes inside a resistor chain are named by the chain's ends and their place along it, and every floating net counts as one. The limit is 2 fF. On 47af1db, before the notes below, 21 of 558 comparisons were over it, the worst sum1p to x1n at 59.73 fF against 36.05 fF for sum1n to x1p.
+
+C1's two halves linked on different layers
+   The vgp top-plate links ran on TopMetal1 over the Metal5 voutn links, and the vgn links on TopMetal2 over Metal4, so sum1p to x1n read 23.7 fF above its mirror and sum1p to vss 7.4 fF below. Both halves' links now run on TopMetal1 over their own bottom plates on Metal5. The a units are joined under the array, across the gap of the upper middle units and through the gap between the rows at the east end, and the b units by the same straps turned half a turn about the array's centre, so the two never cross. The summing nodes come from the resistor row on wires of equal length, vgp into a's link under the array and vgn past it into a lower b unit, which needs 12 um more under the array. Summing nodes and outputs leave the east corner units mirrored about the gap between the rows, at the spacing of OTA1's tracks, and cross the channel straight. rcdac1 alone then reads its worst pair at 1.33 fF (vgp and vgn in total, 180.05 and 181.37 fF).
+
+DAC wire beside an input
+   dac1p ran one level (0.6 um apart) beside vinp for 20 um, 1.61 fF against 0.05 fF on the other side. The inputs now take the two levels above the DAC wires, which they pass over, and the pair reads 0.61 and 0.05 fF.
+
+Track band gave each half of a pair other neighbours
+   OTA1's band held one track a net in an order chosen to keep quiet nets between the high-impedance ones, so voutn lay beside zero_p (10.96 fF) and voutp beside nothing of the kind (0.19 fF to zero_n). A first attempt mirrored the order about the band's middle. Because every pin of a pair comes from the same side of the band, the half in the far half of the band had the longer verticals, and source_n read 11.65 fF more to vss than source_p. Each pair now takes neighbouring tracks between vss shields, the outputs lie on either side of the inputs (the order of rcdac1's ports), and both tracks of a pair span both halves' pins. The vss tracks are joined across the band near both ends.
+
+Verticals of the two halves beside different nets
+   Pins reach the band on Metal3 verticals, allocated one pin at a time near each pin's own place, 0.3 um apart. The second stage's gate and drain verticals of one half ran side by side for 53 um, so drain_p read 13.61 fF to voutp against 3.08 fF for drain_n to voutn. Verticals of different nets are now kept 0.8 um apart. Wider gaps were tried on the same design, each read by the pair test on the extracted integrator1:
+
+   ================================================  ==========================================
+   Gap between verticals of different nets           Worst comparison
+   ================================================  ==========================================
+   0.8 um                                            3.21 fF, 5 comparisons over 2 fF (adopted)
+   1.0 um                                            4.41 fF, 5 over
+   1.2 um                                            5.82 fF, 4 over
+   1.6 um                                            no free vertical for cm_ctrl
+   0.8 um, 1.2 um where either net has a mirror      6.32 fF, 5 over
+   1.6 um where either net has a mirror              no free vertical for cm_sense
+   ================================================  ==========================================
+
+   Wider gaps send verticals on longer jogs, which moves the totals more than it saves beside a neighbour.
+
+Degeneration resistor joined the halves at one side
+   Rs ran from source_p at its left head to source_n at its right head, so source_p's vertical left the bank among the voutp and zero_p verticals and source_n's among the cm_sense ones (9.17 against 0.41 fF to voutp). Rs is now two halves of 37.36 um in series (38.2 kOhm at tt, as the single 75 um unit), joined at rs_mid, and each half's resistor bank and capacitors are drawn as the mirror image of the other's about OTA1's axis.
+
+Loads with three units a side and tails in ABAB rows
+   Three load units a side cannot share one centroid (finding W5 of the design review), and tail rows of five units in the order ABAB put the tails' centroids 1.6 um apart. The loads are two units a side of 6.75/24 um in five fingers, in two rows ABBA, and the tail rows run ABABA, BABAB, BABAB, ABABA. The 13.5 um of a side does not split into an even number of the load bias's 1.5 um fingers; a PMOS mirror at 1.2 uA from the 4.5/24 um diode (ngspice operating point) gives 1.0% more current with 1.35 um fingers (0.9% at ss, 1.2% at ff) and 3.3% less with 2.25 um fingers. The output sinks are each drawn as two parallel parts of 53 and 52 fingers in a checkerboard next to the band, so every vertical from below crosses a part of each output.
+
+Rows after the symmetry work
+   Each figure is from one ``signoff sim signoff/jessdm.toml BENCH --corner CORNER -j 1`` on a copy of the project at the commit named, with ``--schematic`` for the schematic column; the earlier column is 47af1db, extracted. The corners are slow_cold, tt and fast_hot.
+
+   ================================================  ==========================  ==========================  ==========================
+   Figure (bench)                                    47af1db, extracted          0ee45a7, schematic          0ee45a7, extracted
+   ================================================  ==========================  ==========================  ==========================
+   OTA1 GBW (ota1_loop)                              2.599, 3.183, 3.837 MHz     2.614, 3.202, 3.861 MHz     2.587, 3.165, 3.812 MHz
+   OTA1 phase margin (ota1_loop)                     88.8, 86.8, 83.3 deg        87.6, 85.4, 81.7 deg        88.3, 86.2, 82.7 deg
+   OTA1 CM phase margin (ota1_loop)                  62.0, 64.4, 67.9 deg        60.3, 62.3, 65.7 deg        61.1, 63.1, 66.4 deg
+   5% compression input (ota1_linear)                118.2, 179.5, 263.7 mV      118.1, 179.5, 263.7 mV      118.1, 179.5, 263.7 mV
+   Input-referred noise (integrator1_noise)          29.85, 32.68, 35.87 uVrms   29.83, 32.67, 35.87 uVrms   29.84, 32.69, 35.88 uVrms
+   Offset sigma, 30 samples (integrator1_offset)     0.92 mV at tt               0.92 mV at tt               0.62, 0.63, 0.66 mV
+   ================================================  ==========================  ==========================  ==========================
+
+   Noise gain at 10 kHz reads 2.012, 2.008 and 2.004, the known 3 mV offset 3.000 mV at every corner and x1 at every operating point below 1 uV (extracted, 0ee45a7). The extracted offset sigma fell from 0.92 to 0.63 mV at tt while the schematic of the same design reads 0.92 mV. Magic lists the devices in another order once the layout changes, so the extracted netlist may draw other mismatch samples; the difference is 2.4 standard errors of a 30-sample sigma, and its cause was not run down. At the crossing fast_hot_wcs (``signoff sim runs/crossings.toml integrator1_noise --corner fast_hot_wcs``) the noise reads 40.27 uVrms, as before. modulator_dc at tt, one run each, extracted: density error 0 to 0.0052 (0 to 0.0052 on 47af1db), power 165.3 to 165.8 uW (166.0 to 166.5), peak v_sum1 41.34 mV at +0.75 FS (40.40), peak x1 0.170 V (0.170), OTA1 sink margin 3.66 (3.67) and HRZ charge error 5.22% (5.20%); a noiseless loop's peak moves from run to run, and no spread was read here. loop_delay reads td 5.90, 4.01 and 3.05 ns and the DAC1 skew +3.64, +1.79 and +1.49 ps.
+
+Pairs left over 2 fF
+   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
