@@ -7,16 +7,20 @@ PYTHON ?= python3
 
 all: check
 
-# ota1, rcdac1 and integrator1 into build/gds
+# ota1, rcdac1 and integrator1, ota2, rcdac2 and integrator2 into build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator1.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integrator2.py
 
-# extracted ota1 and rcdac1 with their fingers merged, for the models configuration
+# extracted ota1, rcdac1, ota2 and rcdac2 with their fingers merged, for the models configuration
 # magic extracts every finger as a transistor of its own, which tripled the modulator's cpu time
 extract: layout
 	signoff extract signoff/integrator1.toml ota1 rcdac1
 	$(PYTHON) -m jessdm.fingers build/extracted/ota1.spice build/extracted/ota1_merged.spice
 	$(PYTHON) -m jessdm.fingers build/extracted/rcdac1.spice build/extracted/rcdac1_merged.spice
+	signoff extract signoff/integrator2.toml ota2 rcdac2
+	$(PYTHON) -m jessdm.fingers build/extracted/ota2.spice build/extracted/ota2_merged.spice
+	$(PYTHON) -m jessdm.fingers build/extracted/rcdac2.spice build/extracted/rcdac2_merged.spice
 
 # the whole modulator at typical: density, swings, power and CPU time
 modulator: extract

@@ -1,7 +1,7 @@
 jessdm modulator at a DC input
 .include spice/jessdm.sp
 .include benches/integrator1_sensed.sp
-.include spice/integrator2.sp
+.include benches/integrator2_sensed.sp
 .param vin_fs=0
 .param period=156.25n
 
@@ -58,7 +58,7 @@ save v(clk) v(dout) v(xdut.d) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(supply) v(refp_source) v(refn_source) v(cm_source)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 + i(v.xdut.xint1.vout1p) i(v.xdut.xint1.vout1n) i(v.xdut.xint1.vbias1)
-+ @n.xdut.xint2.xota2.xmop.nsg13_lv_pmos[ids] @n.xdut.xint2.xota2.xmon.nsg13_lv_pmos[ids] @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids] @n.xdut.xint2.xota2.xmsn.nsg13_lv_nmos[ids]
++ i(v.xdut.xint2.vout2p) i(v.xdut.xint2.vout2n) i(v.xdut.xint2.vbias2)
 tran 5n 35.3u
 
 let x1 = v(xdut.x1p) - v(xdut.x1n)
@@ -71,15 +71,14 @@ let dout = v(dout)
 let power = -(v(supply)*i(vsupply) + v(refp_source)*i(vrefp_source) + v(refn_source)*i(vrefn_source) + v(cm_source)*i(vcm_source))
 let vdac2 = v(xdut.xint2.xrcdac2.dac2p) - v(xdut.xint2.sum2p) - v(xdut.xint2.xrcdac2.dac2n) + v(xdut.xint2.sum2n)
 let vhrz = v(xdut.xint2.xrcdac2.hrzp) - v(xdut.xint2.sum2p) - v(xdut.xint2.xrcdac2.hrzn) + v(xdut.xint2.sum2n)
-* ota1 is read at its ports, because a drawn leaf has no named devices
+* both otas are read at their ports, because a drawn leaf has no named devices
 let iout1p = i(v.xdut.xint1.vout1p)
 let iout1n = i(v.xdut.xint1.vout1n)
 let ibias1 = i(v.xdut.xint1.vbias1)
-
-* ota2 output current; psp gives both drain currents as magnitudes
-let iout2p = @n.xdut.xint2.xota2.xmop.nsg13_lv_pmos[ids] - @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids]
-let iout2n = @n.xdut.xint2.xota2.xmon.nsg13_lv_pmos[ids] - @n.xdut.xint2.xota2.xmsn.nsg13_lv_nmos[ids]
-let isink2 = @n.xdut.xint2.xota2.xmsp.nsg13_lv_nmos[ids]
+let iout2p = i(v.xdut.xint2.vout2p)
+let iout2n = i(v.xdut.xint2.vout2n)
+* ota2's sinks are 40 um against the 4 um of its bias diode
+let isink2 = 10*i(v.xdut.xint2.vbias2)
 wrdata modulator.txt clk dout x1 x2 vsum1 vsum2 drive power vdac2 vhrz iout1p iout1n iout2p iout2n ibias1 isink2
 inventory
 rusage all

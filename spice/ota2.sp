@@ -54,9 +54,9 @@ xmsp voutp ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
 xmsn voutn ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
 
 * miller compensation
-* 0.55 pF, sets 3.2 MHz with the degenerated gm
-xccp drain_p zero_p cap_cmim w=19.06u l=19.06u
-xccn drain_n zero_n cap_cmim w=19.06u l=19.06u
+* 0.53 pF, sets 3.2 MHz with the degenerated gm and the drawn block's wiring
+xccp drain_p zero_p cap_cmim w=18.78u l=18.78u
+xccn drain_n zero_n cap_cmim w=18.78u l=18.78u
 * 10 kohm nulling resistor, above 1/gm2 so the zero is in the left half plane
 * two units a side, so both ends land below the resistor row
 xrzp1 zero_p zero_p1 vss rppd w=0.5u l=9.455u b=0
