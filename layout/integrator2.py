@@ -14,7 +14,7 @@ RS_UNIT = 50.81
 SENSE_UNIT = 48.38
 RZ_UNIT = 9.455
 C2_SIDE = 45.59
-CC_SIDE = 18.78
+CC_SIDE = 19.2
 CS_SIDE = 5.0
 
 RISER = 0.3
@@ -447,10 +447,10 @@ OTA2_DEVICES = {
     "msn": ("nmos", 40, 2, 20, "voutn", "ibias", "vss"),
     "mbias": ("nmos", 4, 2, 2, "ibias", "ibias", "vss"),
     "mpsink": ("nmos", 4, 2, 2, "pbias", "ibias", "vss"),
-    "mtp1": ("nmos", 3, 2, 2, "source_p", "ibias", "vss"),
-    "mtp2": ("nmos", 3, 2, 2, "source_p", "ibias", "vss"),
-    "mtn1": ("nmos", 3, 2, 2, "source_n", "ibias", "vss"),
-    "mtn2": ("nmos", 3, 2, 2, "source_n", "ibias", "vss"),
+    "mtp1": ("nmos", 3, 2, 1, "source_p", "ibias", "vss"),
+    "mtp2": ("nmos", 3, 2, 1, "source_p", "ibias", "vss"),
+    "mtn1": ("nmos", 3, 2, 1, "source_n", "ibias", "vss"),
+    "mtn2": ("nmos", 3, 2, 1, "source_n", "ibias", "vss"),
     "met": ("nmos", 6, 2, 3, "cm_tail", "ibias", "vss"),
     "mip1": ("nmos", 5, 2, 1, "drain_p", "vinp", "source_p"),
     "mip2": ("nmos", 5, 2, 1, "drain_p", "vinp", "source_p"),
@@ -509,9 +509,6 @@ def draw_ota2(layout, port_y):
             if below is None:
                 x = device["x"]
                 drawing.rect("metal1", x + 0.07, device["bottom"] - 1.0, x + device["width"] - 0.07, device["bottom"])
-            elif name.startswith(("mip", "min")):
-                # pair sources kept clear of the tail drains below them
-                wiring.riser(below, source, device["x"] + device["width"] - 0.48, device["source"][1])
             else:
                 wiring.riser(below, source, *device["source"])
             if name.startswith("dummy"):

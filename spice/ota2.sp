@@ -19,11 +19,12 @@ xmip2 drain_p vinp source_p vss sg13_lv_nmos w=5u l=2u ng=1
 xmin1 drain_n vinn source_n vss sg13_lv_nmos w=5u l=2u ng=1
 xmin2 drain_n vinn source_n vss sg13_lv_nmos w=5u l=2u ng=1
 * split tails, 1.5 uA each
-* two units a side for the abba row, so 1.5 um fingers against the 2 um of xmbias
-xmtp1 source_p ibias vss vss sg13_lv_nmos w=3u l=2u ng=2
-xmtp2 source_p ibias vss vss sg13_lv_nmos w=3u l=2u ng=2
-xmtn1 source_n ibias vss vss sg13_lv_nmos w=3u l=2u ng=2
-xmtn2 source_n ibias vss vss sg13_lv_nmos w=3u l=2u ng=2
+* two one-finger units a side for the abba row; 3 um fingers carry about 10% more
+* than the 2 um of xmbias, which widens the linear range
+xmtp1 source_p ibias vss vss sg13_lv_nmos w=3u l=2u ng=1
+xmtp2 source_p ibias vss vss sg13_lv_nmos w=3u l=2u ng=1
+xmtn1 source_n ibias vss vss sg13_lv_nmos w=3u l=2u ng=1
+xmtn2 source_n ibias vss vss sg13_lv_nmos w=3u l=2u ng=1
 * 103.8 kohm degeneration, gm Rs about 2 for the linear range
 * four equal units in the resistor row, unit l fitted to 507.8 ohm/um plus 140 ohm at tt
 xrs1 source_p rs_1 vss rppd w=0.5u l=50.81u b=0
@@ -54,9 +55,9 @@ xmsp voutp ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
 xmsn voutn ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
 
 * miller compensation
-* 0.53 pF, sets 3.2 MHz with the degenerated gm and the drawn block's wiring
-xccp drain_p zero_p cap_cmim w=18.78u l=18.78u
-xccn drain_n zero_n cap_cmim w=18.78u l=18.78u
+* 0.56 pF, sets 3.2 MHz with the degenerated gm and the drawn block's wiring
+xccp drain_p zero_p cap_cmim w=19.2u l=19.2u
+xccn drain_n zero_n cap_cmim w=19.2u l=19.2u
 * 10 kohm nulling resistor, above 1/gm2 so the zero is in the left half plane
 * two units a side, so both ends land below the resistor row
 xrzp1 zero_p zero_p1 vss rppd w=0.5u l=9.455u b=0
