@@ -644,3 +644,29 @@ Planted fault aimed at a drawn leaf
 
 CPU time read from ngspice's analysis time, which counts elapsed time
    The whole-loop runs printed as their CPU time ngspice's "Total analysis time" from ``rusage all``, as the release's deck did. In this ngspice build that figure is elapsed time: a 30 ms transient of an RC ladder pinned to one core beside a busy loop on the same core printed 170.1 s of analysis time against 53.9 s of user time from ``/usr/bin/time``. On a core of its own the two agree (the present deck at tt and +0.5 FS: 192.4 s of analysis time, 191.7 s of CPU), so the side-by-side figures of one core a run hold, but on a loaded machine the figure grows with the load: the same deck inside a clean-clone CI of eight jobs printed 326.9 s. The decks modulator_dc and modulator_sine now end with ``shell python3 $ROOT/jessdm/cputime.py``, which reads the user and system time of the ngspice process above it from /proc and prints ``ngspice_cpu_s``; the post-processing prints that as ``cpu_s`` and the elapsed figure as ``analysis_s``, and fails on a log without either. ``make yardstick`` and ``make runtime`` time each whole command with ``/usr/bin/time``, because the release's deck prints no CPU time of its own. ``tests/test_cputime.py`` runs the script under ngspice and alone. The ngspice run times in the notes above this one, in the README's spectrum table and in the datasheet were that analysis time, written as CPU time; they stand as printed, and where the machine was loaded they overstate the CPU.
+
+Second integrator drawn
+-----------------------
+
+OTA2, rcdac2 and their parent integrator2 are drawn by ``layout/integrator2.py``. Figures named extracted come from the finger-merged netlists of ``make extract`` in the models configuration, or from integrator2 extracted whole in ``signoff/integrator2.toml``.
+
+OTA2's linear range lost to narrow tail fingers
+   The tails were first split into two units a side of 1.5 um fingers (w=3u, ng=2) for the ABBA row. Against the 2 um fingers of the bias diode the kit's narrow-width effect lowered the tail current, and ota2_linear read 108.1 mV at slow_cold on the schematic against 119.3 mV with the undivided tails, and ota2_loop 3.15 MHz at tt against 3.20 MHz. With one 3 um finger a unit the same bench reads 141.0 mV (``signoff sim signoff/jessdm.toml ota2_linear --corner slow_cold --schematic``). The tails now carry about 10% more current than the mirror ratio.
+
+OTA2's GBW below its centre once extracted
+   With the 1.5 um tails and Cc at 19.06 um, ota2_loop read 3.149 MHz at tt on the schematic and 3.105 MHz with ota2 and rcdac2 extracted. Cc at 18.78 um gave 3.194 MHz extracted. With the 3 um tails Cc is 19.2 um a side, and ota2_loop reads 3.200 MHz at tt extracted.
+
+Input ports shorted in the first extraction
+   LVS of rcdac2 reported vinp and vinn shorted, because their 1 um port pads sat on levels 1 um apart. The pads are now as tall as the level wires.
+
+Off-grid capacitor row and an untapped input quad
+   KLayout's DRC found the C2 row off the 5 nm grid, because it is centred on the resistor row's height, and the tab positions at fractions of the 45.59 um side. Both are snapped to the grid. DRC also found the input quad more than 20 um from any tap (LU.b), so a ptap1 bar now crosses the middle of the NMOS region.
+
+Stale extracted netlist refused
+   After Cc changed in the schematic alone, ``signoff sim`` refused ``build/extracted/ota2_merged.spice`` as no extraction of the cell (xccp area 368.64 against 352.69 um2). The layout constant and the schematic change together, and ``make extract`` is run before every simulation.
+
+OTA2 sink margin read at its ports
+   The drawn OTA2 has no named devices, so modulator_dc reads its output current through 0 V sources at its ports in ``benches/integrator2_sensed.sp`` and its sink as 10 times the current into its ibias port, as for OTA1. At tt the margin reads 0.32 to 0.35 against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The sink bias reads 9.91 uA, but the port current peaks at 26 to 31 uA about 0.4 ns after each clock rise, which is the comparator's kickback at x2. The earlier probes read the drain currents of the output devices (1.66 at slow_cold), which see this charge only after the capacitance at OTA2's output node has taken it up, so the two readings are of different currents. Read through a first-order low-pass, the same record gives a margin of 1.51, 2.00, 2.48 and 3.20 for 0.5, 1, 2 and 5 ns, so no time constant gives a figure that can stand for the device current. The row is open in ``signoff/pending``.
+
+Summing and Miller nodes not yet balanced
+   integrator2 extracted whole carries 72.0 fF on sum2p against 78.2 fF on sum2n, and 38.0 fF on OTA2's drain_p against 42.6 fF on drain_n. The x2 outputs agree within 0.6 fF (117.1 and 116.5 fF). The C2 straps are mirrored about the capacitor row, but vgn reaches its strap down a 60 um TopMetal1 riser where vgp rises 5 um, and OTA2's spines are mirrored about its axis while its channel tracks are not.
