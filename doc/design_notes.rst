@@ -666,7 +666,7 @@ Stale extracted netlist refused
    After Cc changed in the schematic alone, ``signoff sim`` refused ``build/extracted/ota2_merged.spice`` as no extraction of the cell (xccp area 368.64 against 352.69 um2). The layout constant and the schematic change together, and ``make extract`` is run before every simulation.
 
 OTA2 sink margin read at its ports
-   The drawn OTA2 has no named devices, so modulator_dc reads its output current through 0 V sources at its ports in ``benches/integrator2_sensed.sp`` and its sink as 10 times the current into its ibias port, as for OTA1. At tt the margin reads 0.32 to 0.35 against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The sink bias reads 9.91 uA, but the port current peaks at 26 to 31 uA about 0.4 ns after each clock rise, which is the comparator's kickback at x2. The earlier probes read the drain currents of the output devices (1.66 at slow_cold), which see this charge only after the capacitance at OTA2's output node has taken it up, so the two readings are of different currents. Read through a first-order low-pass, the same record gives a margin of 1.51, 2.00, 2.48 and 3.20 for 0.5, 1, 2 and 5 ns, so no time constant gives a figure that can stand for the device current. The row is open in ``signoff/pending``.
+   The drawn OTA2 has no named devices, so modulator_dc reads its output current through 0 V sources at its ports in ``benches/integrator2_sensed.sp`` and its sink as 10 times the current into its ibias port, as for OTA1. At tt the margin reads 0.32 to 0.35 against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The sink bias reads 9.91 uA, but the port current peaks at 26 to 31 uA about 0.4 ns after each clock rise, which is the comparator's kickback at x2. The earlier probes read the drain currents of the output devices (1.66 at slow_cold), which see this charge only after the capacitance at OTA2's output node has taken it up, so the two readings are of different currents. The schematic read at its ports gives 0.28 at tt and +0.75 FS (``--schematic --at vin_fs=0.75``), so the layout is not the cause. Read through a first-order low-pass, the same record gives a margin of 1.51, 2.00, 2.48 and 3.20 for 0.5, 1, 2 and 5 ns, so no time constant gives a figure that can stand for the device current. The row is open in ``signoff/pending``.
 
 Summing and Miller nodes not yet balanced
    integrator2 extracted whole carries 72.0 fF on sum2p against 78.2 fF on sum2n, and 38.0 fF on OTA2's drain_p against 42.6 fF on drain_n. The x2 outputs agree within 0.6 fF (117.1 and 116.5 fF). The C2 straps are mirrored about the capacitor row, but vgn reaches its strap down a 60 um TopMetal1 riser where vgp rises 5 um, and OTA2's spines are mirrored about its axis while its channel tracks are not.
