@@ -192,15 +192,6 @@ def switch(drawing, kind, w, ng, x0, y0, reach=1.0):
             "bottom": y0 - 0.9, "top": top + 1.2}
 
 
-def place_row(drawing, devices, x, y, gap=GAP):
-    # devices left to right: (name, kind, w, l, ng, options); returns their terminals by name
-    placed = {}
-    for name, kind, w, l, ng, options in devices:
-        placed[name] = mos(drawing, kind, w, l, ng, x, y, **options)
-        x += placed[name]["width"] + gap
-    return placed
-
-
 def resistor_row(drawing, x0, y0, sequence, lengths, first_link, dummies=2):
     """Vertical rppd units at one pitch, each label's units joined in series from west to east.
 
@@ -495,9 +486,8 @@ def draw_ota2(layout, port_y):
         placed = {}
         for name, width in zip(names, widths):
             kind, w, l, ng, drain, gate, source = OTA2_DEVICES[name.split("#")[0]]
-            placed[name] = mos(drawing, kind, w, l, ng, x, y, diode=(drain == gate and name != "dummy" and
-                                                                     not name.startswith("dummy")),
-                               dummy=name.startswith("dummy"))
+            dummy = name.startswith("dummy")
+            placed[name] = mos(drawing, kind, w, l, ng, x, y, diode=(drain == gate and not dummy), dummy=dummy)
             placed[name]["x"] = x
             x += width + gap
         return placed
