@@ -670,3 +670,6 @@ OTA2 sink margin read at its ports
 
 Summing and Miller nodes not yet balanced
    integrator2 extracted whole carries 72.0 fF on sum2p against 78.2 fF on sum2n, and 38.0 fF on OTA2's drain_p against 42.6 fF on drain_n. The x2 outputs agree within 0.6 fF (117.1 and 116.5 fF). The C2 straps are mirrored about the capacitor row, but vgn reaches its strap down a 60 um TopMetal1 riser where vgp rises 5 um, and OTA2's spines are mirrored about its axis while its channel tracks are not.
+
+Loop-elements operating point lost at slow_cold with series units
+   With R2, Rdac2 and Rh split into 2, 10 and 12 series units a side, the operating point of ``benches/loop_elements.sp`` at slow_cold no longer converges: ngspice reports a singular matrix at an internal node of an Rdac2 chain, the r3_cmc units warn of iterates beyond vmax, gmin stepping fails, and the run had not finished after 30 minutes inside model_tone (planted Rh fault) and after 5 minutes alone. The same deck with the earlier single bent resistors converges in 13 s, and with ``.options rshunt=1e12`` (as modulator_dc carries) the split design converges in 7 s with r2_ohm at 65,524.5 against 65,528.8 Ohm. The schematic with the units hangs too, so the layout is not the cause. At tt model_tone completes (69.4 dB). Open: the deck or the configuration's solver options must take the shunt, or the series units must be merged in the simulated netlist.
