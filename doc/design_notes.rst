@@ -677,7 +677,7 @@ Track band gave each half of a pair other neighbours
 Verticals of the two halves beside different nets
    Pins reach the band on Metal3 verticals, allocated one pin at a time near each pin's own place, 0.3 um apart. The second stage's gate and drain verticals of one half ran side by side for 53 um, so drain_p read 13.61 fF to voutp against 3.08 fF for drain_n to voutn. Verticals of different nets are now kept 0.8 um apart. Wider gaps were tried on the same design, each read by the pair test on the extracted integrator1:
 
-   ================================================  ==========================================
+   ================================================  ===================================
    Gap between verticals of different nets           Worst comparison
    ================================================  ==========================================
    0.8 um                                            3.21 fF, 5 comparisons over 2 fF (adopted)
@@ -714,3 +714,32 @@ Rows after the symmetry work
 
 Pairs left over 2 fF
    After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
+=======
+Second integrator drawn
+-----------------------
+
+OTA2, rcdac2 and their parent integrator2 are drawn by ``layout/integrator2.py``. Figures named extracted come from the finger-merged netlists of ``make extract`` in the models configuration, or from integrator2 extracted whole in ``signoff/integrator2.toml``.
+
+OTA2's linear range lost to narrow tail fingers
+   The tails were first split into two units a side of 1.5 um fingers (w=3u, ng=2) for the ABBA row. Against the 2 um fingers of the bias diode the kit's narrow-width effect lowered the tail current, and ota2_linear read 108.1 mV at slow_cold on the schematic against 119.3 mV with the undivided tails, and ota2_loop 3.15 MHz at tt against 3.20 MHz. With one 3 um finger a unit the same bench reads 141.0 mV (``signoff sim signoff/jessdm.toml ota2_linear --corner slow_cold --schematic``). The tails now carry about 10% more current than the mirror ratio.
+
+OTA2's GBW below its centre once extracted
+   With the 1.5 um tails and Cc at 19.06 um, ota2_loop read 3.149 MHz at tt on the schematic and 3.105 MHz with ota2 and rcdac2 extracted. Cc at 18.78 um gave 3.194 MHz extracted. With the 3 um tails Cc is 19.2 um a side, and ota2_loop reads 3.200 MHz at tt extracted.
+
+Input ports shorted in the first extraction
+   LVS of rcdac2 reported vinp and vinn shorted, because their 1 um port pads sat on levels 1 um apart. The pads are now as tall as the level wires.
+
+Off-grid capacitor row and an untapped input quad
+   KLayout's DRC found the C2 row off the 5 nm grid, because it is centred on the resistor row's height, and the tab positions at fractions of the 45.59 um side. Both are snapped to the grid. DRC also found the input quad more than 20 um from any tap (LU.b), so a ptap1 bar now crosses the middle of the NMOS region.
+
+Stale extracted netlist refused
+   After Cc changed in the schematic alone, ``signoff sim`` refused ``build/extracted/ota2_merged.spice`` as no extraction of the cell (xccp area 368.64 against 352.69 um2). The layout constant and the schematic change together, and ``make extract`` is run before every simulation.
+
+OTA2 sink margin read at its ports
+   The drawn OTA2 has no named devices, so modulator_dc reads its output current through 0 V sources at its ports in ``benches/integrator2_sensed.sp`` and its sink as 10 times the current into its ibias port, as for OTA1. At tt the margin reads 0.32 to 0.35 against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The sink bias reads 9.91 uA, but the port current peaks at 26 to 31 uA about 0.4 ns after each clock rise, which is the comparator's kickback at x2. The earlier probes read the drain currents of the output devices (1.66 at slow_cold), which see this charge only after the capacitance at OTA2's output node has taken it up, so the two readings are of different currents. The schematic read at its ports gives 0.28 at tt and +0.75 FS (``--schematic --at vin_fs=0.75``), so the layout is not the cause. Read through a first-order low-pass, the same record gives a margin of 1.51, 2.00, 2.48 and 3.20 for 0.5, 1, 2 and 5 ns, so no time constant gives a figure that can stand for the device current. The row is open in ``signoff/pending``.
+
+Summing and Miller nodes not yet balanced
+   integrator2 extracted whole carries 72.0 fF on sum2p against 78.2 fF on sum2n, and 38.0 fF on OTA2's drain_p against 42.6 fF on drain_n. The x2 outputs agree within 0.6 fF (117.1 and 116.5 fF). The C2 straps are mirrored about the capacitor row, but vgn reaches its strap down a 60 um TopMetal1 riser where vgp rises 5 um, and OTA2's spines are mirrored about its axis while its channel tracks are not.
+
+Loop-elements operating point lost at slow_cold with series units
+   With R2, Rdac2 and Rh split into 2, 10 and 12 series units a side, the operating point of ``benches/loop_elements.sp`` at slow_cold no longer converges: ngspice reports a singular matrix at an internal node of an Rdac2 chain, the r3_cmc units warn of iterates beyond vmax, gmin stepping fails, and the run had not finished after 30 minutes inside model_tone (planted Rh fault) and after 5 minutes alone. The same deck with the earlier single bent resistors converges in 13 s, and with ``.options rshunt=1e12`` (as modulator_dc carries) the split design converges in 7 s with r2_ohm at 65,524.5 against 65,528.8 Ohm. The schematic with the units hangs too, so the layout is not the cause. At tt model_tone completes (69.4 dB). Open: the deck or the configuration's solver options must take the shunt, or the series units must be merged in the simulated netlist.
