@@ -9,6 +9,10 @@ loop elements at the corner: path resistances, dac levels and capacitors
 .include spice/comparator.sp
 .include benches/dc_servo.sp
 
+* rdac2 and rh as chains of series units leave their inner nodes with a near-singular operating point
+* at slow_cold; 1 TOhm to ground at every node makes it converge and moves r2 by 0.007%
+.options rshunt=1e12
+
 * rcdac1 with every port held by its own sources
 * the ac parameters give the differential drive of the input, references, summing nodes or outputs
 .subckt held1 vdd params: bit=1 ac_in=0 ac_ref=0 ac_sum=0 ac_out=0
