@@ -13,6 +13,11 @@ VERTICAL_PITCH = 0.8
 VERTICAL_GAP = 0.8
 TAP = 1.0
 ROW_GAP = 1.2
+# a left vertical stays this far from the axis, so that it never meets its own mirror image
+AXIS_CLEARANCE = 0.6
+JOG_OFFSET = 2.4
+# gap between the two halves' passives, where their axis-side pins find verticals clear of the twists
+PASSIVE_MIDDLE = 32.0
 
 
 class Pin:
@@ -34,13 +39,19 @@ class Block:
         self.draw = draw
 
 
-class OtaRows:
-    """Rows of devices whose pins reach a band of horizontal tracks through allocated verticals."""
+class MirroredRows:
+    """Rows of devices drawn as two halves mirrored about a vertical axis, whose pins reach a band
+    of horizontal tracks through verticals. Only the left half's verticals are allocated, and the
+    right half gets their mirror images."""
 
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, axis):
         self.drawing = Drawing(layout, layout.create_cell(name))
         self.cell = self.drawing.cell
-        self.pins = []
+        self.axis = axis
+        self.mirror = pya.DCplxTrans(1, 180, True, 2 * axis, 0)
+        self.side = "centre"
+        self.left_pins = []
+        self.right_pins = []
         self.verticals = []
         self.metal2 = []
 
@@ -48,27 +59,74 @@ class OtaRows:
         pcell = self.drawing.pcell(name, **params)
         return pcell, self.drawing.place(pcell, x, y, rotation)
 
+    def flip(self, x):
+        return None if x is None else 2 * self.axis - x
+
     def pin(self, net, x, y, low, high, jog=False, preferred=None):
         # pins are kept in cell coordinates, so a mirrored block's pins swap their low and high ends
         trans = self.drawing.trans
         place = trans * pya.DPoint(x if x is not None else low, y)
-        low, high = sorted((trans * pya.DPoint(low, y)).x for low in (low, high))
+        low, high = sorted((trans * pya.DPoint(end, y)).x for end in (low, high))
         if preferred is not None:
             preferred = (trans * pya.DPoint(preferred, y)).x
-        self.pins.append(Pin(net, place.x if x is not None else None, place.y, low, high, jog, preferred))
+        pin = Pin(net, place.x if x is not None else None, place.y, low, high, jog, preferred)
+        if self.side == "left":
+            self.left_pins.append(pin)
+            return
+        if self.side == "right":
+            self.right_pins.append(pin)
+            return
 
-    def mirrored(self, block):
-        # the block's mirror image in the same place
+        # a shared device or strap is tapped on its left part, and its right part gets the twin
+        limit = self.axis - AXIS_CLEARANCE
+        if pin.low > self.axis:
+            return
+        if pin.x is not None and pin.x > limit:
+            raise RuntimeError("shared pin of %s on the axis" % net)
+        pin.high = min(pin.high, limit)
+        if pin.preferred is not None:
+            pin.preferred = min(pin.preferred, limit)
+        self.left_pins.append(pin)
+        self.right_pins.append(Pin(net, self.flip(pin.x), pin.y, self.flip(pin.high), self.flip(pin.low),
+                                   pin.jog, self.flip(pin.preferred)))
+
+    def sided(self, block, side):
         def draw(x0, y0):
-            with self.drawing.transformed(pya.DCplxTrans(1, 180, True, 2 * x0 + block.width, 0)):
-                block.draw(x0, y0)
+            saved, self.side = self.side, side
+            block.draw(x0, y0)
+            self.side = saved
 
         return Block(block.width, block.bottom, block.top, draw)
 
+    def mirrored(self, block):
+        # the block's mirror image in the same place, as a part of the right half
+        def draw(x0, y0):
+            saved, self.side = self.side, "right"
+            with self.drawing.transformed(pya.DCplxTrans(1, 180, True, 2 * x0 + block.width, 0)):
+                block.draw(x0, y0)
+            self.side = saved
+
+        return Block(block.width, block.bottom, block.top, draw)
+
+    def halves(self, left, right, gap=1.0, middle=3.0, centre=()):
+        # left blocks listed from the outer edge to the axis, right their twins; centre blocks
+        # given by their centre's offset from the axis
+        placed = []
+        x = self.axis - middle / 2
+        for block, twin in reversed(list(zip(left, right))):
+            x -= block.width
+            placed.append((x, self.sided(block, "left")))
+            placed.append((2 * self.axis - x - block.width, self.mirrored(twin)))
+            x -= gap
+        for offset, block in centre:
+            placed.append((self.axis + offset - block.width / 2, self.sided(block, "centre")))
+        return placed
+
     # devices
 
-    def mos(self, kind, w, l, ng, drain, gate, source, dummy=False, extra=0.0):
+    def mos(self, kind, w, l, ng, drain, gate, source, dummy=False, extra=0.0, diode=None):
         finger = w / ng
+        diode = drain == gate if diode is None else diode
         pitch = l + 0.38
         width = 0.3 + ng * pitch + extra
 
@@ -103,13 +161,23 @@ class OtaRows:
             if kind == "pmos":
                 self.drawing.rect("psd", x0 - 0.18, y0 - 0.3, x0 + width + 0.18, y0 + finger + 1.85)
 
+            # a supply source drops straight to the tap strip under its row, at both ends of its bus
+            if source in ("vss", "vdd"):
+                for strap in (left, x0 + width - 0.47):
+                    self.drawing.rect("metal1", strap, y0 - 2.2, strap + 0.4, y0 - 0.5)
             if dummy:
                 self.drawing.rect("metal1", x0 - 0.6, y0 - 0.9, x0 - 0.2, y0 + finger + 1.65)
-                self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3)
                 return
-            # gate and source taps kept apart from the drain tap, to avoid parallel verticals
-            self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3, preferred=x0 + 0.85 * width)
-            self.pin(drain, None, y0 + finger + 0.7, drain_left + 0.2, drain_right - 0.2)
+            # a diode's drain bus joins its gate bus at its last drain strip, so that only the gate bus,
+            # which spans the device evenly, is tapped
+            if diode:
+                self.drawing.rect("metal1", drain_strips[-1] - 0.24, y0 + finger + 0.5, drain_strips[-1] + 0.16,
+                                  y0 + finger + 1.65)
+            # gate taps kept apart from the drain tap, to avoid parallel verticals
+            if source not in ("vss", "vdd"):
+                self.pin(source, None, y0 - 0.7, left + 0.2, x0 + width - 0.3, preferred=x0 + 0.85 * width)
+            if not diode:
+                self.pin(drain, None, y0 + finger + 0.7, drain_left + 0.2, drain_right - 0.2)
             self.pin(gate, None, y0 + finger + 1.45, gate_left + 0.2, gate_right + extra - 0.2,
                      preferred=x0 + 0.15 * width)
 
@@ -182,7 +250,7 @@ class OtaRows:
             bottom = min(block.bottom for _, block in blocks)
             top = max(block.top for _, block in blocks)
             for x, block in blocks:
-                block.draw(left + TAP + ROW_GAP + x, y - bottom)
+                block.draw(x, y - bottom)
             y += top - bottom + ROW_GAP
         strips.append(y)
         y_end = y + TAP
@@ -204,9 +272,20 @@ class OtaRows:
 
     # wiring
 
-    def allocate(self, pin, y_track, low, high, half=0.2):
+    def clear(self, x, half, bottom, top, net):
+        return all(abs(x - other) >= half + other_half + (0.3 if net == other_net else VERTICAL_GAP)
+                   or top < other_bottom or bottom > other_top
+                   for other, other_half, other_bottom, other_top, other_net in self.verticals)
+
+    def reserve(self, x, bottom, top, net, half=0.2):
+        self.verticals.append((x, half, bottom, top, net))
+
+    def allocate(self, pin, twin_net, y_track, low, high):
+        # a vertical for a left pin whose mirror image, for the twin, is free as well
         bottom = min(pin.y, y_track) - 0.6
         top = max(pin.y, y_track) + 0.6
+        limit = self.axis - AXIS_CLEARANCE
+        high = min(high, limit)
         if high < low:
             low = high = (low + high) / 2
         preferred = pin.x if pin.x is not None else (low + high) / 2
@@ -224,183 +303,297 @@ class OtaRows:
             candidates = inside + ([] if pin.jog else outside)
         for x in candidates:
             x = round(x * 200) / 200
-            if pin.x is not None:
-                anchor = pin.x
-            else:
-                anchor = min(max(x, low), high)
+            if x > limit:
+                continue
+            anchor = pin.x if pin.x is not None else min(max(x, low), high)
             jog = (min(anchor, x) - 0.2, pin.y - 0.2, max(anchor, x) + 0.2, pin.y + 0.2)
-            clear = all(abs(x - other) >= half + other_half + (0.3 if net == pin.net else VERTICAL_GAP)
-                        or top < other_bottom or bottom > other_top
-                        for other, other_half, other_bottom, other_top, net in self.verticals)
-            if clear and (pin.x is None or pin.jog):
-                clear = all(jog[0] > box[2] + 0.3 or jog[2] < box[0] - 0.3 or
-                            jog[1] > box[3] + 0.3 or jog[3] < box[1] - 0.3 for box in self.metal2)
-            if clear:
-                self.verticals.append((x, half, bottom, top, pin.net))
-                if pin.x is None or pin.jog:
-                    self.metal2.append(jog)
-                return x, anchor
+            if not (self.clear(x, 0.2, bottom, top, pin.net) and self.clear(self.flip(x), 0.2, bottom, top, twin_net)):
+                continue
+            if pin.x is None or pin.jog:
+                boxes = [jog, (self.flip(jog[2]), jog[1], self.flip(jog[0]), jog[3])]
+                if not all(box[0] > other[2] + 0.3 or box[2] < other[0] - 0.3 or
+                           box[1] > other[3] + 0.3 or box[3] < other[1] - 0.3
+                           for box in boxes for other in self.metal2):
+                    continue
+                self.metal2 += boxes
+            self.reserve(x, bottom, top, pin.net)
+            self.reserve(self.flip(x), bottom, top, twin_net)
+            return x, anchor
         raise RuntimeError("no free vertical for %s at %.2f um" % (pin.net, pin.y))
 
-    def route(self, nets, y_track0, west_ports, north_ports, south_ports, cell_top, mirrors, band):
-        tracks = {}
-        for index, net in enumerate(nets):
-            tracks.setdefault(net, []).append(y_track0 + index * TRACK_PITCH)
-        spans = {(net, y): [] for net, ys in tracks.items() for y in ys}
+    def both(self, draw):
+        # once for the left half and once, mirrored, for the right
+        draw()
+        with self.drawing.transformed(self.mirror):
+            draw()
 
-        def nearest(net, y):
-            return min(tracks[net], key=lambda track: abs(track - y))
+    def twist(self, y_low, y_high, inner, outer):
+        # the lower track's left net rises to the upper track on the right, and the upper track's
+        # left net drops below it on Metal2 to the lower track on the right
+        a = self.axis
+        y_middle = y_low + TRACK_PITCH / 2
+        self.drawing.vwire("metal3", a - inner, y_low - WIRE / 2, y_high + WIRE / 2, WIRE)
+        self.drawing.via_up("metal3", a - inner, y_low, WIRE)
+        self.drawing.via_up("metal3", a - inner, y_high, WIRE)
+        self.drawing.hwire("metal4", a - inner - WIRE / 2, a + outer + WIRE / 2, y_high, WIRE)
 
-        # edge ports first, so they keep their places; the north ones between the mirrored passives
-        axis = sum(band) / 2
-        places = [axis - 8.0, axis + 8.0, 80.0, 100.0]
-        for net, port_x in zip(north_ports + south_ports, places):
-            north = net in north_ports
-            y_track = max(tracks[net]) if north else min(tracks[net])
-            pad = Pin(net, port_x, cell_top - 1 if north else 1.0, port_x, port_x)
-            x, _ = self.allocate(pad, y_track, port_x, port_x, half=1.0)
-            y_edge = cell_top if north else 0.0
-            self.drawing.rect("metal3", x - WIRE / 2, y_track, x + WIRE / 2, y_edge)
-            self.drawing.via_up("metal3", x, y_track, WIRE)
-            self.drawing.port(net, "metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
-            spans[(net, y_track)].append(x)
+        self.drawing.vwire("metal3", a - outer, y_middle - WIRE / 2, y_high + WIRE / 2, WIRE)
+        self.drawing.via_up("metal3", a - outer, y_high, WIRE)
+        self.drawing.via_up("metal2", a - outer, y_middle, WIRE)
+        self.drawing.hwire("metal2", a - outer - WIRE / 2, a + inner + WIRE / 2, y_middle, WIRE)
+        self.drawing.via_up("metal2", a + inner, y_middle, WIRE)
+        self.drawing.vwire("metal3", a + inner, y_low - WIRE / 2, y_middle + WIRE / 2, WIRE)
+        self.drawing.via_up("metal3", a + inner, y_low, WIRE)
+
+    def route(self, tracks, y_track0, twists, west_ports, north_ports, south_ports, cell_top, band):
+        a = self.axis
+        levels = {}
+        for index, key in enumerate(tracks):
+            levels.setdefault(key, []).append(y_track0 + index * TRACK_PITCH)
+        spans = {(key, y): [] for key, ys in levels.items() for y in ys}
+
+        def nearest(key, y):
+            if key not in levels:
+                raise RuntimeError("no track for %s on the left and %s on the right" % key)
+            return min(levels[key], key=lambda track: abs(track - y))
+
+        # pairs whose halves meet across the axis swap tracks there
+        for net, inner, outer in twists:
+            first = next(key for key in levels if key[0] == net)
+            (lower_key, (lower,)), (upper_key, (upper,)) = sorted(
+                ((key, levels[key]) for key in (first, first[::-1])), key=lambda item: item[1])
+            self.reserve(a - inner, lower, upper, lower_key[0])
+            self.reserve(a - outer, lower, upper, upper_key[0])
+            self.reserve(a + inner, lower, upper, upper_key[0])
+            spans[(lower_key, lower)].append(a - inner)
+            spans[(upper_key, upper)].append(a - outer)
+            self.twist(lower, upper, inner, outer)
+
+        # a track whose halves carry two unswapped nets joins each half's own track near the axis
+        for key, ys in levels.items():
+            left_net, right_net = key
+            if left_net == right_net:
+                for y in ys:
+                    spans[(key, y)].append(a)
+                continue
+            if (right_net, left_net) in levels:
+                continue
+            (y,) = ys
+            joined = [(net, x) for net, x in ((left_net, a - JOG_OFFSET), (right_net, a + JOG_OFFSET))
+                      if (net, net) in levels]
+            if joined:
+                spans[(key, y)].append(a - JOG_OFFSET)
+            for net, x in joined:
+                target = nearest((net, net), y)
+                self.reserve(x, min(y, target), max(y, target), net)
+                self.drawing.vwire("metal3", x, min(y, target) - WIRE / 2, max(y, target) + WIRE / 2, WIRE)
+                self.drawing.via_up("metal3", x, y, WIRE)
+                self.drawing.via_up("metal3", x, target, WIRE)
+
+        # edge ports: west on their tracks, north and south on a pair of verticals mirrored about the axis,
+        # each labelled on the left one
         for net in west_ports:
-            (y,) = tracks[net]
-            self.drawing.via_up("metal3", 1.0, y, WIRE)
-            self.drawing.via_up("metal3", 1.5, y, WIRE)
-            self.drawing.port(net, "metal3", 0, y - 0.6, 2, y + 0.6)
-            spans[(net, y)].append(1.0)
+            key = next(key for key in levels if key[0] == net)
+            (y,) = levels[key]
+            spans[(key, y)].append(1.0)
 
-        fixed = [pin for pin in self.pins if pin.x is not None and not pin.jog]
-        jogged = [pin for pin in self.pins if pin.jog]
-        free = [pin for pin in self.pins if pin.x is None]
-        for pin in fixed + jogged + free:
-            y = nearest(pin.net, pin.y)
-            x, anchor = self.allocate(pin, y, pin.low, pin.high)
-            if pin.jog or pin.x is None:
-                self.drawing.via_up("metal1", anchor, pin.y, WIRE)
-                self.drawing.rect("metal2", anchor, pin.y - WIRE / 2, x, pin.y + WIRE / 2)
-                self.drawing.via_up("metal2", x, pin.y, WIRE)
-            self.drawing.rect("metal3", x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2, max(pin.y, y) + WIRE / 2)
-            self.drawing.via_up("metal3", x, y, WIRE)
-            spans[(pin.net, y)].append(x)
+            def stub(y=y):
+                self.drawing.via_up("metal3", 1.0, y, WIRE)
+                self.drawing.via_up("metal3", 1.5, y, WIRE)
+                self.drawing.rect("metal3", 0, y - 0.6, 2, y + 0.6)
+
+            self.both(stub)
+            self.drawing.port(net, "metal3", 0, y - 0.6, 2, y + 0.6)
+        for net, x, north in [(net, x, True) for net, x in north_ports] + \
+                             [(net, x, False) for net, x in south_ports]:
+            ys = levels[(net, net)]
+            y_track = max(ys) if north else min(ys)
+            y_edge = cell_top if north else 0.0
+            self.reserve(x, min(y_track, y_edge), max(y_track, y_edge), net)
+            self.reserve(self.flip(x), min(y_track, y_edge), max(y_track, y_edge), net)
+            spans[((net, net), y_track)].append(x)
+
+            def spine(x=x, y_track=y_track, y_edge=y_edge, north=north):
+                self.drawing.vwire("metal3", x, min(y_track, y_edge), max(y_track, y_edge), WIRE)
+                self.drawing.via_up("metal3", x, y_track, WIRE)
+                self.drawing.rect("metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+
+            self.both(spine)
+            self.drawing.port(net, "metal3", x - 1, y_edge - 2 if north else 0, x + 1, y_edge if north else 2)
+
+        # pins of the left half, each with its twin in the right half
+        if len(self.left_pins) != len(self.right_pins):
+            raise RuntimeError("%d pins on the left and %d on the right" % (len(self.left_pins), len(self.right_pins)))
+        pairs = list(zip(self.left_pins, self.right_pins))
+        for pin, twin in pairs:
+            if abs(pin.y - twin.y) > 1e-6 or (pin.x is not None and abs(self.flip(pin.x) - twin.x) > 1e-6):
+                raise RuntimeError("pin of %s at %.3f um has no mirrored twin" % (pin.net, pin.y))
+        fixed = [pair for pair in pairs if pair[0].x is not None and not pair[0].jog]
+        jogged = [pair for pair in pairs if pair[0].jog]
+        free = [pair for pair in pairs if pair[0].x is None]
+        for pin, twin in fixed + jogged + free:
+            key = (pin.net, twin.net)
+            y = nearest(key, pin.y)
+            x, anchor = self.allocate(pin, twin.net, y, pin.low, pin.high)
+
+            def wire(pin=pin, x=x, anchor=anchor, y=y):
+                if pin.jog or pin.x is None:
+                    self.drawing.via_up("metal1", anchor, pin.y, WIRE)
+                    self.drawing.rect("metal2", anchor, pin.y - WIRE / 2, x, pin.y + WIRE / 2)
+                    self.drawing.via_up("metal2", x, pin.y, WIRE)
+                self.drawing.rect("metal3", x - WIRE / 2, min(pin.y, y) - WIRE / 2, x + WIRE / 2,
+                                  max(pin.y, y) + WIRE / 2)
+                self.drawing.via_up("metal3", x, y, WIRE)
+
+            self.both(wire)
+            spans[(key, y)].append(x)
 
         # a net on several tracks is joined across the band near both ends, and its tracks run the band's width
-        for net, ys in tracks.items():
+        for key, ys in levels.items():
             if len(ys) < 2:
                 continue
-            for end in band:
-                pin = Pin(net, None, min(ys), end, end)
-                x, _ = self.allocate(pin, max(ys), end - 8.0, end + 8.0)
+            net = key[0]
+            end = band[0]
+            pin = Pin(net, None, min(ys), end, end)
+            x, _ = self.allocate(pin, net, max(ys), end - 8.0, end + 8.0)
+
+            def join(x=x, ys=ys):
                 self.drawing.vwire("metal3", x, min(ys) - WIRE / 2, max(ys) + WIRE / 2, WIRE)
                 for y in ys:
                     self.drawing.via_up("metal3", x, y, WIRE)
-                    spans[(net, y)] += list(band)
 
-        # each track of a mirrored pair spans both halves' pins, so that both meet the same neighbours
-        for first, second in mirrors:
-            (y_first,), (y_second,) = tracks[first], tracks[second]
-            union = spans[(first, y_first)] + spans[(second, y_second)]
-            spans[(first, y_first)] = spans[(second, y_second)] = union
-        for (net, y), xs in spans.items():
-            if xs:
+            self.both(join)
+            for y in ys:
+                spans[(key, y)] += [end, x]
+
+        # each track's left part and its mirror image
+        for (key, y), xs in spans.items():
+            if not xs:
+                continue
+            if max(xs) > a:
+                raise RuntimeError("track of %s crosses the axis" % key[0])
+
+            def track(xs=xs, y=y):
                 self.drawing.hwire("metal4", min(xs) - WIRE / 2, max(xs) + WIRE / 2, y, WIRE)
+
+            self.both(track)
 
 
 def draw_ota1(layout):
-    drawing = OtaRows(layout, "ota1")
-    mos = drawing.mos
     left = 5.0
-    right = left + 295.0
-
-    def row(*blocks, gap=1.0):
-        placed = []
-        x = 0.0
-        for block in blocks:
-            placed.append((x, block))
-            x += block.width + gap
-        return placed
+    right = left + 292.0
+    drawing = MirroredRows(layout, "ota1", (left + right) / 2)
+    mos = drawing.mos
+    halves = drawing.halves
+    other = {"p": "n", "n": "p"}
 
     def tail(side):
-        net = "source_p" if side == "a" else "source_n"
-        return mos("nmos", 4, 28, 2, net, "tbias", "vss")
+        return mos("nmos", 4, 28, 2, "source_" + side, "tbias", "vss")
 
-    def tail_row(order):
-        return row(*[tail(side) for side in order], gap=0.6)
+    def tail_reference():
+        # a unit of the tail's diode in each half, the same fingers as the tails
+        return mos("nmos", 4, 28, 2, "tbias", "tbias", "vss")
+
+    def tail_dummy():
+        return mos("nmos", 4, 28, 2, "vss", "vss", "vss", dummy=True)
 
     def input_unit(side):
-        if side == "p":
-            return mos("nmos", 30, 6, 3, "drain_p", "vinp", "source_p")
-        return mos("nmos", 30, 6, 3, "drain_n", "vinn", "source_n")
+        return mos("nmos", 30, 6, 3, "drain_" + side, "vin" + side, "source_" + side)
 
-    def dummy():
+    def input_dummy():
         return mos("nmos", 10, 6, 1, "vss", "vss", "vss", dummy=True)
+
+    def cm_input(side):
+        # the cm pair's two devices are each other's mirror image
+        if side == "p":
+            return mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0)
+        return mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0)
+
+    def bias_mirror(side):
+        # the ibias diode keeps a drain tap of its own, as a twin of the pbias sink's
+        if side == "p":
+            return mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0, diode=False)
+        return mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0)
+
+    def sink(side, fingers):
+        return mos("nmos", 2 * fingers, 2, fingers, "vout" + side, "ibias", "vss")
 
     def load(side):
         return mos("pmos", 6.75, 24, 5, "drain_" + side, "pbias", "vdd")
 
-    def sink(net, fingers):
-        return mos("nmos", 2 * fingers, 2, fingers, net, "ibias", "vss")
-
     def control(side):
-        if side == "p":
-            return mos("pmos", 2, 16, 1, "drain_p", "cm_ctrl", "vdd")
-        return mos("pmos", 2, 16, 1, "drain_n", "cm_ctrl", "vdd")
+        return mos("pmos", 2, 16, 1, "drain_" + side, "cm_ctrl", "vdd")
 
-    # nmos rows: tails in common centroid (three units of a side in its outer rows, two in its inner),
-    # the input quad and cm pair, then the sinks next to the band
-    # each sink is drawn as two parallel parts in a checkerboard, so that every vertical from below
-    # crosses one part of each output
-    nmos_rows = [
-        tail_row("ababa"),
-        tail_row("babab"),
-        tail_row("babab"),
-        tail_row("ababa"),
-        row(dummy(), input_unit("p"), input_unit("n"), dummy(),
-            mos("nmos", 8, 28, 4, "tbias", "tbias", "vss"), gap=1.5),
-        row(dummy(), input_unit("n"), input_unit("p"), dummy(),
-            mos("nmos", 2, 1, 1, "cm_ref", "vcm", "cm_tail", extra=3.0),
-            mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss"),
-            mos("nmos", 2, 1, 1, "cm_ctrl", "cm_sense", "cm_tail", extra=3.0), gap=1.5),
-        row(sink("voutp", 53), sink("voutn", 53),
-            mos("nmos", 6, 2, 3, "ibias", "ibias", "vss", extra=2.0),
-            mos("nmos", 6, 2, 3, "pbias", "ibias", "vss", extra=2.0),
-            gap=3.0),
-        row(sink("voutn", 52), sink("voutp", 52), gap=3.0),
-    ]
+    def cm_diode(side):
+        net = "cm_ref" if side == "p" else "cm_ctrl"
+        return mos("pmos", 14, 16, 7, net, net, "vdd")
+
+    def second_stage(side):
+        return mos("pmos", 20, 0.5, 4, "vout" + side, "drain_" + side, "vdd", extra=3.0)
+
+    def both_sides(make, sides):
+        # the left half's blocks and their twins, whose nets are those of the other side
+        return [make(side) for side in sides], [make(other[side]) for side in sides]
+
+    # nmos rows
+    # tails in common centroid: in each half every column holds as many units of one side as of
+    # the other, so that the two halves' mirror images share one centroid; one unit of the
+    # tails' diode and one dummy fill the outer column's ends
+    tail_rows = ["rp", "pn", "np", "pn", "np", "dn"]
+    nmos_rows = []
+
+    def tail_unit(letter, twin):
+        if letter == "r":
+            return tail_reference()
+        if letter == "d":
+            return tail_dummy()
+        return tail(other[letter] if twin else letter)
+
+    for order in tail_rows:
+        nmos_rows.append(halves([tail_unit(letter, False) for letter in order],
+                                [tail_unit(letter, True) for letter in order], gap=0.6))
+    # input quad: the p unit by the axis on the left in one row and on the right in the other
+    nmos_rows.append(halves([cm_input("p"), input_dummy(), input_unit("p")],
+                            [cm_input("n"), input_dummy(), input_unit("n")], gap=1.5))
+    nmos_rows.append(halves([bias_mirror("p"), input_dummy(), input_unit("n")],
+                            [bias_mirror("n"), input_dummy(), input_unit("p")], gap=1.5))
+    tail_source = mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss")
+    nmos_rows.append(halves(*both_sides(lambda side: sink(side, 53), "p"), middle=tail_source.width + 3.0,
+                            centre=[(0.0, tail_source)]))
+    nmos_rows.append(halves(*both_sides(lambda side: sink(side, 52), "p"), middle=3.0))
     y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
 
-    # each pair of inputs and internal nodes on neighbouring tracks between vss shields, the outputs
-    # on either side of the inputs, so that both halves meet the same nets and the tracks line up
-    # with rcdac1's ports; a band mirrored about its middle gave one half of each pair longer
-    # verticals, since a pair's pins all come from the same side
-    mirrors = [("vinp", "vinn"), ("voutn", "voutp"), ("source_p", "source_n"), ("drain_p", "drain_n"),
-               ("zero_p", "zero_n")]
-    nets = ["vss"]
-    for pair in mirrors[2:]:
-        nets += list(pair) + ["vss"]
-    nets += ["tbias", "ibias", "cm_tail", "vcm", "cm_sense", "cm_ref", "cm_ctrl", "pbias", "rs_mid", "vdd"]
-    nets += ["vss", "voutn", "vss", "vinp", "vinn", "vss", "voutp", "vss"]
+    # band: pairs on neighbouring tracks between vss shields; a pair that meets across the axis
+    # swaps tracks there, and the ports' tracks lie level with rcdac1's ports
+    shield = ("vss", "vss")
+    tracks = [shield, ("source_p", "source_n"), ("source_n", "source_p"), shield,
+              ("drain_p", "drain_n"), ("drain_n", "drain_p"), shield, ("zero_p", "zero_n"), shield]
+    tracks += [(net, net) for net in ("tbias", "ibias")] + [("ibias", "pbias"), ("pbias", "pbias")]
+    tracks += [("cm_tail", "cm_tail"), ("cm_sense", "cm_sense"), ("vcm", "cm_sense"), ("cm_ref", "cm_ctrl"),
+               ("cm_ctrl", "cm_ctrl"), ("rs_mid", "rs_mid"), ("vdd", "vdd")]
+    tracks += [shield, ("voutn", "voutp"), shield, ("vinp", "vinn"), ("vinn", "vinp"), shield,
+               ("voutp", "voutn"), shield]
+    twists = [("source_p", 0.8, 2.4), ("drain_p", 0.8, 2.4), ("vinp", 0.8, 2.4), ("voutn", 4.0, 5.6)]
     y_track0 = y + 3.0
-    west_ports = ["vinp", "vinn", "voutp", "voutn"]
-    y = y_track0 + len(nets) * TRACK_PITCH + 3.0
+    y = y_track0 + len(tracks) * TRACK_PITCH + 3.0
 
-    # pmos rows, each first-stage pair interdigitated
+    # pmos rows: loads and cm control loads in common centroid, the second stage by the axis,
+    # the cm diodes mirrored, and the load and tail bias sources interleaved about the axis
     pmos_rows = [
-        row(load("p"), load("n"), gap=0.8),
-        row(load("n"), load("p"), gap=0.8),
-        row(control("p"), control("n"), control("n"), control("p"),
-            mos("pmos", 20, 0.5, 4, "voutp", "drain_p", "vdd", extra=3.0),
-            mos("pmos", 20, 0.5, 4, "voutn", "drain_n", "vdd", extra=3.0),
-            mos("pmos", 4.5, 24, 3, "pbias", "pbias", "vdd"),
-            mos("pmos", 3, 24, 2, "tbias", "pbias", "vdd"), gap=2.0),
-        row(mos("pmos", 14, 16, 7, "cm_ref", "cm_ref", "vdd"),
-            mos("pmos", 14, 16, 7, "cm_ctrl", "cm_ctrl", "vdd"), gap=2.0),
+        halves([load("p"), control("p")], [load("n"), control("n")], gap=0.8),
+        halves([load("n"), control("n")], [load("p"), control("p")], gap=0.8),
+        halves([cm_diode("p"), second_stage("p")], [cm_diode("n"), second_stage("n")], gap=2.0),
     ]
+
+    def bias_source(net):
+        return mos("pmos", 1.5, 24, 1, net, "pbias", "vdd")
+
+    centre_diode = bias_source("pbias")
+    pmos_rows.append(halves([bias_source("pbias"), bias_source("tbias")], [bias_source("pbias"), bias_source("tbias")],
+                            middle=centre_diode.width + 2.0, centre=[(0.0, centre_diode)]))
     y = drawing.region(y, pmos_rows, left, right, "ntap1", True) + 3.0
 
-    # passives: each half's resistors side by side in one orientation, caps beside them, and the
-    # n half drawn as the mirror image of the p half about the ota's axis
+    # passives: each half's resistors side by side in one orientation and its caps beside them
     sense_unit = 291.65 / 5
 
     def bank(side):
@@ -410,24 +603,18 @@ def draw_ota1(layout):
         rows += [(RS_HALF, "source_" + side, "rs_mid", None)]
         return drawing.resistor_bank(rows)
 
-    def half(side):
+    def passives(side):
         return [drawing.capacitor(30.2, "drain_" + side, "zero_" + side),
                 drawing.capacitor(5, "vout" + side, "cm_sense"), bank(side)]
 
-    inner = left + TAP + ROW_GAP
-    axis = (left + right) / 2
-    passives = []
-    x = 10.0
-    for block, image in zip(half("p"), half("n")):
-        passives.append((x, block))
-        passives.append((2 * (axis - inner) - x - block.width, drawing.mirrored(image)))
-        x += block.width + 8.0
-    y = drawing.region(y, [passives], left, right, "ptap1", False)
+    y = drawing.region(y, [halves(passives("p"), passives("n"), gap=8.0, middle=PASSIVE_MIDDLE)],
+                       left, right, "ptap1", False)
 
     cell_top = y + 4.0
-    drawing.route(nets, y_track0, west_ports, ["vdd", "vcm"], ["vss", "ibias"], cell_top, mirrors, (left + 2.0, right - 2.0))
+    # supply and bias verticals run just inside the tap columns, where no row holds a device
+    drawing.route(tracks, y_track0, twists, ["voutn", "vinp", "vinn", "voutp", "vcm"], [("vdd", left + 3.6)],
+                  [("vss", left + 3.6), ("ibias", left + 6.0)], cell_top, (left + 2.0, right - 2.0))
     return drawing.cell
-
 
 
 RS_HALF = 37.36
