@@ -27,10 +27,12 @@ extract: layout
 	signoff extract signoff/bias.toml bias
 	$(PYTHON) -m jessdm.fingers build/extracted/bias.spice build/extracted/bias_merged.spice
 
-# wire capacitance of every mirrored net pair of the extracted integrator1, within 2 fF
+# wire capacitance of every mirrored net pair of the extracted integrator1, within 2 fF,
+# and the two sides' centroids of ota1's input pair, tails and loads, read from its gds
 pairs: extract
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON) -m jessdm.pairs build/extracted/integrator1.spice
+	$(PYTHON) -m jessdm.centroids build/gds/ota1.gds
 
 # the whole modulator at typical: density, swings, power and CPU time
 modulator: extract
