@@ -713,4 +713,33 @@ Rows after the symmetry work
    Noise gain at 10 kHz reads 2.012, 2.008 and 2.004, the known 3 mV offset 3.000 mV at every corner and x1 at every operating point below 1 uV (extracted, 0ee45a7). The extracted offset sigma fell from 0.92 to 0.63 mV at tt while the schematic of the same design reads 0.92 mV. Magic lists the devices in another order once the layout changes, so the extracted netlist may draw other mismatch samples; the difference is 2.4 standard errors of a 30-sample sigma, and its cause was not run down. At the crossing fast_hot_wcs (``signoff sim runs/crossings.toml integrator1_noise --corner fast_hot_wcs``) the noise reads 40.27 uVrms, as before. modulator_dc at tt, one run each, extracted: density error 0 to 0.0052 (0 to 0.0052 on 47af1db), power 165.3 to 165.8 uW (166.0 to 166.5), peak v_sum1 41.34 mV at +0.75 FS (40.40), peak x1 0.170 V (0.170), OTA1 sink margin 3.66 (3.67) and HRZ charge error 5.22% (5.20%); a noiseless loop's peak moves from run to run, and no spread was read here. loop_delay reads td 5.90, 4.01 and 3.05 ns and the DAC1 skew +3.64, +1.79 and +1.49 ps.
 
 Pairs left over 2 fF
-   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images; until then ``make pairs``, and with it ``make check``, fails.
+   After the notes above (0ee45a7) the pair test reads 5 of 576 comparisons over 2 fF, all inside OTA1: drain_p to cm_ctrl 5.74 against 2.54 fF, source_p and source_n in total 113.54 and 116.08 fF, source to vss 38.85 and 41.25 fF, x1 in total 437.87 and 440.09 fF, and x1n to drain_n 4.35 against x1p to drain_p 2.27 fF. OTA1's matched groups are checkerboards rather than mirror images, and its verticals are allocated one pin at a time, so no vertical of one half has a mirrored twin. An attempt placed every row about OTA1's axis, with the n part of each pair of blocks drawn as the p part's mirror image (input units, dummies, sinks, loads, control loads and second stage), and kept the allocation. It read 4 comparisons over with the worst at 6.26 fF (drain_p in total 128.73 against 122.47 fF, gap 0.8 um), 4 over at 7.26 fF (1.0 um), 3 over at 5.89 fF (1.2 um) and 5 over at 3.13 fF (0.6 um), spread over many small differences, so it was not adopted. The fix is an OTA1 drawn as two mirrored halves whose verticals are placed as mirror images (next note).
+
+OTA1 drawn as two mirrored halves
+   The left half of OTA1 is drawn once, and the right half is the same drawing under a mirror about the axis with every p net and n net exchanged. The common-centroid groups survive the mirror because in the left half each group's p and n units share one x centroid: the input quad is D p | n D over D n | p D, the loads and control loads are p over n on the left and n over p on the right, and the tails fill two columns a half over six rows, in which each column holds as many units of one side as of the other. One unit of the tails' diode (the schematic's 8/28 um device as two units of 4/28 um) and one dummy fill the outer column's ends. The shared devices lie on the axis (the CM tail source, the centre pbias diode) or in mirrored pairs (the CM pair, the CM diodes, the ibias diode beside the pbias sink, and the load and tail bias sources as three pbias units, one on the axis and one at each end, with a tbias unit on either side of the axis). Only the left half's pins get verticals, and each is drawn again as its mirror image, so every vertical has a twin. A pair whose halves meet across the axis (inputs, drains, sources, and the outputs, which reach rcdac1 on the west) swaps tracks there on a short Metal3 jog with a Metal2 crossing. Supply sources tie to the tap strip under their row, and each diode ties its drain bus to its gate bus, so only buses that span a device evenly are tapped. The pair test then reads 0 of 576 comparisons over 2 fF, the worst sum1n and sum1p in total at 285.64 and 283.95 fF, and inside OTA1 drain_p and drain_n to cm_ref at 0.86 and 0.22 fF (``make pairs`` at 887d423). The summing nodes carry about 28 fF more than before, because the input tracks now run the band's width. OTA1 grew from 300.5 x 220.2 um (66,170 um2) to 302.0 x 237.3 um (71,665 um2), and integrator1 from 177,386 to 177,847 um2 (the cells' boxes, which ``signoff run signoff/integrator1.toml`` reports as their areas).
+
+Shared pins without a twin
+   A first drawing of the bias sources placed five single-finger units about the axis, each unmirrored. A single finger has its drain strip at one end, so the twins of the left units' drain taps landed on the right units' sources and LVS found the pbias diodes open. The units off the axis are now drawn as mirrored twins, and the centre unit, a diode, is tapped on its gate bus. The tails' diode units then read open as well, because the drain-to-gate link was drawn at the end of the gate strap while the drain bus of a two-finger unit stops near its middle strip. The link now sits at the last drain strip.
+
+No free vertical near the axis
+   The track swaps block the axis between their tracks, so pins near the axis had no vertical: first a cm_sense head of the resistor bank with the vdd port verticals 8 um off the axis, then the CM tail source's pins, then the supply sources of the bias row. The supply and bias port verticals now run just inside the tap columns, where no row holds a device, the two halves' passives are 32 um apart, and supply sources no longer need verticals.
+
+Centroids read from the GDS
+   ``python3 -m jessdm.centroids build/gds/ota1.gds``, run by ``make pairs``, finds every transistor of OTA1 by its gate length, finger width and finger count, takes each unit's side from its nets (the input units by vinp and vinn, the tails by the input units' sources, the loads by their drains) and fails unless each group has an equal, even number of units a side whose centroids lie within 5 nm. The input pair (2 units a side), the tails (10) and the loads (2) all read 0.000 um apart at 887d423.
+
+Rows after the mirrored halves
+   Each figure is from one ``signoff sim signoff/jessdm.toml BENCH --corner CORNER -j 1`` at 887d423 on this design, with ``--schematic`` for the schematic column, at slow_cold, tt and fast_hot. The bias block is simulated extracted in the extracted column and from its schematic in the other, and its schematic has changed since the rows above were read.
+
+   ================================================  ==========================  ==========================
+   Figure (bench)                                    Schematic                   Extracted
+   ================================================  ==========================  ==========================
+   OTA1 GBW (ota1_loop)                              2.615, 3.203, 3.853 MHz     2.591, 3.170, 3.810 MHz
+   OTA1 phase margin (ota1_loop)                     87.6, 85.4, 81.7 deg        87.7, 85.6, 82.0 deg
+   OTA1 CM phase margin (ota1_loop)                  60.3, 62.3, 65.8 deg        60.8, 62.9, 66.3 deg
+   5% compression input (ota1_linear)                118.3, 179.7, 261.6 mV      118.3, 179.7, 261.6 mV
+   Input-referred noise (integrator1_noise)          29.83, 32.68, 35.84 uVrms   29.85, 32.69, 35.85 uVrms
+   Noise gain at 10 kHz (integrator1_noise)          2.012, 2.008, 2.004         2.012, 2.008, 2.004
+   Offset sigma, 30 samples (integrator1_offset)     0.65 mV at tt               0.76, 0.77, 0.78 mV
+   ================================================  ==========================  ==========================
+
+   The known 3 mV offset reads 3.000 mV and x1 at every operating point stays below 1 uV. modulator_dc at tt, one run, extracted: density error 0 to 0.0052, power 165.83 uW, peak v_sum1 40.69 mV at +0.75 FS (41.34 mV before), peak x1 0.170 V, OTA1 sink margin 3.66 and HRZ charge error 5.21%. The peak is a noiseless loop's and no spread was read, so the change is no finding. loop_delay at tt reads td 4.01 ns, the HRZ width 78.07 ns and the DAC1 skew +1.79 ps. ``signoff run signoff/integrator1.toml -j 2`` passed DRC, LVS, the noise row (29.85 to 35.85 uVrms) and the planted fault integrator1_outputs_crossed, which LVS refuses with x1p and x1n shorted.
