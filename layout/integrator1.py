@@ -531,12 +531,7 @@ def draw_ota1(layout):
     def second_stage(side):
         return mos("pmos", 20, 0.5, 4, "vout" + side, "drain_" + side, "vdd", extra=3.0)
 
-    def both_sides(make, sides):
-        # the left half's blocks and their twins, whose nets are those of the other side
-        return [make(side) for side in sides], [make(other[side]) for side in sides]
-
-    # nmos rows
-    # tails in common centroid: in each half every column holds as many units of one side as of
+    # nmos rows: tails in common centroid: in each half every column holds as many units of one side as of
     # the other, so that the two halves' mirror images share one centroid; one unit of the
     # tails' diode and one dummy fill the outer column's ends
     tail_rows = ["rp", "pn", "np", "pn", "np", "dn"]
@@ -558,9 +553,9 @@ def draw_ota1(layout):
     nmos_rows.append(halves([bias_mirror("p"), input_dummy(), input_unit("n")],
                             [bias_mirror("n"), input_dummy(), input_unit("p")], gap=1.5))
     tail_source = mos("nmos", 16, 2, 8, "cm_tail", "ibias", "vss")
-    nmos_rows.append(halves(*both_sides(lambda side: sink(side, 53), "p"), middle=tail_source.width + 3.0,
+    nmos_rows.append(halves([sink("p", 53)], [sink("n", 53)], middle=tail_source.width + 3.0,
                             centre=[(0.0, tail_source)]))
-    nmos_rows.append(halves(*both_sides(lambda side: sink(side, 52), "p"), middle=3.0))
+    nmos_rows.append(halves([sink("p", 52)], [sink("n", 52)]))
     y = drawing.region(4.0, nmos_rows, left, right, "ptap1", False)
 
     # band: pairs on neighbouring tracks between vss shields; a pair that meets across the axis
@@ -589,7 +584,8 @@ def draw_ota1(layout):
         return mos("pmos", 1.5, 24, 1, net, "pbias", "vdd")
 
     centre_diode = bias_source("pbias")
-    pmos_rows.append(halves([bias_source("pbias"), bias_source("tbias")], [bias_source("pbias"), bias_source("tbias")],
+    pmos_rows.append(halves([bias_source("pbias"), bias_source("tbias")],
+                            [bias_source("pbias"), bias_source("tbias")],
                             middle=centre_diode.width + 2.0, centre=[(0.0, centre_diode)]))
     y = drawing.region(y, pmos_rows, left, right, "ntap1", True) + 3.0
 
