@@ -16,13 +16,13 @@ Both active-RC integrators use OTAs with a gain-bandwidth product of only half t
 
 | Block | File | Contents |
 |---|---|---|
-| ota1, ota2 | spice/ota1.sp, spice/ota2.sp | Fully differential two-stage Miller OTA, NMOS input pair with split tails and rppd degeneration, cap_cmim Cc with rppd nulling resistor, resistive CM sensing. OTA1 is drawn |
+| ota1, ota2 | spice/ota1.sp, spice/ota2.sp | Fully differential two-stage Miller OTA, NMOS input pair with split tails and rppd degeneration, cap_cmim Cc with rppd nulling resistor, resistive CM sensing. Both drawn; OTA2's output stage has supply ports of its own a side |
 | rcdac1 | spice/rcdac1.sp | R1 = Rdac1 = 100 kOhm as four series units each, C1 = 31.25 pF as four units a side, NRZ DAC1 switches. Drawn |
-| rcdac2 | spice/rcdac2.sp | R2 = 60.1 kOhm, Rdac2 = 279.8 kOhm, Rh = 328.3 kOhm, C2 = 6.25 pF, NRZ and HRZ switches |
+| rcdac2 | spice/rcdac2.sp | R2 = 60.1 kOhm, Rdac2 = 279.8 kOhm, Rh = 328.3 kOhm as 2, 10 and 12 series units a side, C2 = 6.25 pF as two units a side, NRZ and HRZ switches. Drawn |
 | comparator | spice/comparator.sp | PMOS-input StrongARM latch with NAND SR latch |
 | dac_logic | spice/dac_logic.sp | DAC clock delayed by RC-loaded receivers, transmission-gate retiming flip-flop, NRZ drivers, break-before-make HRZ gating, dout; 60 transistors |
-| bias | spice/bias.sp | Cascoded beta multiplier (K = 4, rppd Rb) with start-up, 1.0 uA to each OTA |
-| integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include. integrator1 is drawn |
+| bias | spice/bias.sp | Cascoded beta multiplier (K = 4, rppd Rb as three series units) with start-up, 1.0 uA to each OTA. Drawn |
+| integrator1, integrator2, jessdm | spice/*.sp | Parents that the testbenches include. integrator1 and integrator2 are drawn |
 
 The element values are the output of `python3 -m jessdm.coefficients` at td = 4 ns, with C1 drawn at 1.25 times its derived 25 pF, which centres the loop on the passives' spread (the bcs and wcs passives move every RC product from 0.825 to 1.2 times its design value).
 
@@ -103,30 +103,45 @@ The behavioural model (`model/`, real-number SystemVerilog under Verilator, `mak
 
 The sinc3 decimator by 64 (`rtl/sinc3_decimator.sv`) turns the bit stream into 20-bit words at 100 kHz. `decimator_bench` compares every word of seven streams, one of them from the model, with the bit-exact reference of `jessdm/sinc3.py` under Verilator, `decimator_reset` starts it from an unknown state in Icarus, and `flow/run.sh` takes it through the stock OpenROAD flow of ihp-sg13g2 at 6.4 MHz and times the slow and fast corners with a 5% derate.
 
-## Drawn first integrator
+## Drawn blocks
 
-OTA1, rcdac1 and the integrator1 block that joins them are drawn by `layout/integrator1.py`, a klayout.db script that places the kit's PCells and draws every wire. `make layout` writes build/gds/ota1.gds, rcdac1.gds and integrator1.gds, and `signoff run signoff/integrator1.toml` passed DRC and LVS on all three and the noise row on integrator1 alone (29.8 to 35.9 uVrms, extracted, in the run of the section Results). rcdac1 is placed west of a 14 um routing channel and OTA1 east of it, with the summing nodes on short, level Metal2 wires and the supplies around the outside.
+The first integrator (ota1, rcdac1 and their parent integrator1), the second integrator (ota2, rcdac2 and integrator2) and the bias block are drawn, each by one klayout.db script in `layout/` that places the kit's PCells and draws every wire. The scripts share `layout/primitives.py` (rectangles on named layers, wires, vias and via stacks, kit PCells, labelled ports and tap rings). `make layout` writes their GDS files to build/gds, and each block has a configuration of its own, `signoff/integrator1.toml`, `signoff/integrator2.toml` and `signoff/bias.toml`, which judges DRC, LVS and the extracted netlist and one row on the drawn block alone: the input-referred noise of integrator1, OTA2's GBW in integrator2 and the bias start-up. The comparator and the DAC logic are still simulated from their schematics.
 
 ![integrator1 layout](doc/figures/integrator1_layout.png)
 
-| Cell | Area | Matching |
-|---|---|---|
-| rcdac1 | 74,463 um2 (317.1 x 234.8 um) | R1p, R1n, Rdac1p and Rdac1n as four 25 kOhm units each in one row, ABCD DCBA ABCD DCBA, with two grounded dummies at each end. C1 (31.25 pF a side, 1.25 times the derived 25 pF) as a 2 x 4 array of 72.12 um units, ABBA over BAAB. DAC1 switches mirrored about their own axis next to the Rdac1 units |
-| ota1 | 62,414 um2 (300.5 x 207.7 um) | Input pair as a common-centroid quad with end dummies, tails and loads interdigitated, Rs, Rz and CM sense resistors side by side in one orientation, Cc pair side by side |
-| integrator1 | 180,279 um2 (642.6 x 280.6 um) | Both leaves and the channel |
+![integrator2 layout](doc/figures/integrator2_layout.png)
 
-Magic extracts every finger of a transistor as a device of its own, 335 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates that netlist. At tt the merged and the unmerged netlist give OTA1 3.18 and 3.17 MHz, 87.4 and 85.8 degrees of phase margin, and 64.7 and 65.7 degrees of CM margin (ota1_loop, the unmerged figures from a run before the sinks were raised).
+| Cell | Size | Area | cap_cmim | Matching |
+|---|---|---|---|---|
+| rcdac1 | 326.1 x 258.2 um | 84,207 um2 | 41,610 um2 (49.4%) | R1p, R1n, Rdac1p and Rdac1n as four 25 kOhm units each in one row, ABCD DCBA ABCD DCBA, two grounded dummies at each end. C1 (31.25 pF a side) as a 2 x 4 array of 72.12 um units, ABBA over BAAB, the links of both halves on the same layers. DAC1 switches mirrored about their own axis |
+| ota1 | 302.0 x 237.3 um | 71,665 um2 | 1,874 um2 (2.6%) | Drawn as two mirrored halves, every wire of one half with a mirrored twin. Input pair as a common-centroid quad with end dummies, tails (ten units a side), loads and control loads in common centroid, each pair of nets on neighbouring tracks between vss shields |
+| integrator1 | 653.1 x 272.3 um | 177,847 um2 | 43,484 um2 (24.5%) | Summing nodes and outputs cross the channel straight, mirrored |
+| rcdac2 | 357.8 x 81.0 um | 28,991 um2 | 8,314 um2 (28.7%) | R2, Rdac2 and Rh as 2, 10 and 12 equal series units a side, each resistor centred in one row of 48 units with two grounded dummies at each end. C2 (3.125 pF a side) as an ABBA row of four 45.59 um units. NRZ and HRZ switches mirrored about their own axis, the hz pair on it |
+| ota2 | 151.8 x 102.1 um | 15,499 um2 | 787 um2 (5.1%) | Input pair as a common-centroid quad with end dummies, tails ABBA, fixed and CM loads in one nested ABBA row |
+| integrator2 | 517.6 x 111.4 um | 57,643 um2 | 9,101 um2 (15.8%) | Both leaves side by side, no DAC or HRZ wire across the summing nodes |
+| bias | 73.4 x 51.3 um | 3,762 um2 | none | K row K K N K K, cascode and PMOS mirror rows in common centroid, Rb as three series units |
 
-Schematic against extracted at the release, with C1 at its derived 25 pF, each from the run named. The schematic runs are `signoff sim signoff/jessdm.toml BENCH --corner CORNER --schematic` on the same design, with no wire estimate in OTA1 or rcdac1.
+Areas are the cells' boxes, as `signoff run` reports them, and cap_cmim the MIM area read from the GDS. The three blocks take 239,252 um2 as drawn, more than the 0.20 mm2 that the whole macro may take, so the macro's floorplan must compact integrator1 (a third of its box holds no shape).
+
+The symmetry of the first integrator is checked on its extracted netlist: `make pairs` compares, for every pair of mirrored nets, the wire capacitance to every third net, to that net's mirror and in total, and fails on any difference over 2 fF (0 of 576 over; the worst, sum1p and sum1n in total, 283.95 and 285.64 fF). It also reads the centroids of OTA1's input pair, tails and loads from the GDS and fails when the two sides' centroids differ (0.000 um apart as drawn). `make check` runs it after the extraction.
+
+Magic extracts every finger of a transistor as a device of its own, 335 in OTA1, which made the whole modulator run three times slower. `make extract` merges the parallel fingers back into one kit device each (`python3 -m jessdm.fingers`), with the summed widths and junction areas and every extracted capacitor kept, and the models configuration simulates those netlists for ota1, rcdac1, ota2, rcdac2 and bias. No testbench reads a device inside a drawn leaf: the OTA output and bias currents are sensed by 0 V sources at the leaves' ports in bench-side parents (`benches/integrator1_sensed.sp`, `benches/integrator2_sensed.sp`).
+
+Schematic against extracted on the present design, each from one run of `signoff sim signoff/jessdm.toml BENCH --corner CORNER`, with `--schematic` for the schematic column. The integrator2 configuration reads OTA2's GBW with integrator2 extracted whole, fingers apart: 2.61, 3.13 and 3.78 MHz.
 
 | Figure | Corner | Schematic | Extracted |
 |---|---|---|---|
-| OTA1 GBW (ota1_loop) | slow_cold, tt, fast_hot | 2.61, 3.20, 3.87 MHz | 2.60, 3.18, 3.84 MHz |
-| OTA1 phase margin (ota1_loop) | slow_cold, tt, fast_hot | 88.1, 85.9, 82.3 deg | 89.4, 87.4, 84.0 deg |
-| OTA1 CM phase margin (ota1_loop) | slow_cold, tt, fast_hot | 61.9, 63.7, 67.1 deg | 62.5, 64.7, 68.1 deg |
-| Input-referred noise (integrator1_noise) | slow_cold, tt, fast_hot | 29.5, 32.4, 35.7 uVrms | 29.5, 32.4, 35.7 uVrms |
-| Peak v_sum1 (modulator_dc, +0.75 FS) | slow_cold, tt, fast_hot | 37.7, 37.6, 41.3 mV (before the DAC logic was mended) | 40.3, 40.4, 44.0 mV |
-| Power (modulator_dc, +/-0.5 FS) | tt | 166.3 uW | 166.3 to 166.4 uW |
+| OTA1 GBW (ota1_loop) | slow_cold, tt, fast_hot | 2.615, 3.203, 3.853 MHz | 2.591, 3.170, 3.810 MHz |
+| OTA1 phase margin (ota1_loop) | slow_cold, tt, fast_hot | 87.6, 85.4, 81.7 deg | 87.7, 85.6, 82.0 deg |
+| OTA1 CM phase margin (ota1_loop) | slow_cold, tt, fast_hot | 60.3, 62.3, 65.8 deg | 60.8, 62.9, 66.3 deg |
+| Input-referred noise (integrator1_noise) | slow_cold, tt, fast_hot | 29.83, 32.68, 35.84 uVrms | 29.85, 32.69, 35.85 uVrms |
+| OTA2 GBW (ota2_loop) | slow_cold, tt, fast_hot | 2.698, 3.246, 3.950 MHz | 2.664, 3.201, 3.890 MHz |
+| OTA2 phase margin (ota2_loop) | slow_cold, tt, fast_hot | 101.0, 100.7, 100.4 deg | 100.4, 100.1, 99.8 deg |
+| OTA2 CM phase margin (ota2_loop) | slow_cold, tt, fast_hot | 80.5, 79.4, 78.5 deg | 77.3, 75.3, 73.7 deg |
+| Bias start-up (bias_startup) | slow_cold, tt, fast_hot | 2.37, 1.71, 2.65 us | 2.15, 1.47, 2.68 us |
+| Bias supply current and power (bias_startup) | slow_cold, tt, fast_hot | 2.168, 3.107, 4.497 uA | 2.168, 3.107, 4.496 uA (2.34, 3.73, 5.94 uW) |
+
+The bias start-up is the last exit of either output from a 2% band after the supply ramp, read on the slow tail that follows the start-up kick, so it moves by up to 0.8 us between equivalent netlists while the final current agrees within 0.01% (design notes, Bias layout).
 
 ## Transistor spectrum
 
@@ -151,10 +166,12 @@ The present design's rows are power means over three runs whose clock's first ed
 The project needs ngspice 45, KLayout, Magic, Verilator, Icarus Verilog, Yosys and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine. The plot scripts under `runs/` need matplotlib, which CI does not install. Only a last line of `SIGNOFF PASS` from `signoff run` on each configuration in `signoff/` is signed off.
 
 ```
-make layout         # ota1, rcdac1 and integrator1 into build/gds
-make extract        # their extracted netlists, fingers merged, into build/extracted
+make layout         # every drawn cell into build/gds
+make extract        # the drawn leaves' extracted netlists, fingers merged, into build/extracted
+make pairs          # mirrored-pair capacitance of the extracted integrator1 and OTA1's centroids
+make snapshot       # the layout figures of integrator1 and integrator2
 make modulator      # the whole modulator at typical: density, swings, power and CPU time
-make check          # pytest, then signoff run on signoff/integrator1.toml and signoff/jessdm.toml, then the open items
+make check          # pytest, make pairs, then signoff run on every configuration in signoff/, then the open items
 make crossings      # each block's shortest testbench at the crossings, outside CI
 make model          # the behavioural model into build/model
 make decimator      # decimator bench, reset test and flow, outside signoff
@@ -162,9 +179,9 @@ make yardstick      # the release's modulator_dc deck at tt and +0.5 FS, built f
 make runtime        # the yardstick and the present deck side by side, and the present run in yardsticks
 ```
 
-`make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-peak` runs tt at -3 dBFS, `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`, and `make skew-load` runs loop_delay at the three corners on a copy with 180 fF added on d and on db by `runs/dac_load.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, in-band noise, HD2 and HD3 of a record of 0/1 or +1/-1 bits, one a line, whose header line `# bits N tone_bin K` states its length and tone bin (or give `--length` and `--tone-bin`); a record that disagrees with its header, mixes the two alphabets or puts the tone outside bins 3 to N/128 - 1 fails with a message. `python3 -m jessdm.model search --params P [--set NAME=VALUE] [--scale NAME=FACTOR]` runs the peak search of `model_sndr` on changed parameters, for a what-if. The one-off runs of the design notes (solver settings, rppd voltages, comparator static current) have their configurations under `runs/`.
+`make spectrum` runs the whole modulator with a sine input at tt, slow_cold and fast_hot, one core a corner, through `runs/spectrum.toml`, which CI does not run. Each corner takes over an hour. `make spectrum-peak` runs tt at -3 dBFS, `make spectrum-nohrz` runs tt on a copy of the project under `build/nohrz` with the HRZ path tied off by `runs/nohrz.patch`, and `make skew-load` runs loop_delay at the three corners on a copy with 180 fF added on d and on db by `runs/dac_load.patch`. `python3 -m jessdm.spectrum BITS` prints the SNDR, in-band noise, HD2 and HD3 of a record of 0/1 or +1/-1 bits, one a line, whose header line `# bits N tone_bin K` states its length and tone bin (or give `--length` and `--tone-bin`); a record that disagrees with its header, mixes the two alphabets or puts the tone outside bins 3 to N/128 - 1 fails with a message. `python3 -m jessdm.model search --params P [--set NAME=VALUE] [--scale NAME=FACTOR]` runs the peak search of `model_sndr` on changed parameters, for a what-if. The one-off runs of the design notes (solver settings, rppd voltages, comparator static current) have their configurations under `runs/`. They ran on the design of their day: the solver-settings decks of `runs/stops.toml` read OTA2's device currents, which only its schematic has now, so they run with `--schematic`.
 
-`make check` is the project's test command and is what `.ci/run` calls; it prints each configuration's CPU and wall time, and `.ci/run` prints its own wall time and the CPU time of all it ran. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
+`make check` is the project's test command and is what `.ci/run` calls. It runs the configurations side by side with `signoff run -j` shares that add up to the machine's cores, `signoff/jessdm.toml` on all but two and the drawn blocks' configurations one after another on those two, because each run otherwise takes every core and its time-outs are wall-clock. It prints each configuration's CPU and wall time, and `.ci/run` prints its own wall time and the CPU time of all it ran. `make bench BENCH=ota1_loop CORNER=slow_cold` runs one testbench at one corner, and `make coefficients` prints the loop coefficients and element values.
 
 Open items stand in `signoff/pending`, one row each, with the reason and the best figure so far.
 
@@ -173,12 +190,12 @@ Open items stand in `signoff/pending`, one row each, with the reason and the bes
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a file |
-| layout/ | klayout.db script that draws ota1, rcdac1 and integrator1, and the script of the layout figure |
+| layout/ | One klayout.db script a drawn block (integrator1, integrator2, bias), the drawing primitives they share, and the script of the layout figures |
 | benches/ | Plain ngspice testbenches, one per bench of the configurations, and modulator_sine for runs/spectrum.toml |
-| jessdm/ | Coefficient derivation, the post-processing of the testbenches, the SNDR of a bit stream, the finger merge of extracted netlists, the block runs, the model driver and its benches, the SNDR budget and the decimator's reference (Python) |
+| jessdm/ | Coefficient derivation, the post-processing of the testbenches, the SNDR of a bit stream, the finger merge of extracted netlists, the mirrored-pair and centroid checks of the drawn first integrator, the block runs, the model driver and its benches, the SNDR budget and the decimator's reference (Python) |
 | model/ | Real-number SystemVerilog model of the loop and its Verilator harness |
 | rtl/, flow/ | Sinc3 decimator with its Verilator and Icarus benches, and its OpenROAD flow script and constraints |
 | tests/ | pytest, with cases/ (inputs written for the tests) and faults/ (deliberate test bug patches) |
-| signoff/ | jessdm.toml and integrator1.toml, the locked limits copies, and pending |
+| signoff/ | jessdm.toml and the drawn blocks' configurations (integrator1, integrator2, bias), the locked limits copies, and pending |
 | runs/ | Configurations, decks, patches and scripts of the runs outside CI (crossings, spectrum, solver settings, the DAC load, rppd voltages, comparator static current, bit comparison) and the plot scripts of the datasheet's figures |
 | doc/ | Datasheet with its SNDR budget, design review table, design notes, crossings and figures |
