@@ -40,7 +40,7 @@ rinn inn_source inn 50
 
 * second integrator with the loop probe between ota2 and c2
 xbias ibias1 ibias2 vdd 0 bias
-xota2 sum2p sum2n x2p x2n ota2_cm ibias2 vdd 0 ota2
+xota2 sum2p sum2n x2p x2n ota2_cm ibias2 vdd 0 vdd vdd 0 0 ota2
 xrcdac2 inp inn sum2p sum2n feedbackp feedbackn vrefp vrefn d db hp hpb hn hnb hz hzb vdd 0 rcdac2
 vprobep x2p feedbackp dc 0 ac 0
 vproben x2n feedbackn dc 0 ac 0

@@ -41,7 +41,7 @@ rinn inn_source inn 50
 
 * second integrator, c2 current sensed at the ota2 outputs
 xbias ibias1 ibias2 vdd 0 bias
-xota2 sum2p sum2n x2p x2n vcm ibias2 vdd 0 ota2
+xota2 sum2p sum2n x2p x2n vcm ibias2 vdd 0 vdd vdd 0 0 ota2
 xrcdac2 inp inn sum2p sum2n capp capn vrefp vrefn d db hp hpb hn hnb hz hzb vdd 0 rcdac2
 vcapp x2p capp 0
 vcapn x2n capn 0

@@ -434,8 +434,8 @@ def draw_rcdac2(layout):
 
 OTA2_DEVICES = {
     # name: kind, w, l, ng, drain, gate, source
-    "msp": ("nmos", 40, 2, 20, "voutp", "ibias", "vss"),
-    "msn": ("nmos", 40, 2, 20, "voutn", "ibias", "vss"),
+    "msp": ("nmos", 40, 2, 20, "voutp", "ibias", "vss_outp"),
+    "msn": ("nmos", 40, 2, 20, "voutn", "ibias", "vss_outn"),
     "mbias": ("nmos", 4, 2, 2, "ibias", "ibias", "vss"),
     "mpsink": ("nmos", 4, 2, 2, "pbias", "ibias", "vss"),
     "mtp1": ("nmos", 3, 2, 1, "source_p", "ibias", "vss"),
@@ -459,8 +459,8 @@ OTA2_DEVICES = {
     "mcn1": ("pmos", 0.5, 2, 1, "drain_n", "cm_ctrl", "vdd"),
     "mcn2": ("pmos", 0.5, 2, 1, "drain_n", "cm_ctrl", "vdd"),
     "mpbias": ("pmos", 4, 4, 4, "pbias", "pbias", "vdd"),
-    "mop": ("pmos", 12, 0.5, 2, "voutp", "drain_p", "vdd"),
-    "mon": ("pmos", 12, 0.5, 2, "voutn", "drain_n", "vdd"),
+    "mop": ("pmos", 12, 0.5, 2, "voutp", "drain_p", "vdd_outp"),
+    "mon": ("pmos", 12, 0.5, 2, "voutn", "drain_n", "vdd_outn"),
     "mdr": ("pmos", 1, 2, 1, "cm_ref", "cm_ref", "vdd"),
     "mdc": ("pmos", 1, 2, 1, "cm_ctrl", "cm_ctrl", "vdd"),
 }
@@ -510,7 +510,7 @@ def draw_ota2(layout, port_y):
     # nmos region: sinks, then tails and bias, then the input quad with the cm pair
     nmos_bottom = 2.0
     n1 = row(["msp"], 3.2)
-    wiring.channel("1", ["voutp", "ibias", "vss"], 7.9)
+    wiring.channel("1", ["voutp", "ibias", "vss_outp", "vss_outn"], 7.9)
     n2 = row(["msn"], 11.4)
     wiring.channel("2", ["voutn", "ibias", "vss"], 15.7)
     tails = ["mtp1", "mtn1", "mtn2", "mtp2"]
@@ -531,7 +531,8 @@ def draw_ota2(layout, port_y):
     n5 = row(["dummy#3", "min2", "mip2", "dummy#4"], 49.0)
     wiring.channel("5", ["drain_p", "drain_n", "vinp", "vinn"], 56.6)
     nmos_top = 60.2
-    connect(n1, None, "1")
+    # the sinks' sources stay off the tap ring, on supply ports of their own
+    connect(n1, "1", "1")
     connect(n2, "1", "2")
     connect(n3, "2", "3")
     connect(n4, "3", "4")
@@ -540,11 +541,11 @@ def draw_ota2(layout, port_y):
     # pmos region: both first-stage loads in one nested abba row, then the second stage and the diodes
     pmos_bottom = 63.7
     p1 = row(["mcp1", "mcn1", "mlp1", "mln1", "mln2", "mlp2", "mcn2", "mcp2"], 64.9)
-    wiring.channel("6", ["drain_p", "drain_n", "pbias", "cm_ctrl", "vdd"], 69.0)
-    p2 = row(["mdr", "mop", "mon", "mdc"], 74.2)
-    p2.update(row(["mpbias"], 74.2, start=left + 1.0))
-    wiring.channel("7", ["voutp", "voutn", "drain_p", "drain_n", "cm_ref", "cm_ctrl", "pbias"], 82.8)
-    pmos_top = 89.4
+    wiring.channel("6", ["drain_p", "drain_n", "pbias", "cm_ctrl", "vdd", "vdd_outp", "vdd_outn"], 69.0)
+    p2 = row(["mdr", "mop", "mon", "mdc"], 76.2)
+    p2.update(row(["mpbias"], 76.2, start=left + 1.0))
+    wiring.channel("7", ["voutp", "voutn", "drain_p", "drain_n", "cm_ref", "cm_ctrl", "pbias"], 84.8)
+    pmos_top = 91.4
     connect(p1, None, "6")
     connect(p2, "6", "7")
 
@@ -554,7 +555,7 @@ def draw_ota2(layout, port_y):
     drawing.rect("nwell", left - TAP - 0.5, pmos_bottom - TAP - 0.5, right + TAP + 0.5, pmos_top + TAP + 0.5)
     # a tap bar across the middle of the nmos region, because the quad lies beyond the latch-up distance of the ring
     drawing.place(drawing.pcell("ptap1", w="%.3fu" % (right - left - 1.0), l="0.6u"), left + 0.5, 26.0)
-    for channel in ("1", "2", "3", "4"):
+    for channel in ("2", "3", "4"):
         y = wiring.tracks[(channel, "vss")][0]
         drawing.via_stack("metal1", "metal3", left - TAP / 2, y)
         wiring.reach(channel, "vss", left - TAP / 2)
@@ -616,13 +617,15 @@ def draw_ota2(layout, port_y):
     # spines on metal4, each pair mirrored about the axis
     offsets = {"drain_p": -2, "drain_n": 2, "source_p": -4, "source_n": 4, "vinp": -6, "vinn": 6,
                "voutp": -8, "voutn": 8, "cm_sense": -10, "cm_ref": 10, "cm_ctrl": -12, "pbias": 12,
-               "ibias": -14, "vcm": 14, "vdd": 16}
+               "ibias": -14, "vcm": 14, "vdd": 16, "vss_outp": -18, "vss_outn": 18,
+               "vdd_outp": -20, "vdd_outn": 20}
     south = 0.0
+    south_ports = ("ibias", "vcm", "vdd", "vss_outp", "vss_outn", "vdd_outp", "vdd_outn")
     for net, offset in offsets.items():
         x = centre + offset
-        low = south + 0.5 if net in ("ibias", "vcm", "vdd") else port_y.get(net)
+        low = south + 0.5 if net in south_ports else port_y.get(net)
         wiring.spine(net, x, low=low, high=port_y.get(net))
-        if net in ("ibias", "vcm", "vdd"):
+        if net in south_ports:
             drawing.via("via3", x, south + 0.5, 0.19, "metal3", "metal4", 0.1)
             drawing.port(net, "metal3", x - 0.5, south, x + 0.5, south + 1.0)
         if net in port_y:
@@ -676,7 +679,7 @@ def draw_integrator2(layout, ota2, rcdac2):
     # supplies: both leaves' pads joined under the block, vdd on one strap and vss on the other
     bottom = min(0.0, ota2_y)
     straps = {"vdd": bottom - 4.0, "vss": bottom - 6.0}
-    right = east("vdd").x + 1.0
+    right = max(east(net).x for net in ("vdd", "vdd_outp", "vdd_outn", "vss_outp", "vss_outn")) + 1.0
     for net, y in straps.items():
         drawing.hwire("metal3", west(net).x - 1.0, right, y, 1.0)
         pad = west(net)
@@ -687,6 +690,13 @@ def draw_integrator2(layout, ota2, rcdac2):
         drawing.via("via3", pad.x, y, 0.19, "metal3", "metal4", 0.1)
         drawing.via("via3", pad.x, pad.y, 0.19, "metal3", "metal4", 0.1)
         drawing.port(net, "metal3", west(net).x - 1.0, y - 0.5, west(net).x, y + 0.5)
+
+    # ota2's output stage takes its supplies from the straps through ports of its own
+    for net, strap in (("vdd_outp", "vdd"), ("vdd_outn", "vdd"), ("vss_outp", "vss"), ("vss_outn", "vss")):
+        pad = east(net)
+        drawing.vwire("metal4", pad.x, straps[strap] - 0.3, pad.y, 0.4)
+        drawing.via("via3", pad.x, straps[strap], 0.19, "metal3", "metal4", 0.1)
+        drawing.via("via3", pad.x, pad.y, 0.19, "metal3", "metal4", 0.1)
 
     # ports of the block on the leaves' pads
     for name in ("vinp", "vinn", "vrefp", "vrefn", "d", "db", "hp", "hpb", "hn", "hnb", "hz", "hzb"):
@@ -702,6 +712,6 @@ def draw_integrator2(layout, ota2, rcdac2):
 if __name__ == "__main__":
     layout = new_layout()
     rcdac2 = draw_rcdac2(layout)
-    ota2 = draw_ota2(layout, {"vinn": 4.5, "voutp": 12.5, "voutn": 65.0, "vinp": 76.0})
+    ota2 = draw_ota2(layout, {"vinn": 4.5, "voutp": 12.5, "voutn": 65.0, "vinp": 78.0})
     integrator2 = draw_integrator2(layout, ota2, rcdac2)
     write_cells(layout, [ota2, rcdac2, integrator2])

@@ -51,7 +51,7 @@ binjectn xota2.drain_n 0 i = 1e-6*v(holding)
 
 * second integrator
 xbias ibias1 ibias2 vdd 0 bias
-xota2 sum2p sum2n x2p x2n vcm ibias2 vdd 0 ota2
+xota2 sum2p sum2n x2p x2n vcm ibias2 vdd 0 vdd vdd 0 0 ota2
 xrcdac2 inp inn sum2p sum2n x2p x2n vrefp vrefn d db hp hpb hn hnb hz hzb vdd 0 rcdac2
 csum2p sum2p 0 10f
 csum2n sum2n 0 10f

@@ -1,6 +1,6 @@
 * ota2 two-stage miller ota of the second integrator
 
-.subckt ota2 vinp vinn voutp voutn vcm ibias vdd vss
+.subckt ota2 vinp vinn voutp voutn vcm ibias vdd vss vdd_outp vdd_outn vss_outp vss_outn
 
 * bias mirror
 * 1 uA from the bias block, 2 um fingers like every nmos mirror device here
@@ -47,12 +47,14 @@ xmcn1 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 xmcn2 drain_n cm_ctrl vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 
 * second stage
+* sources on supply ports of their own, which the parent joins to vdd and vss, so that a
+* bench can read the output stage's currents at the ports; bulks stay on vdd and vss
 * 10 uA per side, Vsg near 0.45 V
-xmop voutp drain_p vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
-xmon voutn drain_n vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xmop voutp drain_p vdd_outp vdd sg13_lv_pmos w=12u l=0.5u ng=2
+xmon voutn drain_n vdd_outn vdd sg13_lv_pmos w=12u l=0.5u ng=2
 * 10 uA sinks, 1.2 times the 5.5 uA peak load at slow_cold
-xmsp voutp ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
-xmsn voutn ibias vss vss sg13_lv_nmos w=40u l=2u ng=20
+xmsp voutp ibias vss_outp vss sg13_lv_nmos w=40u l=2u ng=20
+xmsn voutn ibias vss_outn vss sg13_lv_nmos w=40u l=2u ng=20
 
 * miller compensation
 * 0.56 pF, sets 3.2 MHz with the degenerated gm and the drawn block's wiring
