@@ -58,7 +58,7 @@ save v(clk) v(dout) v(xdut.d) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(supply) v(refp_source) v(refn_source) v(cm_source)
 + i(vsupply) i(vrefp_source) i(vrefn_source) i(vcm_source)
 + i(v.xdut.xint1.vout1p) i(v.xdut.xint1.vout1n) i(v.xdut.xint1.vbias1)
-+ i(v.xdut.xint2.vout2p) i(v.xdut.xint2.vout2n) i(v.xdut.xint2.vbias2)
++ i(v.xdut.xint2.vsource2p) i(v.xdut.xint2.vsource2n) i(v.xdut.xint2.vsink2p) i(v.xdut.xint2.vsink2n)
 tran 5n 35.3u
 
 let x1 = v(xdut.x1p) - v(xdut.x1n)
@@ -75,10 +75,10 @@ let vhrz = v(xdut.xint2.xrcdac2.hrzp) - v(xdut.xint2.sum2p) - v(xdut.xint2.xrcda
 let iout1p = i(v.xdut.xint1.vout1p)
 let iout1n = i(v.xdut.xint1.vout1n)
 let ibias1 = i(v.xdut.xint1.vbias1)
-let iout2p = i(v.xdut.xint2.vout2p)
-let iout2n = i(v.xdut.xint2.vout2n)
-* ota2's sinks are 40 um against the 4 um of its bias diode
-let isink2 = 10*i(v.xdut.xint2.vbias2)
+* ota2's output current of a side is its pmos source current less its sink's
+let iout2p = i(v.xdut.xint2.vsource2p) - i(v.xdut.xint2.vsink2p)
+let iout2n = i(v.xdut.xint2.vsource2n) - i(v.xdut.xint2.vsink2n)
+let isink2 = i(v.xdut.xint2.vsink2p)
 wrdata modulator.txt clk dout x1 x2 vsum1 vsum2 drive power vdac2 vhrz iout1p iout1n iout2p iout2n ibias1 isink2
 inventory
 rusage all
