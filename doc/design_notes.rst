@@ -765,7 +765,25 @@ Stale extracted netlist refused
    After Cc changed in the schematic alone, ``signoff sim`` refused ``build/extracted/ota2_merged.spice`` as no extraction of the cell (xccp area 368.64 against 352.69 um2). The layout constant and the schematic change together, and ``make extract`` is run before every simulation.
 
 OTA2 sink margin read at its ports
-   The drawn OTA2 has no named devices, so modulator_dc reads its output current through 0 V sources at its ports in ``benches/integrator2_sensed.sp`` and its sink as 10 times the current into its ibias port, as for OTA1. At tt the margin reads 0.32 to 0.35 against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The sink bias reads 9.91 uA, but the port current peaks at 26 to 31 uA about 0.4 ns after each clock rise, which is the comparator's kickback at x2. The earlier probes read the drain currents of the output devices (1.66 at slow_cold), which see this charge only after the capacitance at OTA2's output node has taken it up, so the two readings are of different currents. The schematic read at its ports gives 0.28 at tt and +0.75 FS (``--schematic --at vin_fs=0.75``), so the layout is not the cause. Read through a first-order low-pass, the same record gives a margin of 1.51, 2.00, 2.48 and 3.20 for 0.5, 1, 2 and 5 ns, so no time constant gives a figure that can stand for the device current. The row is open in ``signoff/pending``.
+   The drawn OTA2 has no named devices. modulator_dc first read its output current through 0 V sources at its output ports and its sink as 10 times the current into its ibias port, as for OTA1, and the margin read 0.32 to 0.35 at tt against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The output port current carries the comparator's kickback at x2, 26 to 31 uA peaks within 0.4 ns after each clock rise and about 21 uA after each fall, nearly all of it common-mode, which the output node's capacitance supplies and the output devices never see. On the schematic at tt and +0.75 FS (one run) the device probes read a peak output current of 8.85 uA (p side) and 7.71 uA (n side) and a mean sink current of 11.91 uA, a margin of 1.35, while the port reading gave 0.28. First-order low-pass filters of the port current gave 1.51 to 3.20 for 0.5 to 5 ns, so no filter stands for the device current.
+
+   The output stage now has supply ports of its own. The sources of xmop and xmon are on vdd_outp and vdd_outn and those of the sinks xmsp and xmsn on vss_outp and vss_outn, while their bulks stay on vdd and vss. In the layout the sinks' sources rise to two tracks of their own instead of the tap ring, the PMOS sources take two new tracks under the second-stage row, which moves up 2 um inside the same cell box, and each of the four nets reaches a port at OTA2's south edge on a Metal4 spine. integrator2 joins them to its vdd and vss straps, so its ports are unchanged. In ``benches/integrator2_sensed.sp`` a 0 V source sits between vdd or vss and each of the four ports. The output current of a side is its PMOS source current less its sink's source current, and the sink bias is the p side's sink source current.
+
+   This reading no longer counts the output node's capacitance, but it does count the output devices' gate-source capacitances. The kickback moves the sinks' shared gate (ibias) and the PMOS gates (the Miller nodes), and each gate-source capacitance returns that displacement current through the device's source. The two errors have the same sign in the output current. On the schematic at tt and +0.75 FS (a copy of modulator_dc that also saved the device probes, ``--schematic --at vin_fs=0.75``, one run) the means agree to 1 nA (PMOS p 12.003 uA, sink p 11.868 uA), but the source currents differ from the device currents by up to 5.2 uA, only within 0.1 to 0.3 ns after each clock rise and 0.2 to 0.5 ns after each fall. The port reading peaks at 11.33 uA (p) and 12.56 uA (n) against 8.85 and 7.72 uA from the probes, a margin of 0.95 against 1.34. Read with the PMOS at its port and the sink from its probe the margin is 1.22, and the other way round 1.42. In the extracted leaf the wiring at the outputs and on ibias takes up part of the kick. The same comparison on the extracted netlist (the copy probing the extracted devices by their numbers, tt, +0.75 FS, one run) reads 1.40 at the ports against 2.08 from the devices (peaks 7.14 and 8.45 uA at the ports, 5.71 and 4.63 uA in the devices, sink 11.86 uA), so there the port reading understates the margin.
+
+   Each figure below is from one ``signoff sim signoff/jessdm.toml modulator_dc --corner CORNER -j 1``, which runs every input of the bench, with ota2 and rcdac2 extracted. Every port reading peaks 0.14 to 0.24 ns after a clock rise or about 0.5 ns after a fall.
+
+   ================  ===============  ===============  ===============  ================================
+   Corner            -0.5 FS          +0.5 FS          +0.75 FS         Sink bias, peak output current
+   ================  ===============  ===============  ===============  ================================
+   slow_cold         1.82             1.83             1.79             7.9 to 8.1 uA, 4.4 to 4.5 uA
+   tt                1.41             1.42             1.40             11.7 to 11.9 uA, 8.3 to 8.5 uA
+   fast_hot          1.07             1.06             1.07             17.2 to 17.5 uA, 16.0 to 16.4 uA
+   ================  ===============  ===============  ===============  ================================
+
+   At -0.75 and 0 FS the margin reads 1.73 and 1.97 at slow_cold, 1.37 and 1.51 at tt and 1.04 and 1.10 at fast_hot. The row is met at slow_cold and tt and missed at fast_hot, where the port current peaks at 16.0 to 16.4 uA about 0.14 ns after a clock rise and no device reading was taken, so it stays open in ``signoff/pending``. The next step is a quieter sink gate at the clock edges, for example a bypass capacitor from ibias to vss inside OTA2, which takes the sinks' share of the kick to vss instead of through their sources. It has not been tried.
+
+   With the new ports, ota2_loop reads a GBW of 2.665, 3.202 and 3.879 MHz, a phase margin of 100.4, 100.1 and 99.8 deg and a CM phase margin of 77.3, 75.3 and 73.7 deg, and ota2_linear 141.2, 198.0 and 280.2 mV, at slow_cold, tt and fast_hot extracted (``signoff sim signoff/jessdm.toml ota2_loop ota2_linear --corner CORNER -j 1``). The schematic reads 2.699, 3.247 and 3.940 MHz, 101.0, 100.7 and 100.4 deg, 80.5, 79.4 and 78.5 deg, and 141.2, 198.0 and 280.3 mV. ``signoff run signoff/integrator2.toml -j 1`` passes DRC, LVS, pex and the row ota2_gbw (2.61 to 3.77 MHz, integrator2 extracted whole), and OTA2's cell box is unchanged at 151.8 by 102.1 um.
 
 Summing and Miller nodes not yet balanced
    integrator2 extracted whole carries 72.0 fF on sum2p against 78.2 fF on sum2n, and 38.0 fF on OTA2's drain_p against 42.6 fF on drain_n. The x2 outputs agree within 0.6 fF (117.1 and 116.5 fF). The C2 straps are mirrored about the capacitor row, but vgn reaches its strap down a 60 um TopMetal1 riser where vgp rises 5 um, and OTA2's spines are mirrored about its axis while its channel tracks are not.
