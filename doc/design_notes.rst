@@ -781,7 +781,7 @@ OTA2 sink margin read at its ports
    fast_hot          1.07             1.06             1.07             17.2 to 17.5 uA, 16.0 to 16.4 uA
    ================  ===============  ===============  ===============  ================================
 
-   At -0.75 and 0 FS the margin reads 1.73 and 1.97 at slow_cold, 1.37 and 1.51 at tt and 1.04 and 1.10 at fast_hot. The row is met at slow_cold and tt and missed at fast_hot, where the port current peaks at 16.0 to 16.4 uA about 0.14 ns after a clock rise and no device reading was taken, so it stays open in ``signoff/pending``. The next step is a quieter sink gate at the clock edges, for example a bypass capacitor from ibias to vss inside OTA2, which takes the sinks' share of the kick to vss instead of through their sources. It has not been tried.
+   At -0.75 and 0 FS the margin reads 1.73 and 1.97 at slow_cold, 1.37 and 1.51 at tt and 1.04 and 1.10 at fast_hot. The row is met at slow_cold and tt and missed at fast_hot, where the port current peaks at 16.0 to 16.4 uA about 0.14 ns after a clock rise, so it stays open in ``signoff/pending``. The copy that probes the extracted devices reads 2.23 from the devices against 1.06 at the ports at fast_hot and +0.5 FS (peaks 7.79 and 6.86 uA in the devices, 15.37 and 16.40 uA at the ports, sink 17.39 uA, one run), so the output devices keep their margin and the reading misses. With an ideal 2 pF from ibias to vss added to that copy's sensed parent (a one-off test, not part of the design) the ports read 1.42 and the devices 2.30, which supports the cause above. The next step is such a bypass capacitor drawn inside OTA2, which takes the sinks' share of the kick to vss instead of through their sources, with its area and its effect on the bias line's settling checked.
 
    With the new ports, ota2_loop reads a GBW of 2.665, 3.202 and 3.879 MHz, a phase margin of 100.4, 100.1 and 99.8 deg and a CM phase margin of 77.3, 75.3 and 73.7 deg, and ota2_linear 141.2, 198.0 and 280.2 mV, at slow_cold, tt and fast_hot extracted (``signoff sim signoff/jessdm.toml ota2_loop ota2_linear --corner CORNER -j 1``). The schematic reads 2.699, 3.247 and 3.940 MHz, 101.0, 100.7 and 100.4 deg, 80.5, 79.4 and 78.5 deg, and 141.2, 198.0 and 280.3 mV. ``signoff run signoff/integrator2.toml -j 1`` passes DRC, LVS, pex and the row ota2_gbw (2.61 to 3.77 MHz, integrator2 extracted whole), and OTA2's cell box is unchanged at 151.8 by 102.1 um.
 
