@@ -82,7 +82,7 @@ The design checks of the project's own configuration, from the same two runs:
 | Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 1.00 dB | 1.00 dB | |
 | Model tone at -6 dBFS over the integrators' block runs, timing at design values | at least 62 dB | | 68.6 to 69.5 dB | fast_hot |
 
-OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated.
+OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated. OTA2's output stage has supply ports of its own a side, so that its sink and output currents are read at the drawn leaf's ports as the sources' currents. Those currents also carry the comparator's kickback through the output devices' gate-source capacitances within about 0.5 ns of each clock edge, so the margin reads low against the devices' own currents (1.40 at the ports against 2.08 from the devices of the same extracted run at tt and +0.75 FS), and it misses 1.2 at fast_hot (design notes, OTA2 sink margin read at its ports).
 
 ### Run time
 
@@ -135,7 +135,7 @@ Schematic against extracted on the present design, each from one run of `signoff
 | OTA1 phase margin (ota1_loop) | slow_cold, tt, fast_hot | 87.6, 85.4, 81.7 deg | 87.7, 85.6, 82.0 deg |
 | OTA1 CM phase margin (ota1_loop) | slow_cold, tt, fast_hot | 60.3, 62.3, 65.8 deg | 60.8, 62.9, 66.3 deg |
 | Input-referred noise (integrator1_noise) | slow_cold, tt, fast_hot | 29.83, 32.68, 35.84 uVrms | 29.85, 32.69, 35.85 uVrms |
-| OTA2 GBW (ota2_loop) | slow_cold, tt, fast_hot | 2.698, 3.246, 3.950 MHz | 2.664, 3.201, 3.890 MHz |
+| OTA2 GBW (ota2_loop) | slow_cold, tt, fast_hot | 2.699, 3.247, 3.940 MHz | 2.665, 3.202, 3.879 MHz |
 | OTA2 phase margin (ota2_loop) | slow_cold, tt, fast_hot | 101.0, 100.7, 100.4 deg | 100.4, 100.1, 99.8 deg |
 | OTA2 CM phase margin (ota2_loop) | slow_cold, tt, fast_hot | 80.5, 79.4, 78.5 deg | 77.3, 75.3, 73.7 deg |
 | Bias start-up (bias_startup) | slow_cold, tt, fast_hot | 2.37, 1.71, 2.65 us | 2.15, 1.47, 2.68 us |
