@@ -78,7 +78,8 @@ signoff: extract
 
 # the project's test command: the configurations side by side, the whole modulator on all cores but two
 # and the drawn blocks one after another on those two, because each run otherwise takes every core and its
-# time-outs are wall-clock; each configuration's cpu time covers signoff and every simulation it ran
+# time-outs are wall-clock; each configuration's cpu time covers signoff and every simulation it ran.
+# the two lanes are shell jobs and not make -j, whose flags the decimator flow's own make would inherit
 CORES ?= $(shell nproc)
 BLOCK_CORES := $(shell echo $$(( $(CORES) >= 4 ? 2 : 1 )))
 MODEL_CORES := $(shell echo $$(( $(CORES) > $(BLOCK_CORES) ? $(CORES) - $(BLOCK_CORES) : 1 )))
@@ -87,7 +88,10 @@ TIMED = /usr/bin/time -f "cpu time of $(1): %U s user, %S s system, %e s wall"
 
 check: test extract pairs
 	@mkdir -p build/check
-	@$(MAKE) --no-print-directory -k -j2 check-models check-blocks; status=$$?; \
+	@status=0; \
+	$(MAKE) --no-print-directory check-models & models=$$!; \
+	$(MAKE) --no-print-directory check-blocks || status=1; \
+	wait $$models || status=1; \
 	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/check/$$(basename $$config .toml).log; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

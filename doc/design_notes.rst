@@ -765,7 +765,7 @@ Stale extracted netlist refused
    After Cc changed in the schematic alone, ``signoff sim`` refused ``build/extracted/ota2_merged.spice`` as no extraction of the cell (xccp area 368.64 against 352.69 um2). The layout constant and the schematic change together, and ``make extract`` is run before every simulation.
 
 OTA2 sink margin read at its ports
-   The drawn OTA2 has no named devices. modulator_dc first read its output current through 0 V sources at its output ports and its sink as 10 times the current into its ibias port, as for OTA1, and the margin read 0.32 to 0.35 at tt against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The output port current carries the comparator's kickback at x2, 26 to 31 uA peaks within 0.4 ns after each clock rise and about 21 uA after each fall, nearly all of it common-mode, which the output node's capacitance supplies and the output devices never see. On the schematic at tt and +0.75 FS (one run) the device probes read a peak output current of 8.85 uA (p side) and 7.71 uA (n side) and a mean sink current of 11.91 uA, a margin of 1.35, while the port reading gave 0.28. First-order low-pass filters of the port current gave 1.51 to 3.20 for 0.5 to 5 ns, so no filter stands for the device current.
+   The drawn OTA2 has no named devices. modulator_dc first read its output current through 0 V sources at its output ports and its sink as 10 times the current into its ibias port, as for OTA1, and the margin read 0.32 to 0.35 at tt against 1.2 (``signoff sim signoff/jessdm.toml modulator_dc --corner tt``, ota2 and rcdac2 extracted). The output port current carries the comparator's kickback at x2, 26 to 31 uA peaks within 0.4 ns after each clock rise and about 21 uA after each fall, nearly all of it common-mode, which the output node's capacitance supplies and the output devices never see. On the schematic at tt and +0.75 FS (one run) the device probes read a peak output current of 8.85 uA (p side) and 7.71 uA (n side) and a mean sink current of 11.91 uA, a margin of 1.35, while the port reading gave 0.28. First-order low-pass filters of the port current gave 1.51 to 3.20 for 0.5 to 5 ns, so no filter stands for the device current. Read where it enters rcdac2 (0 V sources between x2 and rcdac2's output ports, a one-off copy of the deck, tt, +0.75 FS, one run each), the current peaked at 40.2 and 43.3 uA on the schematic and 56.4 and 62.1 uA extracted, because C2 carries a share of the kick from the summing-node side, so that reading was not adopted either.
 
    The output stage now has supply ports of its own. The sources of xmop and xmon are on vdd_outp and vdd_outn and those of the sinks xmsp and xmsn on vss_outp and vss_outn, while their bulks stay on vdd and vss. In the layout the sinks' sources rise to two tracks of their own instead of the tap ring, the PMOS sources take two new tracks under the second-stage row, which moves up 2 um inside the same cell box, and each of the four nets reaches a port at OTA2's south edge on a Metal4 spine. integrator2 joins them to its vdd and vss straps, so its ports are unchanged. In ``benches/integrator2_sensed.sp`` a 0 V source sits between vdd or vss and each of the four ports. The output current of a side is its PMOS source current less its sink's source current, and the sink bias is the p side's sink source current.
 
@@ -790,3 +790,9 @@ Summing and Miller nodes not yet balanced
 
 Loop-elements operating point lost at slow_cold with series units
    With R2, Rdac2 and Rh split into 2, 10 and 12 series units a side, the operating point of ``benches/loop_elements.sp`` at slow_cold no longer converges: ngspice reports a singular matrix at an internal node of an Rdac2 chain, the r3_cmc units warn of iterates beyond vmax, gmin stepping fails, and the run had not finished after 30 minutes inside model_tone (planted Rh fault) and after 5 minutes alone. The same deck with the earlier single bent resistors converges in 13 s, and with ``.options rshunt=1e12`` (as modulator_dc carries) the split design converges in 7 s with r2_ohm at 65,524.5 against 65,528.8 Ohm. The schematic with the units hangs too, so the layout is not the cause. At tt model_tone completes (69.4 dB). ``benches/loop_elements.sp`` now carries the 1 TOhm shunt, and model_tone at slow_cold completes in 50 CPU s (68.4 dB, four runs from 67.5 to 69.6 dB; ``signoff sim signoff/jessdm.toml model_tone --corner slow_cold``).
+
+Configurations side by side
+---------------------------
+
+Decimator flow broken by the caller's make flags
+   ``make check`` first ran its two lanes (``signoff/jessdm.toml`` on all cores but two, the drawn blocks' configurations on the other two) as ``$(MAKE) -k -j2 check-models check-blocks``. In a clean-clone ``.ci/run`` of f5086d8 the decimator flow then failed at once with "No rule to make target .../2_1_floorplan.sdc", and decimator_drc, decimator_setup and decimator_hold gave no value: the flow's own make inherited -j and -k through MAKEFLAGS and raced its stages. The lanes are now shell jobs, and ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow. In that run every other row was met except the open OTA2 sink margin, and the three planted faults of ``signoff/jessdm.toml`` were caught.

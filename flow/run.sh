@@ -8,6 +8,8 @@ work=$root/build/flow
 results=$work/results/ihp-sg13g2/sinc3_decimator/base
 
 export TMPDIR=/tmp
+# a caller's make flags (-j, -k) would race the flow's stages
+unset MAKEFLAGS MFLAGS MAKELEVEL
 export NUM_CORES=2
 
 rm -rf "$work"
