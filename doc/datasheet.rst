@@ -3,7 +3,7 @@ jessdm datasheet
 
 jessdm is a second-order continuous-time delta-sigma modulator with a single-bit quantizer for the sensor ADC of a microcontroller on IHP SG13G2, built from sg13_lv devices. It samples at 6.4 MHz with an oversampling ratio of 64, so the signal band is 50 kHz, and a sinc3 decimator by 64 turns its bit stream into 20-bit words at 100 kHz. Both active-RC integrators use two-stage Miller OTAs with a gain-bandwidth product of only 3.2 MHz, half the sampling rate. The loop error that such slow OTAs cause is cancelled by a half-return-to-zero (HRZ) DAC path into the second integrator, with coefficients derived for the design GBW and a loop delay of 4 ns. A constant-gm bias ties every OTA's transconductance to an rppd resistor, so GBW follows the same resistors and cap_cmim capacitors that set the integrator time constants.
 
-Unless a row says otherwise, figures are from one run of ``signoff run signoff/jessdm.toml`` on the present sources, which ended ``SIGNOFF PASS`` (47 of 47 rows, the three stretch rows met, 3 of 3 planted faults caught). The release's figures, from its run of ``signoff run --release signoff/jessdm.toml``, stand beside them in the section Against the release. In that run OTA1 and rcdac1 are simulated from their extracted layout (capacitance only, fingers merged) and every other block from its schematic. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Unless a row says otherwise, figures are from the run of ``signoff run signoff/jessdm.toml`` inside a clean-clone ``.ci/run`` of 33c8113 (46 of 47 rows met, the three stretch rows met, 3 of 3 planted faults caught). The row left open is the project's own check of OTA2's sink margin at fast_hot, listed in ``signoff/pending`` (design notes, OTA2 sink margin read at its ports). The release's figures, from its run of ``signoff run --release signoff/jessdm.toml``, stand beside them in the section Against the release. In that run ota1, rcdac1, ota2, rcdac2 and bias are simulated from their extracted layouts (capacitance only, fingers merged), and the comparator and the DAC logic from their schematics; at the release only OTA1 and rcdac1 were extracted. Each figure says whether it comes from the behavioural model, a schematic or the extracted layout. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Operating conditions
 --------------------
@@ -43,9 +43,9 @@ Results
      - Source
    * - Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected
      - at least 62 dB
-     - 70.0 dB
+     - 69.9 dB
+     - 69.6 dB
      - 69.3 dB
-     - 69.0 dB
      - model
    * - Input-referred noise, 20 Hz to 50 kHz
      - at most 40 uVrms
@@ -55,79 +55,79 @@ Results
      - extracted, .noise estimate
    * - OTA1 loaded GBW
      - 2.24 to 4.16 MHz
-     - 3.18 MHz
-     - 2.60 MHz
-     - 3.84 MHz
+     - 3.17 MHz
+     - 2.59 MHz
+     - 3.81 MHz
      - extracted
    * - OTA1 phase margin
      - at least 60 deg
-     - 86.8 deg
-     - 88.8 deg
-     - 83.3 deg
+     - 85.5 deg
+     - 87.7 deg
+     - 82.0 deg
      - extracted
    * - OTA2 loaded GBW
      - 2.24 to 4.16 MHz
      - 3.20 MHz
-     - 2.59 MHz
-     - 3.95 MHz
-     - schematic
+     - 2.66 MHz
+     - 3.88 MHz
+     - extracted
    * - OTA2 phase margin
      - at least 60 deg
-     - 101.0 deg
-     - 101.5 deg
-     - 100.5 deg
-     - schematic
+     - 100.1 deg
+     - 100.4 deg
+     - 99.8 deg
+     - extracted
    * - Density error at +/-0.5 FS, 192 cycles after 32
      - at most 0.02
      - 0.0052
      - 0
-     - 0
-     - transistors, extracted first integrator
+     - 0.0052
+     - transistors, drawn blocks extracted
    * - First-integrator offset sigma, 30 mismatch samples
      - at most 2 mV
-     - 0.92 mV
+     - 0.77 mV
      -
      -
      - schematic mismatch on the merged extracted OTA1
    * - Power, every supply and reference
      - at most 240 uW
-     - 166.3 uW
+     - 166.6 uW
      -
      -
-     - transistors, extracted first integrator
+     - transistors, drawn blocks extracted
    * - Model peak x1 against the transistors' (+0.5 FS)
      - at most 15%
-     - 6.1%
-     - 5.4%
-     - 3.9%
+     - 5.6%
+     - 4.7%
+     - 3.3%
      - model against extracted
    * - Peak SNDR at the worst corner (stretch)
      - at least 68 dB
-     - 70.0 dB
+     - 69.9 dB
+     - 69.6 dB
      - 69.3 dB
-     - 69.0 dB
      - model
    * - Peak SNDR, both GBWs at 0.6 times (stretch)
      - at least 62 dB
      - 69.3 dB
-     - 70.0 dB
-     - 68.0 dB
+     - 69.6 dB
+     - 68.1 dB
      - model
    * - Peak SNDR, both GBWs at 1.4 times (stretch)
      - at least 62 dB
-     - 69.2 dB
-     - 68.0 dB
-     - 69.9 dB
+     - 69.8 dB
+     - 68.2 dB
+     - 70.4 dB
      - model
 
 The peak SNDR is the lowest, over three tones (bins 13, 41 and 75 of 2^15 cycles, 2.5, 8.0 and 14.6 kHz, whose HD2 and HD3 fall in the band), of each tone's best point on a 1 dB grid from -12 to -1 dBFS with -40 and -20 dBFS below, each point the mean of three noise seeds. The seeds of one point spread by up to 1.0 dB at tt, 1.5 dB at slow_cold and 1.6 dB at fast_hot. The stretch row of 68 dB at the worst corner is met since C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread (design notes, section Behavioural model).
 
-The short model bench ``model_tone``, which runs only the integrators' decks and one noiseless tone at -6 dBFS with the loop timing at its design values, reads 69.5, 69.0 and 68.6 dB at tt, slow_cold and fast_hot (row ``model_tone``, at least 62 dB). It is the bench that the planted fault with Rh at half its length must fail.
+The short model bench ``model_tone``, which runs only the integrators' decks and one noiseless tone at -6 dBFS with the loop timing at its design values, reads 68.9, 68.7 and 68.8 dB at tt, slow_cold and fast_hot (row ``model_tone``, at least 62 dB). It is the bench that the planted fault with Rh at half its length must fail.
 
 Against the release
 -------------------
 
-Since the release the DAC logic holds 60 transistors instead of 92 (design notes, section Comparator and DAC logic), and C1 is drawn at 31.25 pF a side, 1.25 times its derived value, so that the loop's worst corner over the passives' spread is as good as the search could make it (design notes, section Behavioural model). The release's figures are from its run of ``signoff run --release signoff/jessdm.toml`` and the present ones from the run named at the top of this datasheet, unless the row names another run. Each cell lists slow_cold, tt and fast_hot.
+Since the release the DAC logic holds 60 transistors instead of 92 (design notes, section Comparator and DAC logic), C1 is drawn at 31.25 pF a side, 1.25 times its derived value, so that the loop's worst corner over the passives' spread is as good as the search could make it (design notes, section Behavioural model), and OTA2, rcdac2 and the bias are drawn and simulated extracted. The release's figures are from its run of ``signoff run --release signoff/jessdm.toml`` and the present ones from the run named at the top of this datasheet, unless the row names another run. Each cell lists slow_cold, tt and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -138,52 +138,52 @@ Since the release the DAC logic holds 60 transistors instead of 92 (design notes
      - Present
    * - Peak SNDR (model_sndr, model)
      - 70.0, 68.0, 67.1 dB
-     - 69.3, 70.0, 69.0 dB
+     - 69.6, 69.9, 69.3 dB
    * - Peak SNDR with both GBWs at 0.6 times (model)
      - 68.4, 68.0, 63.5 dB
-     - 70.0, 69.3, 68.0 dB
+     - 69.6, 69.3, 68.1 dB
    * - Peak SNDR with both GBWs at 1.4 times (model)
      - 70.2, 68.6, 67.9 dB
-     - 68.0, 69.2, 69.9 dB
+     - 68.2, 69.8, 70.4 dB
    * - Input-referred noise (integrator1_noise, extracted)
      - 29.5, 32.4, 35.7 uVrms
      - 29.8, 32.7, 35.9 uVrms
    * - OTA1 phase margin (ota1_loop, extracted)
      - 89.4, 87.4, 84.0 deg
-     - 88.8, 86.8, 83.3 deg
+     - 87.7, 85.5, 82.0 deg
    * - Peak x1, +0.75 FS (modulator_dc)
      - 0.163, 0.201, 0.260 V
-     - 0.150, 0.170, 0.203 V
+     - 0.154, 0.170, 0.180 V
    * - Peak x2, +0.75 FS (modulator_dc)
      - 0.080, 0.151, 0.325 V
-     - 0.066, 0.094, 0.168 V
+     - 0.074, 0.091, 0.107 V
    * - Peak v_sum1, +0.75 FS (modulator_dc)
      - 40.3, 40.4, 44.0 mV
-     - 40.6, 40.4, 44.1 mV
-   * - Loop delay td (loop_delay, schematic)
+     - 40.7, 40.8, 44.3 mV
+   * - Loop delay td (loop_delay)
      - 5.78, 4.02, 3.13 ns
      - 5.90, 4.01, 3.05 ns
-   * - DAC1 edge skew (loop_delay, schematic)
+   * - DAC1 edge skew (loop_delay)
      - +1.31, +0.63, +0.46 ps
-     - +3.77, +1.76, +1.48 ps
+     - +3.02, +1.31, +0.95 ps
    * - Model peak x1 against the transistors (model_swing)
      - 6.7, 5.3, 3.9%
-     - 5.4, 6.1, 3.9%
+     - 4.7, 5.6, 3.3%
    * - Transistor SNDR at -6 dBFS (make spectrum; release one run a corner, present power mean of three clock phases [lowest, highest])
      - 69.0, 68.0, 63.5 dB
      - not rerun, 65.8 [64.1, 67.8], 68.7 [67.8, 69.7] dB (section Model against the transistors)
    * - integrator1 area (make layout)
      - 162,400 um2
-     - 180,279 um2
+     - 177,847 um2
    * - Whole-loop transient at tt, +0.5 FS (make runtime)
      - 1 yardstick
      - 0.835 yardstick
    * - CPU of ``signoff run signoff/jessdm.toml`` on one machine, six jobs at a time
      - 6166 s
-     - 3695 s
+     - 3695 s before the second integrator and the bias were drawn; 5521 s with every drawn leaf extracted (clean clone, beside the drawn blocks' configurations on two cores)
    * - CPU of a clean-clone ``.ci/run`` on one machine (8 cores)
      - 6842 s, 28.9 yardsticks
-     - 4512 s, 19.0 yardsticks; 3963 s, 16.7 yardsticks alone on the machine
+     - 4512 s, 19.0 yardsticks; 3963 s, 16.7 yardsticks alone on the machine; 5710 s, 24.1 yardsticks and 1130 s wall with every drawn leaf extracted (f5086d8)
 
 The CPU figures of the last three rows were taken on one machine: ``make runtime`` timed the release's deck (237.0 CPU s) and the present one (197.9 CPU s) side by side, one core each; the two ``signoff run`` totals (user and system time of the command and everything it ran) came from runs with ``-j 5`` and ``-j 6`` beside two transistor spectra; and the two clean clones of ``.ci/run`` ran one after the other beside the same two spectra, and a clean clone of c81316c later alone. The budgets of half a yardstick for the whole-loop transient and of 13 yardsticks for CI are not met and stand in ``signoff/pending`` with their attempts in the design notes (section Whole modulator).
 
@@ -390,12 +390,14 @@ GBW is read as the magnitude of A(f) times f of each OTA's loaded open-loop diff
 
 .. image:: figures/ota_corners.png
 
-Drawn first integrator
-----------------------
+Drawn blocks
+------------
 
-OTA1, rcdac1 and integrator1 are drawn by ``layout/integrator1.py`` (162,400 um2 in all) and pass DRC and LVS in ``signoff run signoff/integrator1.toml``. R1 and Rdac1 are split into four units each in one common-centroid row with dummies, C1 is a 2 x 4 common-centroid array, and the OTA1 input pair is a common-centroid quad.
+The first integrator, the second integrator and the bias are drawn by ``layout/integrator1.py``, ``layout/integrator2.py`` and ``layout/bias.py`` and pass DRC and LVS in their own configurations (``signoff/integrator1.toml``, ``signoff/integrator2.toml``, ``signoff/bias.toml``). integrator1 takes 177,847 um2, integrator2 57,643 um2 and the bias 3,762 um2 (cell boxes). R1 and Rdac1 are split into four units each in one common-centroid row with dummies, C1 is a 2 x 4 common-centroid array, and OTA1 is drawn as two mirrored halves with its input pair, tails and loads in common centroid, so every mirrored pair of nets of the extracted integrator1 agrees within 2 fF (``make pairs``). R2, Rdac2 and Rh are equal series units centred in one row, C2 is an ABBA row, and OTA2's input pair is a common-centroid quad. The comparator and the DAC logic are not drawn yet.
 
 .. image:: figures/integrator1_layout.png
+
+.. image:: figures/integrator2_layout.png
 
 Behavioural model parameters
 ----------------------------

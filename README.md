@@ -39,26 +39,26 @@ The element values are the output of `python3 -m jessdm.coefficients` at td = 4 
 
 ## Results
 
-The present figures are from one run of `signoff run signoff/jessdm.toml` on this design (SIGNOFF PASS, 47 of 47 rows, 3 of 3 planted faults caught), beside those of the release's run of `signoff run --release signoff/jessdm.toml`. OTA1 and rcdac1 are simulated from their extracted layout (fingers merged) and every other block from its schematic, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Since the release the DAC logic holds 60 transistors instead of 92 and C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread.
+The present figures are from the run of `signoff run signoff/jessdm.toml` inside a clean-clone `.ci/run` of 33c8113 (46 of 47 rows met, the OTA2 sink margin open at fast_hot as listed in `signoff/pending`, 3 of 3 planted faults caught), beside those of the release's run of `signoff run --release signoff/jessdm.toml`. ota1, rcdac1, ota2, rcdac2 and bias are simulated from their extracted layouts (fingers merged), the comparator and the DAC logic from their schematics, at the corners tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs passives). At the release only OTA1 and rcdac1 were extracted. The worst corner is given, and the span over corners where more than one value was read. Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Since the release the DAC logic holds 60 transistors instead of 92, C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread, and the second integrator and the bias are drawn.
 
 | Row | Limit | Release | Present | Worst at | Source |
 |---|---|---|---|---|---|
-| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | 0 to 0.0052 | tt, -0.5 FS | extracted first integrator |
-| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | 0 | | extracted first integrator |
-| Power, every supply and reference, typical | at most 240 uW | 166.4 uW | 166.3 uW | tt | extracted first integrator |
+| Density error at +/-0.5 FS, 192 cycles after 32 | at most 0.02 | 0 to 0.0052 | 0 to 0.0052 | tt, +0.5 FS | transistors, drawn blocks extracted |
+| Density error at -0.75, 0, +0.75 FS, typical | at most 0.02 | 0 | 0 | | transistors, drawn blocks extracted |
+| Power, every supply and reference, typical | at most 240 uW | 166.4 uW | 166.6 uW | tt | transistors, drawn blocks extracted |
 | Input-referred noise, 20 Hz to 50 kHz | at most 40 uVrms | 29.5 to 35.7 uVrms | 29.8 to 35.9 uVrms | fast_hot | extracted, .noise estimate |
-| First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | 0.92 mV | tt | extracted, fingers merged |
-| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.60 to 3.84 MHz | 2.60 to 3.84 MHz (3.18 at tt) | fast_hot | extracted |
-| OTA1 phase margin | at least 60 deg | 84.0 to 89.4 deg | 83.3 to 88.8 deg | fast_hot | extracted |
-| OTA1 CM loop phase margin | at least 45 deg | 62.5 to 68.1 deg | 62.0 to 67.9 deg | slow_cold | extracted |
-| OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz | 2.59 to 3.95 MHz (3.20 at tt) | fast_hot | schematic |
-| OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | 100.5 to 101.5 deg | fast_hot | schematic |
-| OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | 77.7 to 79.1 deg | fast_hot | schematic |
-| Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | 1.80 to 2.49 us | slow_cold | schematic |
-| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 67.1 to 70.0 dB | 69.0 to 70.0 dB (70.0 at tt) | fast_hot | model, block-run parameters |
-| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.7% | 3.9 to 6.1% | tt | model against extracted |
-| Peak SNDR at the worst corner (stretch) | at least 68 dB | 67.1 dB, not met | 69.0 dB | fast_hot | model |
-| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.5 and 67.9 dB | 68.0 and 68.0 dB | fast_hot, slow_cold | model |
+| First-integrator offset sigma, 30 samples | at most 2 mV | 0.92 mV | 0.77 mV | tt | extracted, fingers merged |
+| OTA1 loaded GBW | 2.24 to 4.16 MHz | 2.60 to 3.84 MHz | 2.59 to 3.81 MHz (3.17 at tt) | fast_hot | extracted |
+| OTA1 phase margin | at least 60 deg | 84.0 to 89.4 deg | 82.0 to 87.7 deg | fast_hot | extracted |
+| OTA1 CM loop phase margin | at least 45 deg | 62.5 to 68.1 deg | 60.8 to 66.3 deg | slow_cold | extracted |
+| OTA2 loaded GBW | 2.24 to 4.16 MHz | 2.59 to 3.95 MHz | 2.66 to 3.88 MHz (3.20 at tt) | fast_hot | extracted (schematic at the release) |
+| OTA2 phase margin | at least 60 deg | 100.5 to 101.5 deg | 99.8 to 100.4 deg | fast_hot | extracted (schematic at the release) |
+| OTA2 CM loop phase margin | at least 45 deg | 77.7 to 79.1 deg | 73.7 to 77.3 deg | fast_hot | extracted (schematic at the release) |
+| Bias start-up from a discharged supply ramp | at most 20 us | 1.80 to 2.49 us | 1.47 to 2.68 us | fast_hot | extracted (schematic at the release) |
+| Peak SNDR, tones in 0 to 50 kHz, input and comparator noise injected | at least 62 dB | 67.1 to 70.0 dB | 69.3 to 69.9 dB (69.9 at tt) | fast_hot | model, block-run parameters |
+| Model peak x1 against the transistors, +0.5 FS | at most 15% | 3.9 to 6.7% | 3.3 to 5.6% | tt | model against extracted |
+| Peak SNDR at the worst corner (stretch) | at least 68 dB | 67.1 dB, not met | 69.3 dB | fast_hot | model |
+| Peak SNDR with both GBWs at 0.6 and 1.4 times (stretch) | at least 62 dB | 63.5 and 67.9 dB | 68.1 and 68.2 dB | fast_hot, slow_cold | model |
 | Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | 123.05 and 0.173 ns | | OpenROAD |
 
@@ -66,23 +66,23 @@ The design checks of the project's own configuration, from the same two runs:
 
 | Check | Limit | Release | Present | Worst at |
 |---|---|---|---|---|
-| OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | 118.1, 119.3 mV | slow_cold |
-| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.0, 41.1 mV | 44.1, 35.7 mV | fast_hot, +0.75 FS |
-| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.260, 0.325 V | 0.203, 0.168 V | fast_hot, +0.75 FS |
-| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.80, 1.59 | 2.84, 1.66 | slow_cold |
-| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.3 to 5.6% | 4.2 to 5.5% | slow_cold, +0.75 FS |
-| Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | 2.004 to 2.012 | |
+| OTA1, OTA2 5% compression input | at least 100 mV | 118.1, 119.3 mV | 118.3, 141.2 mV | slow_cold |
+| Peak v_sum of OTA1, OTA2 (-0.5, +0.5, +0.75 FS) | at most 50 mV | 44.0, 41.1 mV | 44.3, 34.8 mV | fast_hot |
+| Peak x1, x2 (-0.5, +0.5, +0.75 FS) | at most 0.4 V | 0.260, 0.325 V | 0.180, 0.113 V | fast_hot |
+| Second-stage bias over peak output current, OTA1, OTA2 | at least 1.2 | 2.80, 1.59 | 2.63 (slow_cold); 1.06 at fast_hot, not met, 1.40 at tt, 1.79 at slow_cold | slow_cold, fast_hot |
+| HRZ to NRZ charge ratio against -kh/(2 k2), both bit values | within 10% | 4.3 to 5.6% | 4.4 to 5.6% | slow_cold, +0.75 FS |
+| Noise gain at 10 kHz | 2.0 +/- 0.1 | 2.002 to 2.007 | 2.005 to 2.012 | |
 | Known 3 mV input offset read back | 3 +/- 0.1 mV | 3.000 mV | 3.000 mV | tt |
 | x1 at every integrator bench's operating point | at most 10 mV | below 1 uV | below 1 uV | |
 | Comparator decision for 1 mV | at most 2 ns | 0.44 to 1.61 ns | 0.44 to 1.62 ns | slow_cold |
 | Loop delay td, clk to DAC drive | at most 7 ns | 3.13 to 5.78 ns (4.02 at tt) | 3.05 to 5.90 ns (4.01 at tt) | slow_cold |
-| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.16 ns | 78.01 to 78.12 ns | |
-| DAC1 edge skew, bit change to 1 against to 0, charge-equivalent | within 30 ps | +0.46 to +1.31 ps | +1.48 to +3.77 ps | slow_cold |
-| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.03 to 0.67 dB | 0.03 to 0.45 dB | slow_cold |
+| HRZ pulse width | Ts/2 within 1.5 ns | 78.13 to 78.16 ns | 77.98 to 78.11 ns | |
+| DAC1 edge skew, bit change to 1 against to 0, charge-equivalent | within 30 ps | +0.46 to +1.31 ps | +0.95 to +3.02 ps | slow_cold |
+| Model peak SNDR with and without the OTA input curves | within 1 dB | 0.03 to 0.67 dB | 0.01 to 0.84 dB | slow_cold |
 | Model with ideal parameters against the single-pole loop's 68.7 dB, -6 dBFS | within 1.5 dB | 1.00 dB | 1.00 dB | |
-| Model tone at -6 dBFS over the integrators' block runs, timing at design values | at least 62 dB | | 68.6 to 69.5 dB | fast_hot |
+| Model tone at -6 dBFS over the integrators' block runs, timing at design values | at least 62 dB | | 68.7 to 68.9 dB | slow_cold |
 
-OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated. OTA2's output stage has supply ports of its own a side, so that its sink and output currents are read at the drawn leaf's ports as the sources' currents. Those currents also carry the comparator's kickback through the output devices' gate-source capacitances within about 0.5 ns of each clock edge, so the margin reads low against the devices' own currents (1.40 at the ports against 2.08 from the devices of the same extracted run at tt and +0.75 FS), and it misses 1.2 at fast_hot (design notes, OTA2 sink margin read at its ports).
+OTA1's sink bias is read as 35 times the current into its ibias port, sensed at the port, because the extracted OTA1 has no named devices. Against the device current this ratio reads low, so the margin is understated. OTA2's output stage has supply ports of its own a side, so that its sink and output currents are read at the drawn leaf's ports as the sources' currents. Those currents also carry the comparator's kickback through the output devices' gate-source capacitances within about 0.5 ns of each clock edge, so the margin reads low against the devices' own currents (at tt and +0.75 FS, extracted, 1.40 at the ports against 2.08 from the devices probed in a one-off copy of the deck), and it misses 1.2 at fast_hot (design notes, OTA2 sink margin read at its ports).
 
 ### Run time
 
@@ -96,6 +96,8 @@ Run time is counted in yardsticks, the CPU time of the release's modulator_dc de
 | Whole clean-clone `.ci/run` | at most 13 yardsticks | 28.9 yardsticks (6842 CPU s, 1588 s wall) | 19.0 yardsticks (4512 CPU s, 921 s wall), 0.66 of the release's; 16.7 yardsticks (3963 CPU s, 650 s wall) for c81316c alone on the machine; not met | two clean clones run one after the other on one 8-core machine with an empty HOME, each beside the same two spectrum runs, then one clean clone alone, against the 237.0 s yardstick of `make runtime` |
 
 The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) took 11.8 of the 16.7 yardsticks of the last clean clone, so the CI budget follows the whole-loop run's and stays open beside it. A later clean clone of 8c4ee56, alone on the same machine with an empty HOME, took 675 s wall and 3,930.6 s user and 46.3 s system CPU (16.8 yardsticks): `signoff/integrator1.toml` 68.4 s user and 5.0 s system in 29.6 s, `signoff/jessdm.toml` 3,818.3 s and 36.7 s in 598.4 s, as `make check` printed them.
+
+With the second integrator and the bias drawn, every whole-loop run carries five extracted leaves, and a modulator_dc run took 216 to 263 CPU s and a model_swing replay 248 to 253 s. A clean clone of f5086d8, alone on the same kind of 8-core machine with an empty HOME, took 1,130 s wall and 5,656.3 s user and 54.4 s system CPU (24.1 yardsticks), as `.ci/run` printed them: `signoff/jessdm.toml` 5,479.0 s and 41.7 s in 1,077.9 s with six cores, beside `signoff/integrator1.toml` (85.4 s and 4.5 s in 50.4 s), `signoff/integrator2.toml` (26.1 s and 1.7 s in 14.9 s) and `signoff/bias.toml` (14.8 s and 1.2 s in 9.0 s) one after another on the other two. In that run the decimator flow failed, because its own make inherited the -j and -k flags of `make check`'s lanes; the lanes are now shell jobs (design notes, Configurations side by side). CI_FINAL
 
 ## Behavioural model and decimator
 
