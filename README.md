@@ -97,7 +97,7 @@ Run time is counted in yardsticks, the CPU time of the release's modulator_dc de
 
 The whole-loop run holds 160 PSP devices instead of 192, and its time points are those that the truncation error needs at the clock and DAC edges. Every looser solver setting tried either stopped with "timestep too small" or moved the peak v_sum1 beyond the loop's run-to-run spread, so the budget stays open in `signoff/pending` with the attempts in the design notes (section Whole modulator). The 14 whole-loop transients of a CI run (11 in modulator_dc, 3 in model_swing) took 11.8 of the 16.7 yardsticks of the last clean clone, so the CI budget follows the whole-loop run's and stays open beside it. A later clean clone of 8c4ee56, alone on the same machine with an empty HOME, took 675 s wall and 3,930.6 s user and 46.3 s system CPU (16.8 yardsticks): `signoff/integrator1.toml` 68.4 s user and 5.0 s system in 29.6 s, `signoff/jessdm.toml` 3,818.3 s and 36.7 s in 598.4 s, as `make check` printed them.
 
-With the second integrator and the bias drawn, every whole-loop run carries five extracted leaves, and a modulator_dc run took 216 to 263 CPU s and a model_swing replay 248 to 253 s. A clean clone of f5086d8, alone on the same kind of 8-core machine with an empty HOME, took 1,130 s wall and 5,656.3 s user and 54.4 s system CPU (24.1 yardsticks), as `.ci/run` printed them: `signoff/jessdm.toml` 5,479.0 s and 41.7 s in 1,077.9 s with six cores, beside `signoff/integrator1.toml` (85.4 s and 4.5 s in 50.4 s), `signoff/integrator2.toml` (26.1 s and 1.7 s in 14.9 s) and `signoff/bias.toml` (14.8 s and 1.2 s in 9.0 s) one after another on the other two. In that run the decimator flow failed, because its own make inherited the -j and -k flags of `make check`'s lanes; the lanes are now shell jobs (design notes, Configurations side by side). CI_FINAL
+With the second integrator and the bias drawn, every whole-loop run carries five extracted leaves, and a modulator_dc run took 216 to 263 CPU s and a model_swing replay 248 to 253 s. A clean clone of f5086d8, alone on the same kind of 8-core machine with an empty HOME, took 1,130 s wall and 5,656.3 s user and 54.4 s system CPU (24.1 yardsticks), as `.ci/run` printed them: `signoff/jessdm.toml` 5,479.0 s and 41.7 s in 1,077.9 s with six cores, beside `signoff/integrator1.toml` (85.4 s and 4.5 s in 50.4 s), `signoff/integrator2.toml` (26.1 s and 1.7 s in 14.9 s) and `signoff/bias.toml` (14.8 s and 1.2 s in 9.0 s) one after another on the other two. In that run the decimator flow failed, because its own make inherited the -j and -k flags of `make check`'s lanes; the lanes are now shell jobs (design notes, Configurations side by side). A clean clone of 33c8113, with that fixed, passed `.ci/run` in 1,106 s wall and 5,761.7 s user and 58.4 s system CPU (24.6 yardsticks): `signoff/jessdm.toml` 5,602.9 s and 46.8 s in 1,058.9 s, `signoff/integrator1.toml` 76.3 s and 4.0 s in 46.1 s, `signoff/integrator2.toml` 23.5 s and 1.6 s in 14.9 s and `signoff/bias.toml` 12.7 s and 1.0 s in 8.1 s. Its figures equal those of the first run, row for row, with the decimator rows read.
 
 ## Behavioural model and decimator
 
