@@ -120,6 +120,8 @@ Results
      - 70.4 dB
      - model
 
+The density rows are read by ``modulator_dc`` from a defined start (the latches set, both summing nodes at vcm), with the DC input applied from the first cycle, 32 settling cycles and 192 counted. The time from power-up to a valid bit stream is not specified. After a fast supply ramp both OTAs' outputs first fall to vss, and the stream stays wrong for longer than 32 cycles.
+
 The peak SNDR is the lowest, over three tones (bins 13, 41 and 75 of 2^15 cycles, 2.5, 8.0 and 14.6 kHz, whose HD2 and HD3 fall in the band), of each tone's best point on a 1 dB grid from -12 to -1 dBFS with -40 and -20 dBFS below, each point the mean of three noise seeds. The seeds of one point spread by up to 1.0 dB at tt, 1.5 dB at slow_cold and 1.6 dB at fast_hot. The stretch row of 68 dB at the worst corner is met since C1 is drawn at 1.25 times its derived value, which centres the loop on the passives' spread (design notes, section Behavioural model).
 
 The short model bench ``model_tone``, which runs only the integrators' decks and one noiseless tone at -6 dBFS with the loop timing at its design values, reads 68.9, 68.7 and 68.8 dB at tt, slow_cold and fast_hot (row ``model_tone``, at least 62 dB). It is the bench that the planted fault with Rh at half its length must fail.
@@ -244,7 +246,7 @@ Decimator
      - 1
      - High for one clock when word is new, at 100 kHz
 
-Word m is taken at clock edge 64 m + 63 after the release of reset and lags its newest bit by three edges. The first three words after reset hold the filter's start-up, and the fourth and later words are settled.
+Word m is taken at clock edge 64 m + 63 after the release of reset and lags its newest bit by three edges. The first three words after reset hold the filter's start-up, and the fourth and later words are settled, counted from a reset released once the modulator's stream is valid.
 
 .. list-table::
    :header-rows: 1

@@ -62,6 +62,8 @@ The present figures are from the run of `signoff run signoff/jessdm.toml` inside
 | Decimator bench, reset test, routing violations | 0 each | 0, 0, 0 | 0, 0, 0 | | Verilator, Icarus, OpenROAD |
 | Decimator setup and hold slack, slow and fast, 5% derate | at least 0 | 123.05 and 0.173 ns | 123.05 and 0.173 ns | | OpenROAD |
 
+The density rows are read by `modulator_dc` from a defined start (the latches set, both summing nodes at vcm), with the DC input applied from the first cycle, 32 settling cycles and 192 counted. The time from power-up to a valid bit stream is not specified. After a fast supply ramp both OTAs' outputs first fall to vss, and the stream stays wrong for longer than 32 cycles.
+
 The design checks of the project's own configuration, from the same two runs:
 
 | Check | Limit | Release | Present | Worst at |
@@ -143,7 +145,7 @@ Schematic against extracted on the present design, each from one run of `signoff
 | Bias start-up (bias_startup) | slow_cold, tt, fast_hot | 2.37, 1.71, 2.65 us | 2.15, 1.47, 2.68 us |
 | Bias supply current and power (bias_startup) | slow_cold, tt, fast_hot | 2.168, 3.107, 4.497 uA | 2.168, 3.107, 4.496 uA (2.34, 3.73, 5.94 uW) |
 
-The bias start-up is the last exit of either output from a 2% band after the supply ramp, read on the slow tail that follows the start-up kick, so it moves by up to 0.8 us between equivalent netlists while the final current agrees within 0.01% (design notes, Bias layout).
+The bias start-up is the last exit of either output from a 2% band after the supply ramp, read on the slow tail that follows the start-up kick, so it moves by up to 0.8 us between equivalent netlists while the final current agrees within 0.01% (design notes, Bias layout). A restart after a short power-down is not specified. At -40 C charge left on the cascode node can hold the start-up device off, and the bias then took longer than 20 us to restart.
 
 ## Transistor spectrum
 
