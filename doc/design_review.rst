@@ -194,7 +194,7 @@ The architecture plan was reviewed before design work by reading and arithmetic,
      - x2 and x3 are scaled from the summing-node voltage (scales of at most about 0.29 and 0.077, C33 near 2 pF), and the detector's trip point is budgeted with its comparators' offset through the dividers.
      - The third-order stages: rows for peak v_sum2 and v_sum3 at +/-0.65 FS at every corner, and the detector's trip point over 30 mismatch samples.
    * - P1
-     - After a fast supply ramp the stream stays wrong over 32 cycles; a bias restart after a short power-down is slow at -40 C.
+     - After a fast supply ramp the stream stays wrong over 32 cycles; a short power-down slows the bias restart at -40 C.
      - Minor
-     - Both stated as not specified in the datasheet and README.
+     - Stated as not specified: power-up in the datasheet and README, restart in the README.
      - No bench.
